@@ -1,0 +1,26 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := pixel3t col_load cds_ota buf_ota trim_dac level_shift bias_gen
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG   := signoff/column.toml
+
+.PHONY: all netlists read test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs its user folder and in-memory undo when several start at once
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >/dev/null
+	@test -s $@
+
+read: netlists
+	signoff sim $(CONFIG) read --corner tt
+
+test: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
