@@ -19,8 +19,16 @@ build/netlist/%.spice: xschem/%.sch
 read: netlists
 	signoff sim $(CONFIG) read --corner tt
 
+# every configuration in signoff/, then the open items; only PASS or OPEN goes on
 test: netlists
-	signoff run $(CONFIG)
+	@mkdir -p build
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

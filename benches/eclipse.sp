@@ -1,0 +1,40 @@
+eclipse: saturated pixels at 10 nA and 1 uA must read near full scale
+.include spice/cds_amp.sp
+.include spice/adc_driver.sp
+.include spice/column.sp
+.param vref_level=2.5
+.include benches/column_fixture.sp
+
+* two saturated pixels read in turn
+xweak vdd 0 rst_weak sel_weak pd_weak col pixel3t
+cpd_weak pd_weak 0 10f
+ipd_weak pd_weak 0 10n
+xstrong vdd 0 rst_strong sel_strong pd_strong col pixel3t
+cpd_strong pd_strong 0 10f
+ipd_strong pd_strong 0 1u
+
+vsel_weak sel_weak_drive 0 pwl(0 0 5n {vdd} 9.5u {vdd} 9.505u 0)
+rsel_weak sel_weak_drive sel_weak 1k
+vrst_weak rst_weak_drive 0 pwl(0 {vdd} 2.2u {vdd} 2.205u 0 3.2u 0 3.205u {vdd})
+rrst_weak rst_weak_drive rst_weak 1k
+vsel_strong sel_strong_drive 0 pwl(0 0 10u 0 10.005u {vdd} 19.5u {vdd} 19.505u 0)
+rsel_strong sel_strong_drive sel_strong 1k
+vrst_strong rst_strong_drive 0 pwl(0 {vdd} 12.2u {vdd} 12.205u 0 13.2u 0 13.205u {vdd})
+rrst_strong rst_strong_drive rst_strong 1k
+
+.ic v(pd_weak)=0 v(pd_strong)=0
+
+.control
+save v(out) v(col)
+tran 5n 20u
+meas tran out_weak find v(out) at=8u
+meas tran out_strong find v(out) at=18u
+let worst = out_weak
+if out_strong > out_weak
+  let worst = out_strong
+end
+echo "out_10na_v = $&out_weak"
+echo "out_1ua_v = $&out_strong"
+echo "out_v = $&worst"
+.endc
+.end

@@ -1,0 +1,94 @@
+noise: read noise estimate at the photodiode from .noise in each phase with sampled kT/C added
+.include spice/cds_amp.sp
+.include spice/adc_driver.sp
+.include spice/column.sp
+
+* Each phase is a static operating point. In phi2 the virtual ground has no
+* DC path but the open switches, so the estimate takes its operating point there.
+.param p1=1 p1e=1 p2=0 pc=1 pd_level={vdd-0.3}
+.param cin=1p cf=0.5p
+
+* SUPPLIES AND REFERENCES
+vsupply vdd 0 {vdd}
+vsupplyd vddd 0 {vddd}
+vvcm vcm_drive 0 1.2
+rvcm vcm_drive vcm 1k
+vvref vref_drive 0 2.5
+rvref vref_drive vref 1k
+
+* STATIC PHASE
+vphi1 phi1_drive 0 {vdd*p1}
+rphi1 phi1_drive phi1 1k
+vphi1e phi1e_drive 0 {vdd*p1e}
+rphi1e phi1e_drive phi1e 1k
+vphi2 phi2_drive 0 {vdd*p2}
+rphi2 phi2_drive phi2 1k
+vphic phic_drive 0 {vdd*pc}
+rphic phic_drive phic 1k
+
+* PIXEL AND COLUMN
+* the photodiode is held by a source, so its own reset noise is left out here
+vpd pd 0 {pd_level} ac 1
+cpd pd 0 10f
+xpixel vdd 0 rst_n sel pd col pixel3t
+vsel sel_drive 0 {vdd}
+rsel sel_drive sel 1k
+vrst rst_drive 0 {vdd}
+rrst rst_drive rst_n 1k
+xcolumn vdd 0 vddd col vcm vref phi1 phi1e phi2 phic 0 0 0 0 vddd out column
+ccolumn col 0 2p
+cadc out 0 2p
+
+btemperature kelvin 0 v={temper+273.15}
+
+* charge on the virtual ground referred to the output after transfer
+bsample1 sample1 0 v={cin/cf*(v(xcolumn.xcds.x)-v(xcolumn.xcds.vg))+(v(xcolumn.xcds.y)-v(xcolumn.xcds.vg))}
+bsample2 sample2 0 v={cin/cf*(v(xcolumn.xcds.x)-v(xcolumn.xcds.vg))}
+
+.control
+save v(out) v(col) v(pd) i(vpd) v(kelvin)
+
+* PHASE 1, sampling the signal level
+op
+set kt = "$&(1.380649e-23*v(kelvin))"
+ac lin 1 1k 1k
+set cpd_total = "$&(mag(i(vpd))/(2*pi*1e3))"
+noise v(sample1) vpd dec 20 10k 10g 1
+set noise1 = "$&onoise_total"
+
+* PHASE 2, column plate still on the column
+alterparam p1=0
+alterparam p1e=0
+alterparam p2=1
+reset
+op
+ac lin 1 1k 1k
+set gain = "$&(mag(v(out)/v(pd)))"
+noise v(sample2) vpd dec 20 10k 10g 1
+set noise2 = "$&onoise_total"
+
+* PHASE 2 AFTER THE FREEZE, output to the ADC
+alterparam pc=0
+reset
+op
+noise v(out) vpd dec 20 10k 10g 1
+set noise3 = "$&onoise_total"
+
+* TERMS AT THE PHOTODIODE
+setplot const
+let sample1 = $noise1/$gain
+let freeze = $noise2/$gain
+let hold = $noise3/$gain
+let ktc = sqrt($kt*1.6e-12)/0.5e-12/$gain
+let total = sqrt(sample1^2 + freeze^2 + hold^2 + ktc^2)
+let reset_noise = sqrt($kt/$cpd_total)
+echo "pixel_gain_to_output = $gain"
+echo "noise_sample1_uv = $&(1e6*sample1)"
+echo "noise_freeze_uv = $&(1e6*freeze)"
+echo "noise_hold_uv = $&(1e6*hold)"
+echo "noise_ktc_vg_uv = $&(1e6*ktc)"
+echo "pd_capacitance_ff = $&(1e15*$cpd_total)"
+echo "read_noise_uv = $&(1e6*total)"
+echo "pd_reset_noise_uv = $&(1e6*reset_noise)"
+.endc
+.end
