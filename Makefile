@@ -3,7 +3,7 @@ CELLS    := pixel3t col_load cds_ota buf_ota trim_dac level_shift bias_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
 
-.PHONY: all netlists read test clean
+.PHONY: all netlists schematics read test clean
 
 all: netlists
 
@@ -15,6 +15,12 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >/dev/null
 	@test -s $@
+
+# schematics typed out by scripts; the .sch files are committed
+schematics:
+	python3 xschem/generate/cds_ota.py
+	python3 xschem/generate/pixel3t.py
+	python3 xschem/generate/buf_ota.py sch > xschem/buf_ota.sch
 
 read: netlists
 	signoff sim $(CONFIG) read --corner tt

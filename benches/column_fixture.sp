@@ -4,6 +4,10 @@
 .param code=16 vcm_level=1.2
 .param edge=5n row=10u
 
+* With every clock low the switched-capacitor nodes have no DC path, so a
+* 1 TOhm shunt on each node gives the operating point one.
+.option rshunt=1e12
+
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vsupplyd vddd 0 {vddd}
@@ -15,13 +19,13 @@ vvref vref_drive 0 {vref_level}
 rvref vref_drive vref 1k
 
 * ROW CLOCKS
-vphi1 phi1_drive 0 pulse(0 {vdd} 0.1u {edge} {edge} {1.9u-edge} {row})
+vphi1 phi1_drive 0 pulse(0 {vdd} {rowstart+0.1u} {edge} {edge} {1.9u-edge} {row})
 rphi1 phi1_drive phi1 1k
-vphi1e phi1e_drive 0 pulse(0 {vdd} 0.1u {edge} {edge} {1.88u-edge} {row})
+vphi1e phi1e_drive 0 pulse(0 {vdd} {rowstart+0.1u} {edge} {edge} {1.88u-edge} {row})
 rphi1e phi1e_drive phi1e 1k
-vphi2 phi2_drive 0 pulse(0 {vdd} 2.05u {edge} {edge} {7.45u-edge} {row})
+vphi2 phi2_drive 0 pulse(0 {vdd} {rowstart+2.05u} {edge} {edge} {7.45u-edge} {row})
 rphi2 phi2_drive phi2 1k
-vphic phic_drive 0 pulse(0 {vdd} 1n {edge} {edge} {3.7u-edge} {row})
+vphic phic_drive 0 pulse(0 {vdd} {rowstart+1n} {edge} {edge} {3.7u-edge} {row})
 rphic phic_drive phic 1k
 
 * TRIM CODE

@@ -2,16 +2,22 @@ eclipse: saturated pixels at 10 nA and 1 uA must read near full scale
 .include spice/cds_amp.sp
 .include spice/adc_driver.sp
 .include spice/column.sp
-.param vref_level=2.5
+.param vref_level=2.5 rowstart=0
 .include benches/column_fixture.sp
+
+* PHOTODIODES
+* The light is a current into 10 fF. It fades as the junction comes within
+* 0.5 V of forward bias, where the diode takes it, so a saturated photodiode
+* settles there instead of running away.
+.func photo(v, light) {light*(1-exp(-max(v+0.5, 0)/0.05))}
 
 * two saturated pixels read in turn
 xweak vdd 0 rst_weak sel_weak pd_weak col pixel3t
 cpd_weak pd_weak 0 10f
-ipd_weak pd_weak 0 10n
+bpd_weak pd_weak 0 i={photo(v(pd_weak), 10n)}
 xstrong vdd 0 rst_strong sel_strong pd_strong col pixel3t
 cpd_strong pd_strong 0 10f
-ipd_strong pd_strong 0 1u
+bpd_strong pd_strong 0 i={photo(v(pd_strong), 1u)}
 
 vsel_weak sel_weak_drive 0 pwl(0 0 5n {vdd} 9.5u {vdd} 9.505u 0)
 rsel_weak sel_weak_drive sel_weak 1k

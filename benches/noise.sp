@@ -4,7 +4,10 @@ noise: read noise estimate at the photodiode from .noise in each phase with samp
 .include spice/column.sp
 
 * Each phase is a static operating point. In phi2 the virtual ground has no
-* DC path but the open switches, so the estimate takes its operating point there.
+* DC path, so 1 GOhm from vg to out holds the output near vcm. Its corner lies
+* two decades below the lowest frequency of the estimate.
+.option rshunt=1e12
+rhold xcolumn.xcds.vg out 1g
 .param p1=1 p1e=1 p2=0 pc=1 pd_level={vdd-0.3}
 .param cin=1p cf=0.5p
 
@@ -42,18 +45,19 @@ cadc out 0 2p
 btemperature kelvin 0 v={temper+273.15}
 
 * charge on the virtual ground referred to the output after transfer
-bsample1 sample1 0 v={cin/cf*(v(xcolumn.xcds.x)-v(xcolumn.xcds.vg))+(v(xcolumn.xcds.y)-v(xcolumn.xcds.vg))}
-bsample2 sample2 0 v={cin/cf*(v(xcolumn.xcds.x)-v(xcolumn.xcds.vg))}
+bsample1 sample1 0 v={cin/cf*(v(xcolumn.xcds.xnetwork.x)-v(xcolumn.xcds.vg))+(v(xcolumn.xcds.xnetwork.y)-v(xcolumn.xcds.vg))}
+bsample2 sample2 0 v={cin/cf*(v(xcolumn.xcds.xnetwork.x)-v(xcolumn.xcds.vg))}
 
 .control
-save v(out) v(col) v(pd) i(vpd) v(kelvin)
 
 * PHASE 1, sampling the signal level
 op
-set kt = "$&(1.380649e-23*v(kelvin))"
+let kt = 1.380649e-23*v(kelvin)
+set kt = "$&kt"
 ac lin 1 1k 1k
-set cpd_total = "$&(mag(i(vpd))/(2*pi*1e3))"
-noise v(sample1) vpd dec 20 10k 10g 1
+let cpd_total = mag(i(vpd))/(2*pi*1e3)
+set cpd_total = "$&cpd_total"
+noise v(sample1) vpd dec 10 10k 10g 1
 set noise1 = "$&onoise_total"
 
 * PHASE 2, column plate still on the column
@@ -62,16 +66,17 @@ alterparam p1e=0
 alterparam p2=1
 reset
 op
-ac lin 1 1k 1k
-set gain = "$&(mag(v(out)/v(pd)))"
-noise v(sample2) vpd dec 20 10k 10g 1
+ac lin 1 100k 100k
+let gain = mag(v(out)/v(pd))
+set gain = "$&gain"
+noise v(sample2) vpd dec 10 10k 10g 1
 set noise2 = "$&onoise_total"
 
 * PHASE 2 AFTER THE FREEZE, output to the ADC
 alterparam pc=0
 reset
 op
-noise v(out) vpd dec 20 10k 10g 1
+noise v(out) vpd dec 10 10k 10g 1
 set noise3 = "$&onoise_total"
 
 * TERMS AT THE PHOTODIODE
@@ -79,16 +84,23 @@ setplot const
 let sample1 = $noise1/$gain
 let freeze = $noise2/$gain
 let hold = $noise3/$gain
+* charge frozen on vg when phi1e opens, Cin + Cf + 0.1 pF of stray, over Cf
 let ktc = sqrt($kt*1.6e-12)/0.5e-12/$gain
 let total = sqrt(sample1^2 + freeze^2 + hold^2 + ktc^2)
-let reset_noise = sqrt($kt/$cpd_total)
+let reset_noise = 1e6*sqrt($kt/$cpd_total)
+let capacitance = 1e15*$cpd_total
+let sample1 = 1e6*sample1
+let freeze = 1e6*freeze
+let hold = 1e6*hold
+let ktc = 1e6*ktc
+let total = 1e6*total
 echo "pixel_gain_to_output = $gain"
-echo "noise_sample1_uv = $&(1e6*sample1)"
-echo "noise_freeze_uv = $&(1e6*freeze)"
-echo "noise_hold_uv = $&(1e6*hold)"
-echo "noise_ktc_vg_uv = $&(1e6*ktc)"
-echo "pd_capacitance_ff = $&(1e15*$cpd_total)"
-echo "read_noise_uv = $&(1e6*total)"
-echo "pd_reset_noise_uv = $&(1e6*reset_noise)"
+echo "noise_sample1_uv = $&sample1"
+echo "noise_freeze_uv = $&freeze"
+echo "noise_hold_uv = $&hold"
+echo "noise_ktc_vg_uv = $&ktc"
+echo "pd_capacitance_ff = $&capacitance"
+echo "read_noise_uv = $&total"
+echo "pd_reset_noise_uv = $&reset_noise"
 .endc
 .end

@@ -54,7 +54,7 @@ proc trim::measure {code} {
     ngspice::send "alterparam code=$code"
     ngspice::send "reset"
     set reply [ngspice::send "tran 5n $stop_time"]
-    if {[lsearch -glob $reply "*rror*"] >= 0 || [lsearch -glob $reply "*too small*"] >= 0} {
+    if {[lsearch -regexp $reply {^Error|simulation\(s\) aborted|[Tt]imestep too small}] >= 0} {
         return {}
     }
     ngspice::send "meas tran trim_out find v(out) at=$sample_time"

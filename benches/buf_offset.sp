@@ -1,0 +1,53 @@
+buf_offset: adc_driver offset across the input range at mid code
+
+.include spice/adc_driver.sp
+
+xdut vdd vss vddd in out vcm ib ibt t0 t1 t2 t3 t4 adc_driver
+vdd vdd 0 {vdd}
+vss vss 0 0
+vddd vddd 0 {vddd}
+ibias vdd ib 4u
+ibtrim vdd ibt 1u
+vvcm vcm_src 0 1.2
+rvcm vcm_src vcm 1k
+cadc out vss 2p
+
+* mid code 16
+vt0 t0s 0 0
+vt1 t1s 0 0
+vt2 t2s 0 0
+vt3 t3s 0 0
+vt4 t4s 0 {vddd}
+rt0 t0s t0 1k
+rt1 t1s t1 1k
+rt2 t2s t2 1k
+rt3 t3s t3 1k
+rt4 t4s t4 1k
+
+* input staircase 0.5 to 2.5 V, 3 us a level
+vin vin 0 pwl(0 0.5 3u 0.5 3.01u 1.0 6u 1.0 6.01u 1.5 9u 1.5 9.01u 2.0 12u 2.0 12.01u 2.5 15u 2.5)
+rsrc vin in 1k
+
+.control
+set noaskquit
+save out in
+tran 5n 15u 0 5n
+
+let offset_mv = (v(out) - v(in)) * 1000
+meas tran offset_05 find offset_mv at = 2.95u
+meas tran offset_10 find offset_mv at = 5.95u
+meas tran offset_15 find offset_mv at = 8.95u
+meas tran offset_20 find offset_mv at = 11.95u
+meas tran offset_25 find offset_mv at = 14.95u
+let offsets = vector(5)
+let offsets[0] = offset_05
+let offsets[1] = offset_10
+let offsets[2] = offset_15
+let offsets[3] = offset_20
+let offsets[4] = offset_25
+print offsets
+let change_mv = vecmax(offsets) - vecmin(offsets)
+echo "offset_mv = $&offset_15"
+echo "change_mv = $&change_mv"
+.endc
+.end

@@ -1,0 +1,87 @@
+buf_settle: adc_driver settling for a full-scale step into the ADC input
+
+.include spice/adc_driver.sp
+
+xdut vdd vss vddd in out vcm ib ibt t0 t1 t2 t3 t4 adc_driver
+vdd vdd 0 {vdd}
+vss vss 0 0
+vddd vddd 0 {vddd}
+ibias vdd ib 4u
+ibtrim vdd ibt 1u
+vvcm vcm_src 0 1.2
+rvcm vcm_src vcm 1k
+cadc out vss 2p
+
+* mid code 16
+vt0 t0s 0 0
+vt1 t1s 0 0
+vt2 t2s 0 0
+vt3 t3s 0 0
+vt4 t4s 0 {vddd}
+rt0 t0s t0 1k
+rt1 t1s t1 1k
+rt2 t2s t2 1k
+rt3 t3s t3 1k
+rt4 t4s t4 1k
+
+vin vin 0 pwl(0 0.5 1u 0.5 1.01u 2.5 4u 2.5 4.01u 0.5 7u 0.5)
+rsrc vin in 1k
+
+.control
+set noaskquit
+save out in vdd#branch @n.xdut.xbuf.xmn1.nsg13_hv_nmos[ids] @n.xdut.xbuf.xmn2.nsg13_hv_nmos[ids] @n.xdut.xbuf.xmp1.nsg13_hv_pmos[ids] @n.xdut.xbuf.xmp2.nsg13_hv_pmos[ids]
+tran 2n 7u 0 2n
+
+* BANDS
+meas tran high_final find v(out) at = 3.95u
+meas tran low_final find v(out) at = 6.95u
+let band = 0.001 * 2
+let rise_error = abs(v(out) - high_final) - band
+let fall_error = abs(v(out) - low_final) - band
+let rise_done = 0
+let fall_done = 0
+meas tran rise_done when rise_error = 0 cross = last from = 1u to = 3.95u
+meas tran fall_done when fall_error = 0 cross = last from = 4u to = 6.95u
+
+* IDLE SUPPLY
+meas tran supply_mean avg i(vdd) from = 3u to = 3.9u
+let supply_ua = -supply_mean * 1e6
+
+* MAIN TAILS AT MID-STEP
+let tail_n = @n.xdut.xbuf.xmn1.nsg13_hv_nmos[ids] + @n.xdut.xbuf.xmn2.nsg13_hv_nmos[ids]
+let tail_p = abs(@n.xdut.xbuf.xmp1.nsg13_hv_pmos[ids] + @n.xdut.xbuf.xmp2.nsg13_hv_pmos[ids])
+meas tran mid_rise when v(out) = 1.5 rise = 1
+meas tran mid_fall when v(out) = 1.5 fall = 1
+meas tran tail_n_rise find tail_n at = mid_rise
+meas tran tail_p_rise find tail_p at = mid_rise
+meas tran tail_n_fall find tail_n at = mid_fall
+meas tran tail_p_fall find tail_p at = mid_fall
+
+* A band never entered leaves its time at zero, so it is reported as the whole window.
+if rise_done < 1.01u
+  let rise_done = 7u
+end
+if fall_done < 4.01u
+  let fall_done = 10u
+end
+let rise_us = (rise_done - 1u) * 1e6
+let fall_us = (fall_done - 4u) * 1e6
+let settle_us = rise_us
+if fall_us > rise_us
+  let settle_us = fall_us
+end
+let tail_n_mid_ua = tail_n_rise * 1e6
+let tail_p_mid_ua = tail_p_rise * 1e6
+let tail_n_fall_ua = tail_n_fall * 1e6
+let tail_p_fall_ua = tail_p_fall * 1e6
+let offset_high_mv = (high_final - 2.5) * 1000
+echo "rise_us = $&rise_us"
+echo "fall_us = $&fall_us"
+echo "settle_us = $&settle_us"
+echo "supply_ua = $&supply_ua"
+echo "tail_n_mid_ua = $&tail_n_mid_ua"
+echo "tail_p_mid_ua = $&tail_p_mid_ua"
+echo "tail_n_fall_ua = $&tail_n_fall_ua"
+echo "tail_p_fall_ua = $&tail_p_fall_ua"
+.endc
+.end

@@ -1,0 +1,69 @@
+cds_ota open-loop gain over the output range
+.param vdd=3.3
+
+* BIAS AND SUPPLY
+vdd vdd 0 {vdd}
+ibias vdd ib 5u
+vcm vcm 0 1.2
+
+* DEVICE UNDER TEST
+xdut vdd 0 inp inn out ib cds_ota
+vin inp vcm dc 0 ac 1
+
+* DC SERVO
+* The servo holds out at the target and leaves inn at AC ground from well below 1 Hz.
+vtarget target 0 1.2
+eservo servo vcm out target 1
+rservo servo inn 1g
+cservo inn vcm 1
+
+* LOAD
+cseries out 0 0.33p
+cbuffer out 0 0.2p
+
+.control
+let levels = vector(5)
+let levels[0] = 0.5
+let levels[1] = 1.0
+let levels[2] = 1.5
+let levels[3] = 2.0
+let levels[4] = 2.5
+let gain_min = 1000
+let headroom_min = 10
+let supply_ua = 0
+let index = 0
+while index < 5
+  alter vtarget dc = levels[index]
+  op
+  let vout = v(out)
+  if index = 2
+    let supply_ua = -i(vdd) * 1e6
+  end
+  let room = vector(4)
+  let room[0] = @n.xdut.xmsr1.nsg13_hv_nmos[vds] - @n.xdut.xmsr1.nsg13_hv_nmos[vdss]
+  let room[1] = @n.xdut.xmnc2.nsg13_hv_nmos[vds] - @n.xdut.xmnc2.nsg13_hv_nmos[vdss]
+  let room[2] = @n.xdut.xmpc2.nsg13_hv_pmos[vds] - @n.xdut.xmpc2.nsg13_hv_pmos[vdss]
+  let room[3] = @n.xdut.xmur1.nsg13_hv_pmos[vds] - @n.xdut.xmur1.nsg13_hv_pmos[vdss]
+  let room_mv = room * 1000
+  print vout room_mv
+  if index = 0 | index = 4
+    if vecmin(room) < headroom_min
+      let headroom_min = vecmin(room)
+    end
+  end
+  ac dec 10 1 1g
+  let gain = db(v(out)/(v(inp) - v(inn)))
+  let gain_dc = gain[0]
+  print gain_dc
+  if gain_dc < gain_min
+    let gain_min = gain_dc
+  end
+  destroy
+  let index = index + 1
+end
+let headroom_mv = headroom_min * 1000
+echo "gain_db = $&gain_min"
+echo "headroom_min_mv = $&headroom_mv"
+echo "supply_ua = $&supply_ua"
+.endc
+.end
