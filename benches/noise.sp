@@ -42,6 +42,15 @@ xcolumn vdd 0 vddd col vcm vref phi1 phi1e phi2 phic 0 0 0 0 vddd out column
 ccolumn col 0 2p
 cadc out 0 2p
 
+* BUFFER ALONE
+* A second adc_driver, fed from a quiet source at the phi2 output level and
+* biased from bench currents, separates the buffer's own sampled noise.
+xbuffer vdd 0 vddd buffer_in buffer_out vcm buffer_bias buffer_trim 0 0 0 0 vddd adc_driver
+vbuffer_in buffer_in 0 1.2 ac 1
+ibuffer_bias vdd buffer_bias 4u
+ibuffer_trim vdd buffer_trim 1u
+cbuffer_load buffer_out 0 2p
+
 btemperature kelvin 0 v={temper+273.15}
 
 * charge on the virtual ground referred to the output after transfer
@@ -78,6 +87,8 @@ reset
 op
 noise v(out) vpd dec 10 10k 10g 1
 set noise3 = "$&onoise_total"
+noise v(buffer_out) vbuffer_in dec 10 10k 10g 1
+set noise_buffer = "$&onoise_total"
 
 * TERMS AT THE PHOTODIODE
 setplot const
@@ -87,6 +98,9 @@ let hold = $noise3/$gain
 * charge frozen on vg when phi1e opens, Cin + Cf + 0.1 pF of stray, over Cf
 let ktc = sqrt($kt*1.6e-12)/0.5e-12/$gain
 let total = sqrt(sample1^2 + freeze^2 + hold^2 + ktc^2)
+* buffer term against 2kT gamma / Cc with gamma 2/3 and Cc 2 pF, as a noise factor
+let buffer = $noise_buffer/$gain
+let buffer_factor = $noise_buffer^2/(2*$kt*(2/3)/2e-12)
 let reset_noise = 1e6*sqrt($kt/$cpd_total)
 let capacitance = 1e15*$cpd_total
 let sample1 = 1e6*sample1
@@ -94,11 +108,14 @@ let freeze = 1e6*freeze
 let hold = 1e6*hold
 let ktc = 1e6*ktc
 let total = 1e6*total
+let buffer = 1e6*buffer
 echo "pixel_gain_to_output = $gain"
 echo "noise_sample1_uv = $&sample1"
 echo "noise_freeze_uv = $&freeze"
 echo "noise_hold_uv = $&hold"
 echo "noise_ktc_vg_uv = $&ktc"
+echo "noise_buffer_uv = $&buffer"
+echo "buffer_noise_factor = $&buffer_factor"
 echo "pd_capacitance_ff = $&capacitance"
 echo "read_noise_uv = $&total"
 echo "pd_reset_noise_uv = $&reset_noise"
