@@ -9,7 +9,6 @@ source [file join $root trim backend_ngspice.tcl]
 set spiceinit [open [file join $dir .spiceinit] w]
 puts $spiceinit "set num_threads=1"
 puts $spiceinit "set ng_nomodcheck"
-puts $spiceinit "set numdgt=10"
 foreach model {psp103 psp103_nqs r3_cmc mosvar} {
     puts $spiceinit "osdi $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi"
 }

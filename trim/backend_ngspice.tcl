@@ -57,10 +57,9 @@ proc trim::measure {code} {
     if {[lsearch -regexp $reply {^Error|simulation\(s\) aborted|[Tt]imestep too small}] >= 0} {
         return {}
     }
-    ngspice::send "meas tran trim_out find v(out) at=$sample_time"
-    set reply [ngspice::send {echo "trim_reading $&trim_out"}]
-    set line [lsearch -inline -glob $reply "trim_reading *"]
-    set value [lindex $line 1]
+    set reply [ngspice::send "meas tran trim_out find v(out) at=$sample_time"]
+    set line [lsearch -inline -regexp $reply {^trim_out\s*=}]
+    set value [string trim [lindex [split $line =] 1]]
     ngspice::send "destroy all"
     ngspice::send "unlet trim_out"
     return $value

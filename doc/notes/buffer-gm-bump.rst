@@ -8,4 +8,5 @@ source follows the common mode with body effect. Pairs sized for equal gm at
 the two ends of the range therefore left the middle low.
 
 We cut the NMOS main width by about 20 % against the PMOS and scaled both back
-to about 40 uS. The deviation is now 10.4 % at tt, 8.9 % slow and 11.3 % fast.
+to about 40 uS. The deviation is now 10.4 % at tt, 8.9 % slow and 11.3 % fast (signoff run of
+2026-12-24, schematic).

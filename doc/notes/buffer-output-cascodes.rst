@@ -7,7 +7,7 @@ the summing stage, while the output devices' vgs falls with the threshold at
 ff and 70 C, which squeezes the cascodes from both sides.
 
 Narrower output devices (higher overdrive) and wider cascodes raised the
-margin to 57 mV (buf_gain at fast, schematic). This is still below the
+margin to 57 mV (buf_gain at fast, signoff run of 2026-12-24, schematic). This is still below the
 0.15 V sizing target, and the ff, 70 C, 3.0 V crossing is not yet run. The
 remaining fix is cascode biases that track the output devices' vgs. The
 bottom mirror at a 0.3 V input had the same problem at 89 mV and was moved to

@@ -8,7 +8,8 @@ only about 67 near the edge of saturation, so the output resistance at the low
 end was too small.
 
 We lengthened the sinks to 20u/5u and the NMOS cascodes to 20u/2u. The least
-gain is now 77.1 dB at tt, 77.3 dB slow and 74.1 dB fast. A smaller triode
+gain is now 77.1 dB at tt, 77.3 dB slow and 74.1 dB fast (signoff run of
+2026-12-24, schematic). A smaller triode
 device in the NMOS cascode replica (1u/2u) was tried and gave 76.5 dB, because
 the extra cascode room left the sinks too little drain voltage, so the
 replica keeps 1u/3u. The 0.15 V headroom target is still missed at the fast

@@ -9,6 +9,7 @@ crossed over at 31 MHz, close to the folding-node pole.
 
 We added a 0.3 pF cap_cmim from the OTA output to ground inside cds_ota. The
 crossover with phic open fell to 18 MHz and its margin rose to 64.5 degrees at
-tt (64.8 slow, 64.4 fast), at a cost of 2 to 3 degrees in phi1. cds_loop now
+tt (64.8 slow, 64.4 fast, signoff run of 2026-12-24, schematic), at a cost of
+2 to 3 degrees in phi1. cds_loop now
 reports the least margin of the three states, and the phic-open margin is a
 row of its own.
