@@ -1,5 +1,3 @@
-# Trim bench: the production procedure against the whole column in ngspice.
-
 set root [pwd]
 set dir $::env(SIGNOFF_DIR)
 source [file join $root trim trim.tcl]

@@ -88,12 +88,11 @@ signoff/column.toml` of 2026-12-24 unless another run is named.
      - Seven dependent whole-column transients a sample over 20 samples
        could take most of the CI budget.
      - A trim step is one 8.05 us transient in one ngspice session a sample.
-     - In the CI run of 2026-12-24 (`make test` at 21:48 UTC), one trim step
-       took 7.1 to 11.1 s of wall time with the 20 samples sharing the
-       8 cores with other benches, one read (two rows, 22 us) took 18.3 s
-       of ngspice analysis time at tt (13.2 s on an idle machine, in the
-       `signoff sim` run of the same day), and the whole `make test` took
-       3 minutes 33 seconds.
+     - In the CI run of 2026-12-24 (`make test` at 21:56 UTC), one trim step
+       took 6.4 to 7.1 s of wall time with the 20 samples sharing the
+       8 cores with other benches, one read (two rows, 22 us) took 15.4 s
+       of ngspice analysis time at tt, and the whole `make test` took
+       2 minutes 42 seconds.
    * - R1
      - serious
      - A 10 us supply ramp couples enough charge into the beta multiplier

@@ -1,7 +1,6 @@
-# ngspice back-end of the trim procedure, one session for all steps of a part.
-#
-# Mismatch is drawn once when the deck loads and is kept across alterparam
-# and reset, so every step of a part sees the same devices.
+# Every step of a part runs in one ngspice session. Mismatch is drawn once
+# when the deck loads and is kept across alterparam and reset, so every step
+# sees the same devices.
 
 namespace eval trim::ngspice {
     variable channel {}

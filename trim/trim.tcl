@@ -1,8 +1,6 @@
-# Production offset trim of the column readout.
-#
-# A back-end provides trim::measure CODE (the ADC-input voltage in volts
-# with that code applied) and trim::store CODE. The same procedure runs
-# on the tester, against ngspice and against the model.
+# A back-end provides trim::measure CODE (the output in volts with that code
+# applied) and trim::store CODE, so the tester, ngspice and the model share
+# this procedure unchanged.
 
 namespace eval trim {
     variable target 1.5      ;# output with the pixel in reset and vref at 1.5 V

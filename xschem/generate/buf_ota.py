@@ -79,9 +79,6 @@ p('MBP2', 'vbp2', 'vbp2', 'vdd', 'vdd', P['bp2_w'], P['bp2_l'])
 # class-AB stacks
 p('MRP1', 'rp', 'rp', 'vdd', 'vdd', P['rop_w'], P['op_l'])
 p('MRP2', 'vpab', 'vpab', 'rp', 'vdd', P['rabp_w'], P['abp_l'])
-n('MRP3', 'vpab', 'ibias', 'vss', 'vss', *UN)   # placeholder replaced below
-devs.pop()
-# vpab stack fed by MFA (drain pab) -> tie
 n('MRN1', 'rn', 'rn', 'vss', 'vss', P['ron_w'], P['on_l'])
 n('MRN2', 'vnab', 'vnab', 'rn', 'vss', P['rabn_w'], P['abn_l'])
 
