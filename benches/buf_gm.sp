@@ -6,7 +6,10 @@ buf_gm: input-stage Gm of buf_ota across the input common mode
 xdut vdd vss inp out out ib trima trimb buf_ota
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias vdd ib 4u
+xbias vdd vss ib_load ib_cds ib ib_trim bias_gen
+xsink_load ib_load ib_load vss vss sg13_hv_nmos w=10u l=5u ng=1 m=1
+xsink_cds ib_cds ib_cds vss vss sg13_hv_nmos w=20u l=5u ng=1 m=1
+xsink_trim ib_trim ib_trim vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1
 rsrc vin inp 1k
 vin vin 0 1.5
 iprobe vss trimb dc 0 ac 1u

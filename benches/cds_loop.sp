@@ -1,12 +1,12 @@
 cds_amp loop gain in phi1, phi2 and phi2 with the column switch open
 .param vdd=3.3
 .include spice/cds_amp.sp
+.include spice/adc_driver.sp
 
-* SUPPLY AND BIAS
+* SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
-ibias_ota vdd ib_ota 5u
-ibias_load vdd ib_load 5u
-ibias_dummy vdd ib_dummy 5u
+vddd vddd 0 {vddd}
+xbias vdd 0 ib_load ib_ota ib_buf ib_trim bias_gen
 
 * REFERENCES
 vcm_source vcm_s 0 1.2
@@ -42,8 +42,13 @@ cinject inn inject 1
 vinject inject 0 dc 0 ac 1
 
 * The dummy OTA gives vg the input load that the open loop takes away from it.
+* Its own bias_gen keeps the real one's load unchanged.
 xdummy vdd 0 vcm vg dummy_out ib_dummy cds_ota
 cdummy dummy_out 0 0.2p
+xbias_dummy vdd 0 dummy_ib_load ib_dummy dummy_ib_buf dummy_ib_trim bias_gen
+xsink_load dummy_ib_load dummy_ib_load 0 0 sg13_hv_nmos w=10u l=5u ng=1 m=1
+xsink_buf dummy_ib_buf dummy_ib_buf 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
+xsink_trim dummy_ib_trim dummy_ib_trim 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 
 * DC SERVO
 * In phi2 nothing but Cf closes the loop, so a 1 GOhm servo sets the output level.
@@ -51,8 +56,9 @@ vtarget target 0 1.5
 eservo servo vcm out target 1
 rservo servo vg 1g
 
-* LOAD
-cbuffer out 0 0.2p
+* ADC DRIVER AT MID CODE AS THE LOAD
+xdriver vdd 0 vddd out adc_in vcm ib_buf ib_trim 0 0 0 0 vddd adc_driver
+cadc adc_in 0 2p
 
 .control
 let phase1 = vector(7) * 0
@@ -111,8 +117,7 @@ while index < 7
   let loop_phase = cph(loop) * 180 / pi
   meas ac fc when loop_db = 0 fall = 1
   meas ac phase_c find loop_phase at = fc
-  let phase_at = phase_c - 360 * floor((phase_c + 180) / 360)
-  let margin[index] = 180 + phase_at
+  let margin[index] = 180 + phase_c
   let crossover[index] = fc / 1e6
   destroy
   let index = index + 1

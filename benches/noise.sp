@@ -43,12 +43,13 @@ ccolumn col 0 2p
 cadc out 0 2p
 
 * BUFFER ALONE
-* A second adc_driver, fed from a quiet source at the phi2 output level and
-* biased from bench currents, separates the buffer's own sampled noise.
+* A second adc_driver with its own bias_gen, fed from a quiet source at the
+* phi2 output level, separates the buffer's own sampled noise.
 xbuffer vdd 0 vddd buffer_in buffer_out vcm buffer_bias buffer_trim 0 0 0 0 vddd adc_driver
 vbuffer_in buffer_in 0 1.2 ac 1
-ibuffer_bias vdd buffer_bias 4u
-ibuffer_trim vdd buffer_trim 1u
+xbuffer_bias vdd 0 buffer_ib_load buffer_ib_cds buffer_bias buffer_trim bias_gen
+xbuffer_sink_load buffer_ib_load buffer_ib_load 0 0 sg13_hv_nmos w=10u l=5u ng=1 m=1
+xbuffer_sink_cds buffer_ib_cds buffer_ib_cds 0 0 sg13_hv_nmos w=20u l=5u ng=1 m=1
 cbuffer_load buffer_out 0 2p
 
 btemperature kelvin 0 v={temper+273.15}

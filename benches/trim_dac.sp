@@ -6,8 +6,9 @@ xdut vdd vss vddd in out vcm ib ibt t0 t1 t2 t3 t4 adc_driver
 vdd vdd 0 {vdd}
 vss vss 0 0
 vddd vddd 0 {vddd}
-ibias vdd ib 4u
-ibtrim vdd ibt 1u
+xbias vdd vss ib_load ib_cds ib ibt bias_gen
+xsink_load ib_load ib_load vss vss sg13_hv_nmos w=10u l=5u ng=1 m=1
+xsink_cds ib_cds ib_cds vss vss sg13_hv_nmos w=20u l=5u ng=1 m=1
 vvcm vcm_src 0 1.2
 rvcm vcm_src vcm 1k
 cadc out vss 2p

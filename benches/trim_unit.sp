@@ -4,7 +4,10 @@ trim DAC transfer and unit current
 vsup vdd 0 {vdd}
 vvcm vcm_src 0 dc 1.2 pulse(1.2 1.212 2u 5n 5n 1 2)
 rvcm vcm_src vcm 1k
-iib vdd ibtrim 1u
+xbias vdd 0 ib_load ib_cds ib_buf ibtrim bias_gen
+xsink_load ib_load ib_load 0 0 sg13_hv_nmos w=10u l=5u ng=1 m=1
+xsink_cds ib_cds ib_cds 0 0 sg13_hv_nmos w=20u l=5u ng=1 m=1
+xsink_buf ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 
 * OUTPUTS HELD AT THE FOLDING NODE LEVEL
 vouta outa 0 0.45
