@@ -3,7 +3,7 @@ CELLS    := pixel3t col_load cds_ota buf_ota trim_dac level_shift bias_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
 
-.PHONY: all netlists schematics read test clean
+.PHONY: all netlists schematics read crossings test clean
 
 all: netlists
 
@@ -24,6 +24,10 @@ schematics:
 
 read: netlists
 	signoff sim $(CONFIG) read --corner tt
+
+# the shortest bench of each block at the crossings of the specification's ranges, outside CI
+crossings: netlists
+	signoff run crossings/column.toml
 
 # every configuration in signoff/, then the open items; only PASS or OPEN goes on
 test: netlists
