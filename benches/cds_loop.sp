@@ -31,7 +31,7 @@ rrst rst_s rst_n 1k
 * PIXEL AND COLUMN LINE
 xpixel vdd 0 rst_n sel pd col pixel3t
 cpd pd 0 10f
-xload 0 col ib_load col_load
+xload 0 col ib_load vdd vcm phi2 col_load
 ccol col 0 2p
 
 * AMPLIFIER WITH THE LOOP OPEN AT INN

@@ -2,7 +2,7 @@
 * Every source reaches the column through 1 kOhm with 5 ns edges.
 
 .param code=16 vcm_level=1.2
-.param edge=5n row=10u
+.param edge=5n row=10u cline=2p
 
 * With every clock low the switched-capacitor nodes have no DC path, so a
 * 1 TOhm shunt on each node gives the operating point one.
@@ -42,5 +42,5 @@ rtrim4 trim4_drive trim4 1k
 
 * COLUMN AND LOADS
 xcolumn vdd 0 vddd col vcm vref phi1 phi1e phi2 phic trim0 trim1 trim2 trim3 trim4 out column
-ccolumn col 0 2p
+ccolumn col 0 {cline}
 cadc out 0 2p

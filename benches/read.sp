@@ -28,7 +28,7 @@ vrst_mid rst_mid_drive 0 pwl(0 {vdd} 0.1u {vdd} 0.105u 0 0.6u 0 0.605u {vdd} 14.
 rrst_mid rst_mid_drive rst_mid 1k
 
 .control
-save v(col) v(out) i(vsupply) i(vsupplyd)
+save v(col) v(out) i(vsupply) i(vsupplyd) @n.xcolumn.xload.xm8.nsg13_hv_nmos[ids]
 tran 5n 22u
 rusage time
 
@@ -41,6 +41,10 @@ meas tran rst_mid find v(col) at=15.7u
 meas tran out_mid find v(out) at=20u
 meas tran idd avg i(vsupply) from=12u to=22u
 meas tran iddd avg i(vsupplyd) from=12u to=22u
+
+* eclipse clamp current while the reset level is sampled
+meas tran clamp_dark find @n.xcolumn.xload.xm8.nsg13_hv_nmos[ids] at=5.7u
+meas tran clamp_mid find @n.xcolumn.xload.xm8.nsg13_hv_nmos[ids] at=15.7u
 
 let ideal_dark = 2.5 - 2*(rst_dark - sig_dark)
 let ideal_mid = 2.5 - 2*(rst_mid - sig_mid)
@@ -59,5 +63,10 @@ echo "error_dark_mv = $&err_dark"
 echo "error_mid_mv = $&err_mid"
 echo "error_mv = $&err"
 echo "supply_ua = $&supply"
+let clamp = 1e9*abs(clamp_dark)
+if 1e9*abs(clamp_mid) > clamp
+  let clamp = 1e9*abs(clamp_mid)
+end
+echo "clamp_na = $&clamp"
 .endc
 .end
