@@ -11,8 +11,8 @@ production, and a beta-multiplier bias feeds every block. Supply is 3.0 to
 ```
              vdd                                  vcm    vref          trim[4:0] (vddd)
               |                                    |       |                 |
- pd --[pixel3t]-- col --+--[col_load]              |       |          [level_shift x5]
-                        |                          |       |                 |
+ pd --[pixel3t]-- col --+--[col_load: sink,        |       |          [level_shift x5]
+                        |   eclipse clamp]         |       |                 |
                         +--phic--Cin (2 Cu)--vg--[cds_ota]-+--[buf_ota]--+-- out --> ADC 2 pF
                                              |        |    |      ^  |   |
                                              +--Cf (Cu)----+ [trim_dac]  +---+
@@ -26,6 +26,14 @@ the main width take the excess tail current when both types conduct, so the
 input Gm stays near 40 uS from 0.3 to 2.7 V. The trim current is injected
 into the summing stage, and its unit is vcm across an rppd string, so the
 step tracks the bias over the corners.
+
+A 3T pixel under sunlight collapses again within nanoseconds of its reset,
+so its reset level would read as low as its signal level and the pixel would
+read dark. col_load therefore carries an eclipse clamp. In phi2 an NMOS
+follower holds the column at about vcm, so a collapsed reset level reads
+1.2 V above a saturated signal and the output goes to full scale. A normal
+reset level stays more than 0.6 V above the clamp and draws no current from
+it.
 
 ## Results
 
