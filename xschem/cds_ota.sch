@@ -5,224 +5,211 @@ V {}
 S {}
 E {}
 T {Typed out by xschem/generate/cds_ota.py. Edit the script, not this file.} -300 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MR1 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MR1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {5 uA in, two units} 240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 0 0 0 {name=MR2 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5 uA in, two units, W/L 20 for a low vdsat} 240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 0 0 0 {name=MR2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 1 {name=l5 lab=ibias}
 C {lab_pin.sym} 440 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 480 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 480 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MB1 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=pbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MBP1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=pbias_low}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 740 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 0 0 0 {name=MB2 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 1 {name=l13 lab=pbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 0 0 0 {name=MBP2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 1 {name=l13 lab=pbias_low}
 C {lab_pin.sym} 960 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 1000 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1000 0 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 0 0 0 {name=MD1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 -30 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=pbias}
-C {lab_pin.sym} 1260 30 0 1 {name=l19 lab=pbias}
-C {lab_pin.sym} 1260 0 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MD2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 0 0 0 {name=MBC l=3u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 -30 0 1 {name=l17 lab=pbias}
+C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=vcn}
+C {lab_pin.sym} 1260 30 0 1 {name=l19 lab=pbias_low}
+C {lab_pin.sym} 1260 0 0 1 {name=l20 lab=vss}
+T {holds MBP at the sink vds, so the tail tracks the sinks} 1280 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MD1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=pbias}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 0 0 0 {name=MB3 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 0 0 0 {name=MD2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1740 0 0 0 {name=l26 lab=pbias}
-C {lab_pin.sym} 1780 30 0 1 {name=l27 lab=vcn}
+C {lab_pin.sym} 1780 30 0 1 {name=l27 lab=pbias}
 C {lab_pin.sym} 1780 0 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 0 0 0 {name=MCN l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 -30 0 1 {name=l29 lab=vcn}
-C {lab_pin.sym} 2000 0 0 0 {name=l30 lab=vcn}
-C {lab_pin.sym} 2040 30 0 1 {name=l31 lab=vcn_low}
-C {lab_pin.sym} 2040 0 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 220 0 0 {name=MTN l=3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 190 0 1 {name=l33 lab=vcn_low}
-C {lab_pin.sym} 180 220 0 0 {name=l34 lab=vcn}
-C {lab_pin.sym} 220 250 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 220 220 0 1 {name=l36 lab=vss}
-T {triode, sets sink vds} 240 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 220 0 0 {name=MB4 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 190 0 1 {name=l37 lab=vcp}
-C {lab_pin.sym} 440 220 0 0 {name=l38 lab=ibias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 0 0 0 {name=MB3 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2040 -30 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 2000 0 0 0 {name=l30 lab=pbias}
+C {lab_pin.sym} 2040 30 0 1 {name=l31 lab=vcn}
+C {lab_pin.sym} 2040 0 0 1 {name=l32 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 220 0 0 {name=MCN l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 190 0 1 {name=l33 lab=vcn}
+C {lab_pin.sym} 180 220 0 0 {name=l34 lab=vcn_low}
+C {lab_pin.sym} 220 250 0 1 {name=l35 lab=vcn_low}
+C {lab_pin.sym} 220 220 0 1 {name=l36 lab=vcn}
+T {PMOS diode, its vgs less the cascode vgs keeps fold near 0.25 V at every corner} 240 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 220 0 0 {name=MTN l=3u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 190 0 1 {name=l37 lab=vcn_low}
+C {lab_pin.sym} 440 220 0 0 {name=l38 lab=vcn}
 C {lab_pin.sym} 480 250 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 480 220 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 220 0 0 {name=MCP l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 190 0 1 {name=l41 lab=vcp_high}
-C {lab_pin.sym} 700 220 0 0 {name=l42 lab=vcp}
-C {lab_pin.sym} 740 250 0 1 {name=l43 lab=vcp}
-C {lab_pin.sym} 740 220 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 220 0 0 {name=MTP l=1.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 190 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 960 220 0 0 {name=l46 lab=vcp}
-C {lab_pin.sym} 1000 250 0 1 {name=l47 lab=vcp_high}
-C {lab_pin.sym} 1000 220 0 1 {name=l48 lab=vdd}
-T {triode, sets top vds} 1020 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 220 0 0 {name=MT1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {triode, sets sink vds} 500 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 220 0 0 {name=MB4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 190 0 1 {name=l41 lab=vcp}
+C {lab_pin.sym} 700 220 0 0 {name=l42 lab=ibias}
+C {lab_pin.sym} 740 250 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 740 220 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 220 0 0 {name=MCP l=1u w=120u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 190 0 1 {name=l45 lab=vcp_high}
+C {lab_pin.sym} 960 220 0 0 {name=l46 lab=vcp_high}
+C {lab_pin.sym} 1000 250 0 1 {name=l47 lab=vcp}
+C {lab_pin.sym} 1000 220 0 1 {name=l48 lab=vss}
+T {NMOS diode, the same for the top} 1020 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 220 0 0 {name=MTP l=3u w=28u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 190 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 1220 220 0 0 {name=l50 lab=pbias}
-C {lab_pin.sym} 1260 250 0 1 {name=l51 lab=tail}
+C {lab_pin.sym} 1220 220 0 0 {name=l50 lab=vcp}
+C {lab_pin.sym} 1260 250 0 1 {name=l51 lab=vcp_high}
 C {lab_pin.sym} 1260 220 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 220 0 0 {name=MT2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {triode, sets top vds} 1280 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 220 0 0 {name=MT1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 190 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1480 220 0 0 {name=l54 lab=pbias}
 C {lab_pin.sym} 1520 250 0 1 {name=l55 lab=tail}
 C {lab_pin.sym} 1520 220 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 220 0 0 {name=MT3 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail 17.5 uA, 1.25 uA left in each fold branch} 1540 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 220 0 0 {name=MT2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 190 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1740 220 0 0 {name=l58 lab=pbias}
 C {lab_pin.sym} 1780 250 0 1 {name=l59 lab=tail}
 C {lab_pin.sym} 1780 220 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 220 0 0 {name=MT4 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 220 0 0 {name=MT3 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2040 190 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 2000 220 0 0 {name=l62 lab=pbias}
 C {lab_pin.sym} 2040 250 0 1 {name=l63 lab=tail}
 C {lab_pin.sym} 2040 220 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 440 0 0 {name=MT5 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 440 0 0 {name=MT4 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 410 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 180 440 0 0 {name=l66 lab=pbias}
 C {lab_pin.sym} 220 470 0 1 {name=l67 lab=tail}
 C {lab_pin.sym} 220 440 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 440 0 0 {name=MT6 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 440 0 0 {name=MT5 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 410 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 440 440 0 0 {name=l70 lab=pbias}
 C {lab_pin.sym} 480 470 0 1 {name=l71 lab=tail}
 C {lab_pin.sym} 480 440 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 440 0 0 {name=MT7 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 440 0 0 {name=MT6 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 410 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 700 440 0 0 {name=l74 lab=pbias}
 C {lab_pin.sym} 740 470 0 1 {name=l75 lab=tail}
 C {lab_pin.sym} 740 440 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 440 0 0 {name=MT8 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 440 0 0 {name=MT7 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 410 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 960 440 0 0 {name=l78 lab=pbias}
 C {lab_pin.sym} 1000 470 0 1 {name=l79 lab=tail}
 C {lab_pin.sym} 1000 440 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 440 0 0 {name=MP1 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 440 0 0 {name=MP1 l=1u w=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 410 0 1 {name=l81 lab=tail}
 C {lab_pin.sym} 1220 440 0 0 {name=l82 lab=inp}
 C {lab_pin.sym} 1260 470 0 1 {name=l83 lab=fold_left}
 C {lab_pin.sym} 1260 440 0 1 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 440 0 0 {name=MP2 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak inversion for gm} 1280 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 440 0 0 {name=MP2 l=1u w=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 410 0 1 {name=l85 lab=tail}
 C {lab_pin.sym} 1480 440 0 0 {name=l86 lab=inn}
 C {lab_pin.sym} 1520 470 0 1 {name=l87 lab=fold_right}
 C {lab_pin.sym} 1520 440 0 1 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 440 0 0 {name=MSL1 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 440 0 0 {name=MSL1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 410 0 1 {name=l89 lab=fold_left}
 C {lab_pin.sym} 1740 440 0 0 {name=l90 lab=ibias}
 C {lab_pin.sym} 1780 470 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1780 440 0 1 {name=l92 lab=vss}
-T {sink units, L=5u for rout} 1800 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 440 0 0 {name=MSL2 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sink units, L=2u keeps the fold pole high} 1800 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 440 0 0 {name=MSL2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 410 0 1 {name=l93 lab=fold_left}
 C {lab_pin.sym} 2000 440 0 0 {name=l94 lab=ibias}
 C {lab_pin.sym} 2040 470 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 2040 440 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 0 {name=MSL3 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 0 {name=MSL3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 630 0 1 {name=l97 lab=fold_left}
 C {lab_pin.sym} 180 660 0 0 {name=l98 lab=ibias}
 C {lab_pin.sym} 220 690 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 220 660 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 660 0 0 {name=MSL4 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 660 0 0 {name=MSL4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 630 0 1 {name=l101 lab=fold_left}
 C {lab_pin.sym} 440 660 0 0 {name=l102 lab=ibias}
 C {lab_pin.sym} 480 690 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 480 660 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 660 0 0 {name=MSL5 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 630 0 1 {name=l105 lab=fold_left}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 660 0 0 {name=MSR1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 630 0 1 {name=l105 lab=fold_right}
 C {lab_pin.sym} 700 660 0 0 {name=l106 lab=ibias}
 C {lab_pin.sym} 740 690 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 740 660 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 660 0 0 {name=MSL6 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 630 0 1 {name=l109 lab=fold_left}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 660 0 0 {name=MSR2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 630 0 1 {name=l109 lab=fold_right}
 C {lab_pin.sym} 960 660 0 0 {name=l110 lab=ibias}
 C {lab_pin.sym} 1000 690 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1000 660 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 660 0 0 {name=MSR1 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 660 0 0 {name=MSR3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 630 0 1 {name=l113 lab=fold_right}
 C {lab_pin.sym} 1220 660 0 0 {name=l114 lab=ibias}
 C {lab_pin.sym} 1260 690 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1260 660 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 660 0 0 {name=MSR2 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 660 0 0 {name=MSR4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 630 0 1 {name=l117 lab=fold_right}
 C {lab_pin.sym} 1480 660 0 0 {name=l118 lab=ibias}
 C {lab_pin.sym} 1520 690 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1520 660 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 660 0 0 {name=MSR3 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 630 0 1 {name=l121 lab=fold_right}
-C {lab_pin.sym} 1740 660 0 0 {name=l122 lab=ibias}
-C {lab_pin.sym} 1780 690 0 1 {name=l123 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 660 0 0 {name=MNC1 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 630 0 1 {name=l121 lab=mirror}
+C {lab_pin.sym} 1740 660 0 0 {name=l122 lab=vcn}
+C {lab_pin.sym} 1780 690 0 1 {name=l123 lab=fold_left}
 C {lab_pin.sym} 1780 660 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 660 0 0 {name=MSR4 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 630 0 1 {name=l125 lab=fold_right}
-C {lab_pin.sym} 2000 660 0 0 {name=l126 lab=ibias}
-C {lab_pin.sym} 2040 690 0 1 {name=l127 lab=vss}
+T {low fold current keeps impact ionisation small at 2.5 V out} 1800 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 660 0 0 {name=MNC2 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2040 630 0 1 {name=l125 lab=out}
+C {lab_pin.sym} 2000 660 0 0 {name=l126 lab=vcn}
+C {lab_pin.sym} 2040 690 0 1 {name=l127 lab=fold_right}
 C {lab_pin.sym} 2040 660 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 880 0 0 {name=MSR5 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 850 0 1 {name=l129 lab=fold_right}
-C {lab_pin.sym} 180 880 0 0 {name=l130 lab=ibias}
-C {lab_pin.sym} 220 910 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 220 880 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 880 0 0 {name=MSR6 l=5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 850 0 1 {name=l133 lab=fold_right}
-C {lab_pin.sym} 440 880 0 0 {name=l134 lab=ibias}
-C {lab_pin.sym} 480 910 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 480 880 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 880 0 0 {name=MNC1 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 850 0 1 {name=l137 lab=mirror}
-C {lab_pin.sym} 700 880 0 0 {name=l138 lab=vcn}
-C {lab_pin.sym} 740 910 0 1 {name=l139 lab=fold_left}
-C {lab_pin.sym} 740 880 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 880 0 0 {name=MNC2 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 850 0 1 {name=l141 lab=out}
-C {lab_pin.sym} 960 880 0 0 {name=l142 lab=vcn}
-C {lab_pin.sym} 1000 910 0 1 {name=l143 lab=fold_right}
-C {lab_pin.sym} 1000 880 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 880 0 0 {name=MPC1 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 850 0 1 {name=l145 lab=top_left}
-C {lab_pin.sym} 1220 880 0 0 {name=l146 lab=vcp}
-C {lab_pin.sym} 1260 910 0 1 {name=l147 lab=mirror}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 880 0 0 {name=MPC1 l=1u w=13u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 850 0 1 {name=l129 lab=top_left}
+C {lab_pin.sym} 180 880 0 0 {name=l130 lab=vcp}
+C {lab_pin.sym} 220 910 0 1 {name=l131 lab=mirror}
+C {lab_pin.sym} 220 880 0 1 {name=l132 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 880 0 0 {name=MPC2 l=1u w=13u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 850 0 1 {name=l133 lab=top_right}
+C {lab_pin.sym} 440 880 0 0 {name=l134 lab=vcp}
+C {lab_pin.sym} 480 910 0 1 {name=l135 lab=out}
+C {lab_pin.sym} 480 880 0 1 {name=l136 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 880 0 0 {name=MUL1 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 850 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 700 880 0 0 {name=l138 lab=mirror}
+C {lab_pin.sym} 740 910 0 1 {name=l139 lab=top_left}
+C {lab_pin.sym} 740 880 0 1 {name=l140 lab=vdd}
+T {short for the mirror pole} 760 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 880 0 0 {name=MUL2 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 850 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 960 880 0 0 {name=l142 lab=mirror}
+C {lab_pin.sym} 1000 910 0 1 {name=l143 lab=top_left}
+C {lab_pin.sym} 1000 880 0 1 {name=l144 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 880 0 0 {name=MUR1 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 850 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 1220 880 0 0 {name=l146 lab=mirror}
+C {lab_pin.sym} 1260 910 0 1 {name=l147 lab=top_right}
 C {lab_pin.sym} 1260 880 0 1 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 880 0 0 {name=MPC2 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 850 0 1 {name=l149 lab=top_right}
-C {lab_pin.sym} 1480 880 0 0 {name=l150 lab=vcp}
-C {lab_pin.sym} 1520 910 0 1 {name=l151 lab=out}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 880 0 0 {name=MUR2 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 850 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 1480 880 0 0 {name=l150 lab=mirror}
+C {lab_pin.sym} 1520 910 0 1 {name=l151 lab=top_right}
 C {lab_pin.sym} 1520 880 0 1 {name=l152 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 880 0 0 {name=MUL1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 850 0 1 {name=l153 lab=vdd}
-C {lab_pin.sym} 1740 880 0 0 {name=l154 lab=mirror}
-C {lab_pin.sym} 1780 910 0 1 {name=l155 lab=top_left}
-C {lab_pin.sym} 1780 880 0 1 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 880 0 0 {name=MUL2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2040 850 0 1 {name=l157 lab=vdd}
-C {lab_pin.sym} 2000 880 0 0 {name=l158 lab=mirror}
-C {lab_pin.sym} 2040 910 0 1 {name=l159 lab=top_left}
-C {lab_pin.sym} 2040 880 0 1 {name=l160 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1100 0 0 {name=MUR1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1070 0 1 {name=l161 lab=vdd}
-C {lab_pin.sym} 180 1100 0 0 {name=l162 lab=mirror}
-C {lab_pin.sym} 220 1130 0 1 {name=l163 lab=top_right}
-C {lab_pin.sym} 220 1100 0 1 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 1100 0 0 {name=MUR2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 1070 0 1 {name=l165 lab=vdd}
-C {lab_pin.sym} 440 1100 0 0 {name=l166 lab=mirror}
-C {lab_pin.sym} 480 1130 0 1 {name=l167 lab=top_right}
-C {lab_pin.sym} 480 1100 0 1 {name=l168 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 720 1100 0 0 {name=CC1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 720 1070 0 1 {name=l169 lab=out}
-C {lab_pin.sym} 720 1130 0 1 {name=l170 lab=vss}
-T {0.3 pF keeps 55 deg with phic open} 760 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1760 880 0 0 {name=CC1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 1760 850 0 1 {name=l153 lab=out}
+C {lab_pin.sym} 1760 910 0 1 {name=l154 lab=vss}
+T {2.4 pF keeps 60 deg with phic open} 1800 820 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -160 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -120 0 0 {name=p3 lab=inp}
