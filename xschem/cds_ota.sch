@@ -47,7 +47,7 @@ C {lab_pin.sym} 2040 -30 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 2000 0 0 0 {name=l30 lab=pbias}
 C {lab_pin.sym} 2040 30 0 1 {name=l31 lab=vcn}
 C {lab_pin.sym} 2040 0 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 220 0 0 {name=MCN l=5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 220 0 0 {name=MCN l=5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 190 0 1 {name=l33 lab=vcn}
 C {lab_pin.sym} 180 220 0 0 {name=l34 lab=vcn_low}
 C {lab_pin.sym} 220 250 0 1 {name=l35 lab=vcn_low}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 1520 190 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1480 220 0 0 {name=l54 lab=pbias}
 C {lab_pin.sym} 1520 250 0 1 {name=l55 lab=tail}
 C {lab_pin.sym} 1520 220 0 1 {name=l56 lab=vdd}
-T {tail 17.5 uA, 1.25 uA left in each fold branch} 1540 160 0 0 0.2 0.2 {}
+T {tail 15 uA, 2.5 uA left in each fold branch} 1540 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 220 0 0 {name=MT2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 190 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1740 220 0 0 {name=l58 lab=pbias}
@@ -107,109 +107,104 @@ C {lab_pin.sym} 740 410 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 700 440 0 0 {name=l74 lab=pbias}
 C {lab_pin.sym} 740 470 0 1 {name=l75 lab=tail}
 C {lab_pin.sym} 740 440 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 440 0 0 {name=MT7 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 410 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 960 440 0 0 {name=l78 lab=pbias}
-C {lab_pin.sym} 1000 470 0 1 {name=l79 lab=tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 440 0 0 {name=MP1 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 410 0 1 {name=l77 lab=tail}
+C {lab_pin.sym} 960 440 0 0 {name=l78 lab=inp}
+C {lab_pin.sym} 1000 470 0 1 {name=l79 lab=fold_left}
 C {lab_pin.sym} 1000 440 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 440 0 0 {name=MP1 l=1u w=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak inversion for gm} 1020 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 440 0 0 {name=MP2 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 410 0 1 {name=l81 lab=tail}
-C {lab_pin.sym} 1220 440 0 0 {name=l82 lab=inp}
-C {lab_pin.sym} 1260 470 0 1 {name=l83 lab=fold_left}
+C {lab_pin.sym} 1220 440 0 0 {name=l82 lab=inn}
+C {lab_pin.sym} 1260 470 0 1 {name=l83 lab=fold_right}
 C {lab_pin.sym} 1260 440 0 1 {name=l84 lab=vdd}
-T {weak inversion for gm} 1280 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 440 0 0 {name=MP2 l=1u w=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 410 0 1 {name=l85 lab=tail}
-C {lab_pin.sym} 1480 440 0 0 {name=l86 lab=inn}
-C {lab_pin.sym} 1520 470 0 1 {name=l87 lab=fold_right}
-C {lab_pin.sym} 1520 440 0 1 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 440 0 0 {name=MSL1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 440 0 0 {name=MSL1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 410 0 1 {name=l85 lab=fold_left}
+C {lab_pin.sym} 1480 440 0 0 {name=l86 lab=ibias}
+C {lab_pin.sym} 1520 470 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 1520 440 0 1 {name=l88 lab=vss}
+T {sink units, L=2u keeps the fold pole high} 1540 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 440 0 0 {name=MSL2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 410 0 1 {name=l89 lab=fold_left}
 C {lab_pin.sym} 1740 440 0 0 {name=l90 lab=ibias}
 C {lab_pin.sym} 1780 470 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1780 440 0 1 {name=l92 lab=vss}
-T {sink units, L=2u keeps the fold pole high} 1800 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 440 0 0 {name=MSL2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 440 0 0 {name=MSL3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 410 0 1 {name=l93 lab=fold_left}
 C {lab_pin.sym} 2000 440 0 0 {name=l94 lab=ibias}
 C {lab_pin.sym} 2040 470 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 2040 440 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 0 {name=MSL3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 0 {name=MSL4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 630 0 1 {name=l97 lab=fold_left}
 C {lab_pin.sym} 180 660 0 0 {name=l98 lab=ibias}
 C {lab_pin.sym} 220 690 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 220 660 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 660 0 0 {name=MSL4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 630 0 1 {name=l101 lab=fold_left}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 660 0 0 {name=MSR1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 630 0 1 {name=l101 lab=fold_right}
 C {lab_pin.sym} 440 660 0 0 {name=l102 lab=ibias}
 C {lab_pin.sym} 480 690 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 480 660 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 660 0 0 {name=MSR1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 660 0 0 {name=MSR2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 630 0 1 {name=l105 lab=fold_right}
 C {lab_pin.sym} 700 660 0 0 {name=l106 lab=ibias}
 C {lab_pin.sym} 740 690 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 740 660 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 660 0 0 {name=MSR2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 660 0 0 {name=MSR3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 630 0 1 {name=l109 lab=fold_right}
 C {lab_pin.sym} 960 660 0 0 {name=l110 lab=ibias}
 C {lab_pin.sym} 1000 690 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1000 660 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 660 0 0 {name=MSR3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 660 0 0 {name=MSR4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 630 0 1 {name=l113 lab=fold_right}
 C {lab_pin.sym} 1220 660 0 0 {name=l114 lab=ibias}
 C {lab_pin.sym} 1260 690 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1260 660 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 660 0 0 {name=MSR4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 630 0 1 {name=l117 lab=fold_right}
-C {lab_pin.sym} 1480 660 0 0 {name=l118 lab=ibias}
-C {lab_pin.sym} 1520 690 0 1 {name=l119 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 660 0 0 {name=MNC1 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 630 0 1 {name=l117 lab=mirror}
+C {lab_pin.sym} 1480 660 0 0 {name=l118 lab=vcn}
+C {lab_pin.sym} 1520 690 0 1 {name=l119 lab=fold_left}
 C {lab_pin.sym} 1520 660 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 660 0 0 {name=MNC1 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 630 0 1 {name=l121 lab=mirror}
+T {fold current trades phi1 slew against impact ionisation at 2.5 V out} 1540 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 660 0 0 {name=MNC2 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 630 0 1 {name=l121 lab=out}
 C {lab_pin.sym} 1740 660 0 0 {name=l122 lab=vcn}
-C {lab_pin.sym} 1780 690 0 1 {name=l123 lab=fold_left}
+C {lab_pin.sym} 1780 690 0 1 {name=l123 lab=fold_right}
 C {lab_pin.sym} 1780 660 0 1 {name=l124 lab=vss}
-T {low fold current keeps impact ionisation small at 2.5 V out} 1800 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 660 0 0 {name=MNC2 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 630 0 1 {name=l125 lab=out}
-C {lab_pin.sym} 2000 660 0 0 {name=l126 lab=vcn}
-C {lab_pin.sym} 2040 690 0 1 {name=l127 lab=fold_right}
-C {lab_pin.sym} 2040 660 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 880 0 0 {name=MPC1 l=1u w=13u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 850 0 1 {name=l129 lab=top_left}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 660 0 0 {name=MPC1 l=1u w=26u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2040 630 0 1 {name=l125 lab=top_left}
+C {lab_pin.sym} 2000 660 0 0 {name=l126 lab=vcp}
+C {lab_pin.sym} 2040 690 0 1 {name=l127 lab=mirror}
+C {lab_pin.sym} 2040 660 0 1 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 880 0 0 {name=MPC2 l=1u w=26u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 850 0 1 {name=l129 lab=top_right}
 C {lab_pin.sym} 180 880 0 0 {name=l130 lab=vcp}
-C {lab_pin.sym} 220 910 0 1 {name=l131 lab=mirror}
+C {lab_pin.sym} 220 910 0 1 {name=l131 lab=out}
 C {lab_pin.sym} 220 880 0 1 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 880 0 0 {name=MPC2 l=1u w=13u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 850 0 1 {name=l133 lab=top_right}
-C {lab_pin.sym} 440 880 0 0 {name=l134 lab=vcp}
-C {lab_pin.sym} 480 910 0 1 {name=l135 lab=out}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 880 0 0 {name=MUL1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 850 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 440 880 0 0 {name=l134 lab=mirror}
+C {lab_pin.sym} 480 910 0 1 {name=l135 lab=top_left}
 C {lab_pin.sym} 480 880 0 1 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 880 0 0 {name=MUL1 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {short for the mirror pole} 500 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 880 0 0 {name=MUL2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 850 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 700 880 0 0 {name=l138 lab=mirror}
 C {lab_pin.sym} 740 910 0 1 {name=l139 lab=top_left}
 C {lab_pin.sym} 740 880 0 1 {name=l140 lab=vdd}
-T {short for the mirror pole} 760 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 880 0 0 {name=MUL2 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 880 0 0 {name=MUR1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 850 0 1 {name=l141 lab=vdd}
 C {lab_pin.sym} 960 880 0 0 {name=l142 lab=mirror}
-C {lab_pin.sym} 1000 910 0 1 {name=l143 lab=top_left}
+C {lab_pin.sym} 1000 910 0 1 {name=l143 lab=top_right}
 C {lab_pin.sym} 1000 880 0 1 {name=l144 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 880 0 0 {name=MUR1 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 880 0 0 {name=MUR2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 850 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 1220 880 0 0 {name=l146 lab=mirror}
 C {lab_pin.sym} 1260 910 0 1 {name=l147 lab=top_right}
 C {lab_pin.sym} 1260 880 0 1 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 880 0 0 {name=MUR2 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 850 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 1480 880 0 0 {name=l150 lab=mirror}
-C {lab_pin.sym} 1520 910 0 1 {name=l151 lab=top_right}
-C {lab_pin.sym} 1520 880 0 1 {name=l152 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1760 880 0 0 {name=CC1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {lab_pin.sym} 1760 850 0 1 {name=l153 lab=out}
-C {lab_pin.sym} 1760 910 0 1 {name=l154 lab=vss}
-T {2.4 pF keeps 60 deg with phic open} 1800 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 880 0 0 {name=CC1 model=cap_cmim w=31u l=31u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 850 0 1 {name=l149 lab=out}
+C {lab_pin.sym} 1500 910 0 1 {name=l150 lab=vss}
+T {1.4 pF keeps 60 deg in phi1 at fast} 1540 820 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -160 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -120 0 0 {name=p3 lab=inp}

@@ -4,10 +4,10 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schematic import write
 
-P = dict(nu_w="40u", nu_l="2u", pu_w="5u", pu_l="1u", top_w="6u", top_l="0.5u", in_w="60u", in_l="1u",
-         nc_w="80u", nc_l="3u", vcn_w="30u", vcn_l="5u", nt_w="8u", nt_l="3u", bc_w="40u", bc_l="3u",
-         pc_w="13u", pc_l="1u", vcp_w="120u", vcp_l="1u", pt_w="28u", pt_l="3u",
-         n_ref=2, n_pbias=2, n_sink=4, n_tail=7, n_top=2, cc_w="40u", cc_l="40u")
+P = dict(nu_w="40u", nu_l="2u", pu_w="5u", pu_l="1u", top_w="12u", top_l="0.5u", in_w="160u", in_l="1u",
+         nc_w="80u", nc_l="3u", vcn_w="20u", vcn_l="5u", nt_w="8u", nt_l="3u", bc_w="40u", bc_l="3u",
+         pc_w="26u", pc_l="1u", vcp_w="120u", vcp_l="1u", pt_w="28u", pt_l="3u",
+         n_ref=2, n_pbias=2, n_sink=4, n_tail=6, n_top=2, cc_w="31u", cc_l="31u")
 P.update(json.loads(sys.argv[1]) if len(sys.argv) > 1 else {})
 nu = dict(w=P["nu_w"], l=P["nu_l"])
 pu = dict(w=P["pu_w"], l=P["pu_l"])
@@ -55,11 +55,11 @@ notes = {"MR1": "5 uA in, two units, W/L 20 for a low vdsat",
          "MTN": "triode, sets sink vds",
          "MCP": "NMOS diode, the same for the top",
          "MTP": "triode, sets top vds",
-         "MT1": "tail 17.5 uA, 1.25 uA left in each fold branch",
+         "MT1": "tail 15 uA, 2.5 uA left in each fold branch",
          "MP1": "weak inversion for gm",
          "MSL1": "sink units, L=2u keeps the fold pole high",
-         "MNC1": "low fold current keeps impact ionisation small at 2.5 V out",
+         "MNC1": "fold current trades phi1 slew against impact ionisation at 2.5 V out",
          "MUL1": "short for the mirror pole",
-         "CC1": "2.4 pF keeps 60 deg with phic open"}
+         "CC1": "1.4 pF keeps 60 deg in phi1 at fast"}
 ports = [("vdd", "iopin"), ("vss", "iopin"), ("inp", "ipin"), ("inn", "ipin"), ("out", "opin"), ("ibias", "iopin")]
 write(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cds_ota.sch"), ports, dev, notes)
