@@ -37,174 +37,220 @@ C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=pbias}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=vdd}
+T {four units, so the tail steps by 1.25 uA} 1540 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 0 0 0 {name=MD2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1740 0 0 0 {name=l26 lab=pbias}
 C {lab_pin.sym} 1780 30 0 1 {name=l27 lab=pbias}
 C {lab_pin.sym} 1780 0 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 0 0 0 {name=MB3 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 0 0 0 {name=MD3 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2040 -30 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 2000 0 0 0 {name=l30 lab=pbias}
-C {lab_pin.sym} 2040 30 0 1 {name=l31 lab=vcn}
+C {lab_pin.sym} 2040 30 0 1 {name=l31 lab=pbias}
 C {lab_pin.sym} 2040 0 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 220 0 0 {name=MCN l=5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 190 0 1 {name=l33 lab=vcn}
-C {lab_pin.sym} 180 220 0 0 {name=l34 lab=vcn_low}
-C {lab_pin.sym} 220 250 0 1 {name=l35 lab=vcn_low}
-C {lab_pin.sym} 220 220 0 1 {name=l36 lab=vcn}
-T {PMOS diode, its vgs less the cascode vgs keeps fold near 0.25 V at every corner} 240 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 220 0 0 {name=MTN l=3u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 190 0 1 {name=l37 lab=vcn_low}
-C {lab_pin.sym} 440 220 0 0 {name=l38 lab=vcn}
-C {lab_pin.sym} 480 250 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 480 220 0 1 {name=l40 lab=vss}
-T {triode, sets sink vds} 500 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 220 0 0 {name=MB4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 190 0 1 {name=l41 lab=vcp}
-C {lab_pin.sym} 700 220 0 0 {name=l42 lab=ibias}
-C {lab_pin.sym} 740 250 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 740 220 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 220 0 0 {name=MCP l=1u w=120u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 190 0 1 {name=l45 lab=vcp_high}
-C {lab_pin.sym} 960 220 0 0 {name=l46 lab=vcp_high}
-C {lab_pin.sym} 1000 250 0 1 {name=l47 lab=vcp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 220 0 0 {name=MD4 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 190 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 180 220 0 0 {name=l34 lab=pbias}
+C {lab_pin.sym} 220 250 0 1 {name=l35 lab=pbias}
+C {lab_pin.sym} 220 220 0 1 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 220 0 0 {name=MB3 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 190 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 440 220 0 0 {name=l38 lab=pbias}
+C {lab_pin.sym} 480 250 0 1 {name=l39 lab=vcn}
+C {lab_pin.sym} 480 220 0 1 {name=l40 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 220 0 0 {name=MCN l=5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 190 0 1 {name=l41 lab=vcn}
+C {lab_pin.sym} 700 220 0 0 {name=l42 lab=vcn_low}
+C {lab_pin.sym} 740 250 0 1 {name=l43 lab=vcn_low}
+C {lab_pin.sym} 740 220 0 1 {name=l44 lab=vcn}
+T {PMOS diode, its vgs less the cascode vgs keeps fold near 0.25 V at every corner} 760 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 220 0 0 {name=MTN l=3u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 190 0 1 {name=l45 lab=vcn_low}
+C {lab_pin.sym} 960 220 0 0 {name=l46 lab=vcn}
+C {lab_pin.sym} 1000 250 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1000 220 0 1 {name=l48 lab=vss}
-T {NMOS diode, the same for the top} 1020 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 220 0 0 {name=MTP l=3u w=28u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 190 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 1220 220 0 0 {name=l50 lab=vcp}
-C {lab_pin.sym} 1260 250 0 1 {name=l51 lab=vcp_high}
-C {lab_pin.sym} 1260 220 0 1 {name=l52 lab=vdd}
-T {triode, sets top vds} 1280 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 220 0 0 {name=MT1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 190 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 1480 220 0 0 {name=l54 lab=pbias}
-C {lab_pin.sym} 1520 250 0 1 {name=l55 lab=tail}
-C {lab_pin.sym} 1520 220 0 1 {name=l56 lab=vdd}
-T {tail 15 uA, 2.5 uA left in each fold branch} 1540 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 220 0 0 {name=MT2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {deep triode, adds about 15 mV} 1020 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 220 0 0 {name=MB4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 190 0 1 {name=l49 lab=vcp}
+C {lab_pin.sym} 1220 220 0 0 {name=l50 lab=ibias}
+C {lab_pin.sym} 1260 250 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 1260 220 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 220 0 0 {name=MCP l=1u w=120u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 190 0 1 {name=l53 lab=vcp_high}
+C {lab_pin.sym} 1480 220 0 0 {name=l54 lab=vcp_high}
+C {lab_pin.sym} 1520 250 0 1 {name=l55 lab=vcp}
+C {lab_pin.sym} 1520 220 0 1 {name=l56 lab=vss}
+T {NMOS diode, the same for the top} 1540 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 220 0 0 {name=MTP l=3u w=28u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 190 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 1740 220 0 0 {name=l58 lab=pbias}
-C {lab_pin.sym} 1780 250 0 1 {name=l59 lab=tail}
+C {lab_pin.sym} 1740 220 0 0 {name=l58 lab=vcp}
+C {lab_pin.sym} 1780 250 0 1 {name=l59 lab=vcp_high}
 C {lab_pin.sym} 1780 220 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 220 0 0 {name=MT3 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {deep triode, adds about 20 mV} 1800 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 220 0 0 {name=MT1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2040 190 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 2000 220 0 0 {name=l62 lab=pbias}
 C {lab_pin.sym} 2040 250 0 1 {name=l63 lab=tail}
 C {lab_pin.sym} 2040 220 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 440 0 0 {name=MT4 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail 16.25 uA, 1.9 uA left in each fold branch} 2060 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 440 0 0 {name=MT2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 410 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 180 440 0 0 {name=l66 lab=pbias}
 C {lab_pin.sym} 220 470 0 1 {name=l67 lab=tail}
 C {lab_pin.sym} 220 440 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 440 0 0 {name=MT5 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 440 0 0 {name=MT3 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 410 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 440 440 0 0 {name=l70 lab=pbias}
 C {lab_pin.sym} 480 470 0 1 {name=l71 lab=tail}
 C {lab_pin.sym} 480 440 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 440 0 0 {name=MT6 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 440 0 0 {name=MT4 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 410 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 700 440 0 0 {name=l74 lab=pbias}
 C {lab_pin.sym} 740 470 0 1 {name=l75 lab=tail}
 C {lab_pin.sym} 740 440 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 440 0 0 {name=MP1 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 410 0 1 {name=l77 lab=tail}
-C {lab_pin.sym} 960 440 0 0 {name=l78 lab=inp}
-C {lab_pin.sym} 1000 470 0 1 {name=l79 lab=fold_left}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 440 0 0 {name=MT5 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 410 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 960 440 0 0 {name=l78 lab=pbias}
+C {lab_pin.sym} 1000 470 0 1 {name=l79 lab=tail}
 C {lab_pin.sym} 1000 440 0 1 {name=l80 lab=vdd}
-T {weak inversion for gm} 1020 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 440 0 0 {name=MP2 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 410 0 1 {name=l81 lab=tail}
-C {lab_pin.sym} 1220 440 0 0 {name=l82 lab=inn}
-C {lab_pin.sym} 1260 470 0 1 {name=l83 lab=fold_right}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 440 0 0 {name=MT6 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 410 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 1220 440 0 0 {name=l82 lab=pbias}
+C {lab_pin.sym} 1260 470 0 1 {name=l83 lab=tail}
 C {lab_pin.sym} 1260 440 0 1 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 440 0 0 {name=MSL1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 410 0 1 {name=l85 lab=fold_left}
-C {lab_pin.sym} 1480 440 0 0 {name=l86 lab=ibias}
-C {lab_pin.sym} 1520 470 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 1520 440 0 1 {name=l88 lab=vss}
-T {sink units, L=2u keeps the fold pole high} 1540 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 440 0 0 {name=MSL2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 410 0 1 {name=l89 lab=fold_left}
-C {lab_pin.sym} 1740 440 0 0 {name=l90 lab=ibias}
-C {lab_pin.sym} 1780 470 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 1780 440 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 440 0 0 {name=MSL3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 410 0 1 {name=l93 lab=fold_left}
-C {lab_pin.sym} 2000 440 0 0 {name=l94 lab=ibias}
-C {lab_pin.sym} 2040 470 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 2040 440 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 0 {name=MSL4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 630 0 1 {name=l97 lab=fold_left}
-C {lab_pin.sym} 180 660 0 0 {name=l98 lab=ibias}
-C {lab_pin.sym} 220 690 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 220 660 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 660 0 0 {name=MSR1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 630 0 1 {name=l101 lab=fold_right}
-C {lab_pin.sym} 440 660 0 0 {name=l102 lab=ibias}
-C {lab_pin.sym} 480 690 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 480 660 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 660 0 0 {name=MSR2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 630 0 1 {name=l105 lab=fold_right}
-C {lab_pin.sym} 700 660 0 0 {name=l106 lab=ibias}
-C {lab_pin.sym} 740 690 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 740 660 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 660 0 0 {name=MSR3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 630 0 1 {name=l109 lab=fold_right}
-C {lab_pin.sym} 960 660 0 0 {name=l110 lab=ibias}
-C {lab_pin.sym} 1000 690 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 1000 660 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 660 0 0 {name=MSR4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 630 0 1 {name=l113 lab=fold_right}
-C {lab_pin.sym} 1220 660 0 0 {name=l114 lab=ibias}
-C {lab_pin.sym} 1260 690 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 1260 660 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 660 0 0 {name=MNC1 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 630 0 1 {name=l117 lab=mirror}
-C {lab_pin.sym} 1480 660 0 0 {name=l118 lab=vcn}
-C {lab_pin.sym} 1520 690 0 1 {name=l119 lab=fold_left}
-C {lab_pin.sym} 1520 660 0 1 {name=l120 lab=vss}
-T {fold current trades phi1 slew against impact ionisation at 2.5 V out} 1540 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 660 0 0 {name=MNC2 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 630 0 1 {name=l121 lab=out}
-C {lab_pin.sym} 1740 660 0 0 {name=l122 lab=vcn}
-C {lab_pin.sym} 1780 690 0 1 {name=l123 lab=fold_right}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 440 0 0 {name=MT7 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 410 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 1480 440 0 0 {name=l86 lab=pbias}
+C {lab_pin.sym} 1520 470 0 1 {name=l87 lab=tail}
+C {lab_pin.sym} 1520 440 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 440 0 0 {name=MT8 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 410 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 1740 440 0 0 {name=l90 lab=pbias}
+C {lab_pin.sym} 1780 470 0 1 {name=l91 lab=tail}
+C {lab_pin.sym} 1780 440 0 1 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 440 0 0 {name=MT9 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2040 410 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 2000 440 0 0 {name=l94 lab=pbias}
+C {lab_pin.sym} 2040 470 0 1 {name=l95 lab=tail}
+C {lab_pin.sym} 2040 440 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 660 0 0 {name=MT10 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 630 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 180 660 0 0 {name=l98 lab=pbias}
+C {lab_pin.sym} 220 690 0 1 {name=l99 lab=tail}
+C {lab_pin.sym} 220 660 0 1 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 660 0 0 {name=MT11 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 630 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 440 660 0 0 {name=l102 lab=pbias}
+C {lab_pin.sym} 480 690 0 1 {name=l103 lab=tail}
+C {lab_pin.sym} 480 660 0 1 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 660 0 0 {name=MT12 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 630 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 700 660 0 0 {name=l106 lab=pbias}
+C {lab_pin.sym} 740 690 0 1 {name=l107 lab=tail}
+C {lab_pin.sym} 740 660 0 1 {name=l108 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 660 0 0 {name=MT13 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 630 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 960 660 0 0 {name=l110 lab=pbias}
+C {lab_pin.sym} 1000 690 0 1 {name=l111 lab=tail}
+C {lab_pin.sym} 1000 660 0 1 {name=l112 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 660 0 0 {name=MP1 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 630 0 1 {name=l113 lab=tail}
+C {lab_pin.sym} 1220 660 0 0 {name=l114 lab=inp}
+C {lab_pin.sym} 1260 690 0 1 {name=l115 lab=fold_left}
+C {lab_pin.sym} 1260 660 0 1 {name=l116 lab=vdd}
+T {weak inversion for gm} 1280 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 660 0 0 {name=MP2 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 630 0 1 {name=l117 lab=tail}
+C {lab_pin.sym} 1480 660 0 0 {name=l118 lab=inn}
+C {lab_pin.sym} 1520 690 0 1 {name=l119 lab=fold_right}
+C {lab_pin.sym} 1520 660 0 1 {name=l120 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 660 0 0 {name=MSL1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 630 0 1 {name=l121 lab=fold_left}
+C {lab_pin.sym} 1740 660 0 0 {name=l122 lab=ibias}
+C {lab_pin.sym} 1780 690 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 1780 660 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 660 0 0 {name=MPC1 l=1u w=26u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2040 630 0 1 {name=l125 lab=top_left}
-C {lab_pin.sym} 2000 660 0 0 {name=l126 lab=vcp}
-C {lab_pin.sym} 2040 690 0 1 {name=l127 lab=mirror}
-C {lab_pin.sym} 2040 660 0 1 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 880 0 0 {name=MPC2 l=1u w=26u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 850 0 1 {name=l129 lab=top_right}
-C {lab_pin.sym} 180 880 0 0 {name=l130 lab=vcp}
-C {lab_pin.sym} 220 910 0 1 {name=l131 lab=out}
-C {lab_pin.sym} 220 880 0 1 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 880 0 0 {name=MUL1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 850 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 440 880 0 0 {name=l134 lab=mirror}
-C {lab_pin.sym} 480 910 0 1 {name=l135 lab=top_left}
-C {lab_pin.sym} 480 880 0 1 {name=l136 lab=vdd}
-T {short for the mirror pole} 500 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 880 0 0 {name=MUL2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 850 0 1 {name=l137 lab=vdd}
-C {lab_pin.sym} 700 880 0 0 {name=l138 lab=mirror}
-C {lab_pin.sym} 740 910 0 1 {name=l139 lab=top_left}
-C {lab_pin.sym} 740 880 0 1 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 880 0 0 {name=MUR1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 850 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 960 880 0 0 {name=l142 lab=mirror}
-C {lab_pin.sym} 1000 910 0 1 {name=l143 lab=top_right}
-C {lab_pin.sym} 1000 880 0 1 {name=l144 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 880 0 0 {name=MUR2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 850 0 1 {name=l145 lab=vdd}
-C {lab_pin.sym} 1220 880 0 0 {name=l146 lab=mirror}
-C {lab_pin.sym} 1260 910 0 1 {name=l147 lab=top_right}
-C {lab_pin.sym} 1260 880 0 1 {name=l148 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1500 880 0 0 {name=CC1 model=cap_cmim w=31u l=31u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 850 0 1 {name=l149 lab=out}
-C {lab_pin.sym} 1500 910 0 1 {name=l150 lab=vss}
-T {1.4 pF keeps 60 deg in phi1 at fast} 1540 820 0 0 0.2 0.2 {}
+T {sink units, L=2u keeps the fold pole high} 1800 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 660 0 0 {name=MSL2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2040 630 0 1 {name=l125 lab=fold_left}
+C {lab_pin.sym} 2000 660 0 0 {name=l126 lab=ibias}
+C {lab_pin.sym} 2040 690 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 2040 660 0 1 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 880 0 0 {name=MSL3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 850 0 1 {name=l129 lab=fold_left}
+C {lab_pin.sym} 180 880 0 0 {name=l130 lab=ibias}
+C {lab_pin.sym} 220 910 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 220 880 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 880 0 0 {name=MSL4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 850 0 1 {name=l133 lab=fold_left}
+C {lab_pin.sym} 440 880 0 0 {name=l134 lab=ibias}
+C {lab_pin.sym} 480 910 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 480 880 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 880 0 0 {name=MSR1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 850 0 1 {name=l137 lab=fold_right}
+C {lab_pin.sym} 700 880 0 0 {name=l138 lab=ibias}
+C {lab_pin.sym} 740 910 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 740 880 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 880 0 0 {name=MSR2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 850 0 1 {name=l141 lab=fold_right}
+C {lab_pin.sym} 960 880 0 0 {name=l142 lab=ibias}
+C {lab_pin.sym} 1000 910 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 1000 880 0 1 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 880 0 0 {name=MSR3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 850 0 1 {name=l145 lab=fold_right}
+C {lab_pin.sym} 1220 880 0 0 {name=l146 lab=ibias}
+C {lab_pin.sym} 1260 910 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 1260 880 0 1 {name=l148 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 880 0 0 {name=MSR4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 850 0 1 {name=l149 lab=fold_right}
+C {lab_pin.sym} 1480 880 0 0 {name=l150 lab=ibias}
+C {lab_pin.sym} 1520 910 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 1520 880 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 880 0 0 {name=MNC1 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 850 0 1 {name=l153 lab=mirror}
+C {lab_pin.sym} 1740 880 0 0 {name=l154 lab=vcn}
+C {lab_pin.sym} 1780 910 0 1 {name=l155 lab=fold_left}
+C {lab_pin.sym} 1780 880 0 1 {name=l156 lab=vss}
+T {fold current trades phi1 slew against impact ionisation at 2.5 V out} 1800 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 880 0 0 {name=MNC2 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2040 850 0 1 {name=l157 lab=out}
+C {lab_pin.sym} 2000 880 0 0 {name=l158 lab=vcn}
+C {lab_pin.sym} 2040 910 0 1 {name=l159 lab=fold_right}
+C {lab_pin.sym} 2040 880 0 1 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1100 0 0 {name=MPC1 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1070 0 1 {name=l161 lab=top_left}
+C {lab_pin.sym} 180 1100 0 0 {name=l162 lab=vcp}
+C {lab_pin.sym} 220 1130 0 1 {name=l163 lab=mirror}
+C {lab_pin.sym} 220 1100 0 1 {name=l164 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 1100 0 0 {name=MPC2 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 1070 0 1 {name=l165 lab=top_right}
+C {lab_pin.sym} 440 1100 0 0 {name=l166 lab=vcp}
+C {lab_pin.sym} 480 1130 0 1 {name=l167 lab=out}
+C {lab_pin.sym} 480 1100 0 1 {name=l168 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1100 0 0 {name=MUL1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1070 0 1 {name=l169 lab=vdd}
+C {lab_pin.sym} 700 1100 0 0 {name=l170 lab=mirror}
+C {lab_pin.sym} 740 1130 0 1 {name=l171 lab=top_left}
+C {lab_pin.sym} 740 1100 0 1 {name=l172 lab=vdd}
+T {short for the mirror pole} 760 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 1100 0 0 {name=MUL2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 1070 0 1 {name=l173 lab=vdd}
+C {lab_pin.sym} 960 1100 0 0 {name=l174 lab=mirror}
+C {lab_pin.sym} 1000 1130 0 1 {name=l175 lab=top_left}
+C {lab_pin.sym} 1000 1100 0 1 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1100 0 0 {name=MUR1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 1070 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 1220 1100 0 0 {name=l178 lab=mirror}
+C {lab_pin.sym} 1260 1130 0 1 {name=l179 lab=top_right}
+C {lab_pin.sym} 1260 1100 0 1 {name=l180 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1100 0 0 {name=MUR2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1070 0 1 {name=l181 lab=vdd}
+C {lab_pin.sym} 1480 1100 0 0 {name=l182 lab=mirror}
+C {lab_pin.sym} 1520 1130 0 1 {name=l183 lab=top_right}
+C {lab_pin.sym} 1520 1100 0 1 {name=l184 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1760 1100 0 0 {name=CC1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 1760 1070 0 1 {name=l185 lab=out}
+C {lab_pin.sym} 1760 1130 0 1 {name=l186 lab=vss}
+T {1.9 pF keeps 58 deg in phi1 at fast} 1800 1040 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -160 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -120 0 0 {name=p3 lab=inp}

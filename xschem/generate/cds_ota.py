@@ -5,9 +5,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schematic import write
 
 P = dict(nu_w="40u", nu_l="2u", pu_w="5u", pu_l="1u", top_w="12u", top_l="0.5u", in_w="160u", in_l="1u",
-         nc_w="80u", nc_l="3u", vcn_w="20u", vcn_l="5u", nt_w="8u", nt_l="3u", bc_w="40u", bc_l="3u",
-         pc_w="26u", pc_l="1u", vcp_w="120u", vcp_l="1u", pt_w="28u", pt_l="3u",
-         n_ref=2, n_pbias=2, n_sink=4, n_tail=6, n_top=2, cc_w="31u", cc_l="31u")
+         nc_w="80u", nc_l="3u", vcn_w="10u", vcn_l="5u", nt_w="8u", nt_l="3u", bc_w="40u", bc_l="3u",
+         pc_w="20u", pc_l="1u", vcp_w="120u", vcp_l="1u", pt_w="28u", pt_l="3u",
+         n_ref=2, n_pbias=2, n_diode=4, n_sink=4, n_tail=13, n_top=2, cc_w="36u", cc_l="36u")
 P.update(json.loads(sys.argv[1]) if len(sys.argv) > 1 else {})
 nu = dict(w=P["nu_w"], l=P["nu_l"])
 pu = dict(w=P["pu_w"], l=P["pu_l"])
@@ -20,7 +20,7 @@ def p(name, d, g, s, prm, b="vdd"): dev.append(("p", name, dict(D=d, G=g, S=s, B
 for i in range(1, P["n_ref"] + 1): n(f"MR{i}", "ibias", "ibias", "vss", nu)
 for i in range(1, P["n_pbias"] + 1): n(f"MBP{i}", "pbias_low", "ibias", "vss", nu)
 n("MBC", "pbias", "vcn", "pbias_low", dict(w=P["bc_w"], l=P["bc_l"]))
-for i in (1, 2): p(f"MD{i}", "pbias", "pbias", "vdd", pu)
+for i in range(1, P["n_diode"] + 1): p(f"MD{i}", "pbias", "pbias", "vdd", pu)
 
 # cascode gate replicas
 p("MB3", "vcn", "pbias", "vdd", pu)
@@ -52,14 +52,15 @@ if P["cc_w"]:
 notes = {"MR1": "5 uA in, two units, W/L 20 for a low vdsat",
          "MBC": "holds MBP at the sink vds, so the tail tracks the sinks",
          "MCN": "PMOS diode, its vgs less the cascode vgs keeps fold near 0.25 V at every corner",
-         "MTN": "triode, sets sink vds",
+         "MTN": "deep triode, adds about 15 mV",
          "MCP": "NMOS diode, the same for the top",
-         "MTP": "triode, sets top vds",
-         "MT1": "tail 15 uA, 2.5 uA left in each fold branch",
+         "MTP": "deep triode, adds about 20 mV",
+         "MD1": "four units, so the tail steps by 1.25 uA",
+         "MT1": "tail 16.25 uA, 1.9 uA left in each fold branch",
          "MP1": "weak inversion for gm",
          "MSL1": "sink units, L=2u keeps the fold pole high",
          "MNC1": "fold current trades phi1 slew against impact ionisation at 2.5 V out",
          "MUL1": "short for the mirror pole",
-         "CC1": "1.4 pF keeps 60 deg in phi1 at fast"}
+         "CC1": "1.9 pF keeps 58 deg in phi1 at fast"}
 ports = [("vdd", "iopin"), ("vss", "iopin"), ("inp", "ipin"), ("inn", "ipin"), ("out", "opin"), ("ibias", "iopin")]
 write(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cds_ota.sch"), ports, dev, notes)
