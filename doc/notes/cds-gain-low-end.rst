@@ -15,3 +15,6 @@ the extra cascode room left the sinks too little drain voltage, so the
 replica keeps 1u/3u. The 0.15 V headroom target is still missed at the fast
 corner (46 mV on the NMOS cascode at 0.5 V), and the 90 dB stretch gain is
 not reached.
+
+These sizes were replaced when the stacks were resized for 100 mV of
+headroom with the bias from bias_gen (see the note CDS OTA headroom and gain).
