@@ -27,7 +27,7 @@ read: netlists
 
 # the shortest bench of each block at the crossings of the specification's ranges, outside CI
 crossings: netlists
-	signoff run crossings/column.toml
+	signoff run crossings/crossings.toml
 
 # every configuration in signoff/, then the open items; only PASS or OPEN goes on
 test: netlists
