@@ -3,21 +3,25 @@ import sys, json
 
 P = dict(
     un_w=4, un_l=4,        # NMOS bias unit
-    up_w=10, up_l=4,       # PMOS bias unit
+    up_w=16, up_l=4,       # PMOS bias unit
     inn_w=5.3, inn_l=4,    # NMOS main pair
     inp_w=18.7, inp_l=4,      # PMOS main pair
-    bot_w=34, bot_l=7, bot_ng=4,   # bottom mirror half (two per side)
-    cn_w=30, cn_l=1,       # NMOS cascode
-    cp_w=60, cp_l=1,       # PMOS cascode
+    bot_w=56, bot_l=8, bot_ng=4,   # bottom mirror half (two per side)
+    cn_w=150, cn_l=1,      # NMOS cascode
+    cp_w=120, cp_l=1,      # PMOS cascode
     on_w=24, on_l=1,       # output NMOS
     op_w=60, op_l=1,      # output PMOS
-    abn_w=5, abn_l=1, abp_w=10, abp_l=1,
+    abn_w=4.5, abn_l=1, abp_w=9, abp_l=1,
     rabn_w=2, rabp_w=4,    # replicas of AB pair at 4 uA
     ron_w=4.8, rop_w=12,     # replicas of output devices at 4 uA
-    bn2_w=0.9, bn2_l=4,      # NMOS cascode bias diode
-    bp2_w=2.5, bp2_l=4,    # PMOS cascode bias diode
-    cc=25.8,               # Miller cap side (um), two caps
-    top_units=6, fsp_w=20,
+    bn2_w=1.57, bn2_l=4,   # NMOS cascode bias diode
+    bp2_w=3.9, bp2_l=4,    # PMOS cascode bias diode
+    cc=36,               # Miller cap side (um), two caps
+    top_units=5, fsp_w=40,
+    tp_w=24, tp_l=6,       # summing-stage top source unit
+    rb_w=2, rb_l=7,        # bottom mirror degeneration
+    fn_w=4, fp_w=16,       # NMOS and PMOS feed units of the bias branches
+    cb=25.8,               # cascode bias decoupling cap side (um)
 )
 if len(sys.argv) > 2:
     P.update(json.loads(sys.argv[2]))
@@ -37,15 +41,16 @@ n('MNB', 'ibias', 'ibias', 'vss', 'vss', *UN)
 for i in range(4): n(f'MTN{i+1}', 'tailn', 'ibias', 'vss', 'vss', *UN)
 for i in range(3): n(f'MTND{i+1}', 'taild', 'ibias', 'vss', 'vss', *UN)
 n('MFP', 'biasp', 'ibias', 'vss', 'vss', *UN)
-n('MFC', 'vbp2', 'ibias', 'vss', 'vss', *UN)
-n('MFA', 'pab', 'ibias', 'vss', 'vss', *UN)
+n('MFC', 'vbp2', 'ibias', 'vss', 'vss', P['fn_w'], P['un_l'])
+n('MFA', 'pab', 'ibias', 'vss', 'vss', P['fn_w'], P['un_l'])
 p('MPB', 'biasp', 'biasp', 'vdd', 'vdd', *UP)
 for i in range(4): p(f'MTP{i+1}', 'tailp', 'biasp', 'vdd', 'vdd', *UP)
 for i in range(3): p(f'MTPD{i+1}', 'tailpd', 'biasp', 'vdd', 'vdd', *UP)
-for i in range(P['top_units']): p(f'MTA{i+1}', 'fta', 'biasp', 'vdd', 'vdd', *UP)
-for i in range(P['top_units']): p(f'MTB{i+1}', 'ftb', 'biasp', 'vdd', 'vdd', *UP)
-p('MFN', 'vbn2', 'biasp', 'vdd', 'vdd', *UP)
-p('MFB', 'nab', 'biasp', 'vdd', 'vdd', *UP)
+TP = (P['tp_w'], P['tp_l'])
+for i in range(P['top_units']): p(f'MTA{i+1}', 'fta', 'biasp', 'vdd', 'vdd', *TP)
+for i in range(P['top_units']): p(f'MTB{i+1}', 'ftb', 'biasp', 'vdd', 'vdd', *TP)
+p('MFN', 'vbn2', 'biasp', 'vdd', 'vdd', P['fp_w'], P['up_l'])
+p('MFB', 'nab', 'biasp', 'vdd', 'vdd', P['fp_w'], P['up_l'])
 
 # input pairs: inp drains to the output side (b)
 n('MN1', 'fta', 'inn', 'tailn', 'vss', P['inn_w'], P['inn_l'])
@@ -61,8 +66,8 @@ for i in range(3):
 
 # summing stage
 for i in range(2):
-    n(f'MBA{i+1}', 'trima', 'ya', 'vss', 'vss', P['bot_w'], P['bot_l'], P['bot_ng'])
-    n(f'MBB{i+1}', 'trimb', 'ya', 'vss', 'vss', P['bot_w'], P['bot_l'], P['bot_ng'])
+    n(f'MBA{i+1}', 'trima', 'ya', 'sa' if P['rb_l'] else 'vss', 'vss', P['bot_w'], P['bot_l'], P['bot_ng'])
+    n(f'MBB{i+1}', 'trimb', 'ya', 'sb' if P['rb_l'] else 'vss', 'vss', P['bot_w'], P['bot_l'], P['bot_ng'])
 n('MCNA', 'ya', 'vbn2', 'trima', 'vss', P['cn_w'], P['cn_l'])
 n('MCNB', 'yb', 'vbn2', 'trimb', 'vss', P['cn_w'], P['cn_l'])
 p('MCPA', 'xa', 'vbp2', 'fta', 'vdd', P['cp_w'], P['cp_l'])
@@ -90,7 +95,9 @@ n('MON', 'out', 'yb', 'vss', 'vss', P['on_w'], P['on_l'], max(1, int(P['on_w']//
 ren = {'pab': 'vpab', 'nab': 'vnab'}
 devs = [(a, t, ren.get(d, d), g, ren.get(s, s), b, w, l, ng, c) for (a, t, d, g, s, b, w, l, ng, c) in devs]
 
-caps = [('CCA', 'ftb', 'out'), ('CCB', 'trimb', 'out')]
+caps = [('CCA', 'ftb', 'out', P['cc']), ('CCB', 'trimb', 'out', P['cc']),
+        ('CBN', 'vbn2', 'vss', P['cb']), ('CBP', 'vbp2', 'vdd', P['cb'])]
+resistors = [('RBA', 'sa', 'vss', P['rb_w'], P['rb_l']), ('RBB', 'sb', 'vss', P['rb_w'], P['rb_l'])] if P['rb_l'] else []
 
 ports = ['vdd', 'vss', 'inp', 'inn', 'out', 'ibias', 'trima', 'trimb']
 
@@ -98,8 +105,10 @@ def spice():
     o = [f".subckt buf_ota {' '.join(ports)}"]
     for (a, t, d, g, s, b, w, l, ng, c) in devs:
         o.append(f"X{a} {d} {g} {s} {b} sg13_hv_{'nmos' if t=='n' else 'pmos'} w={w}u l={l}u ng={ng} m=1")
-    for (a, c0, c1) in caps:
-        o.append(f"X{a} {c0} {c1} cap_cmim w={P['cc']}u l={P['cc']}u m=1")
+    for (a, c0, c1, side) in caps:
+        o.append(f"X{a} {c0} {c1} cap_cmim w={side}u l={side}u m=1")
+    for (a, r0, r1, w, l) in resistors:
+        o.append(f"X{a} {r0} {r1} vss rppd w={w}u l={l}u m=1 b=0")
     o.append(".ends buf_ota")
     return "\n".join(o)
 
@@ -108,11 +117,11 @@ if sys.argv[1] == 'spice':
 
 # schematic groups: (title, device name prefixes)
 GROUPS = [
-    ('BIAS', ['MNB', 'MFP', 'MFC', 'MFA', 'MPB', 'MFN', 'MFB', 'MBN2', 'MBP2']),
+    ('BIAS', ['MNB', 'MFP', 'MFC', 'MFA', 'MPB', 'MFN', 'MFB', 'MBN2', 'MBP2', 'CB']),
     ('TAILS', ['MTN', 'MTND', 'MTP', 'MTPD']),
     ('INPUT PAIRS', ['MN1', 'MN2', 'MP1', 'MP2']),
     ('DUMMY PAIRS', ['MND', 'MPD']),
-    ('SUMMING STAGE', ['MTA', 'MTB', 'MCP', 'MCN', 'MBA', 'MBB']),
+    ('SUMMING STAGE', ['MTA', 'MTB', 'MCP', 'MCN', 'MBA', 'MBB', 'RB']),
     ('CLASS-AB CONTROL', ['MFS', 'MAB', 'MRP', 'MRN']),
     ('OUTPUT', ['MOP', 'MON', 'CC']),
 ]
@@ -122,12 +131,12 @@ NOTES = {
     'MN1': 'L=4u for matching, W/L keeps Ib in strong inversion',
     'MND1': 'dummy drains tied, three units match the main current density',
     'MPD1': 'PMOS dummy feeds 3 Ib into the NMOS main tail',
-    'MTA1': 'six units a side, 240 um2, Vov near 0.3 V for offset',
-    'MBA1': 'two halves of 238 um2 a side for offset',
+    'MTA1': 'five units a side at Ib each, 320 um2',
+    'MBA1': 'two halves of 204 um2 a side, rppd degeneration below',
     'MRP1': 'replicas of the output and class-AB devices set 20 uA quiescent',
     'MOP': 'wide so that out reaches 0.3 V from either rail',
     'CCA': 'cascoded Miller compensation, 1 pF each',
-    'MBN2': 'puts trima and trimb near 0.45 V',
+    'MBN2': 'puts trima and trimb near 0.35 V',
 }
 
 def group_of(name):
@@ -144,8 +153,10 @@ def xschem():
     rows = {}
     for dev in devs:
         rows.setdefault(group_of(dev[0]), []).append(dev)
-    for (a, c0, c1) in caps:
-        rows.setdefault(group_of(a), []).append((a, 'c', c0, c1))
+    for (a, c0, c1, side) in caps:
+        rows.setdefault(group_of(a), []).append((a, 'c', c0, c1, side))
+    for (a, r0, r1, w, l) in resistors:
+        rows.setdefault(group_of(a), []).append((a, 'r', r0, r1, w, l))
     label = [0]
     def lab(x, y, net, flip):
         label[0] += 1
@@ -160,10 +171,15 @@ def xschem():
                 x = 0
                 y += 300
             if dev[1] == 'c':
-                a, _, c0, c1 = dev
-                o.append(f'C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={a} model=cap_cmim w={P["cc"]}e-6 l={P["cc"]}e-6 m=1 spiceprefix=X}}')
+                a, _, c0, c1, side = dev
+                o.append(f'C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={a} model=cap_cmim w={side}e-6 l={side}e-6 m=1 spiceprefix=X}}')
                 lab(x, y - 30, c0, 1)
                 lab(x, y + 30, c1, 1)
+            elif dev[1] == 'r':
+                a, _, r0, r1, w, l = dev
+                o.append(f'C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={a} w={w}u l={l}u model=rppd body=vss spiceprefix=X b=0 m=1}}')
+                lab(x, y - 30, r0, 1)
+                lab(x, y + 30, r1, 1)
             else:
                 a, t, d, g, s, b, w, l, ng, c = dev
                 sym = 'sg13_hv_nmos' if t == 'n' else 'sg13_hv_pmos'
