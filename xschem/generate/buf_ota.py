@@ -4,23 +4,22 @@ import sys, json
 P = dict(
     un_w=4, un_l=4,        # NMOS bias unit
     up_w=16, up_l=4,       # PMOS bias unit
-    inn_w=5.3, inn_l=4,    # NMOS main pair
-    inp_w=18.7, inp_l=4,      # PMOS main pair
-    bot_w=56, bot_l=8, bot_ng=4,   # bottom mirror half (two per side)
+    inn_w=15.9, inn_l=12,  # NMOS main pair
+    inp_w=28, inp_l=6,     # PMOS main pair
+    bot_w=70, bot_l=10, bot_ng=4,   # bottom mirror half (two per side)
     cn_w=150, cn_l=1,      # NMOS cascode
     cp_w=120, cp_l=1,      # PMOS cascode
     on_w=24, on_l=1,       # output NMOS
     op_w=60, op_l=1,      # output PMOS
     abn_w=4.5, abn_l=1, abp_w=9, abp_l=1,
-    rabn_w=2, rabp_w=4,    # replicas of AB pair at 4 uA
-    ron_w=4.8, rop_w=12,     # replicas of output devices at 4 uA
-    bn2_w=1.57, bn2_l=4,   # NMOS cascode bias diode
-    bp2_w=3.9, bp2_l=4,    # PMOS cascode bias diode
+    rabn_w=1, rabp_w=2,    # replicas of AB pair at 2 uA
+    ron_w=2.4, rop_w=6,    # replicas of output devices at 2 uA
+    bn2_w=0.9, bn2_l=4,    # NMOS cascode bias diode
+    bp2_w=1.9, bp2_l=4,    # PMOS cascode bias diode
     cc=36,               # Miller cap side (um), two caps
     top_units=5, fsp_w=40,
-    tp_w=24, tp_l=6,       # summing-stage top source unit
-    rb_w=2, rb_l=7,        # bottom mirror degeneration
-    fn_w=4, fp_w=16,       # NMOS and PMOS feed units of the bias branches
+    tp_w=40, tp_l=10,       # summing-stage top source unit
+    fn_w=2, fp_w=8,        # feed units of the bias branches, 2 uA
     cb=25.8,               # cascode bias decoupling cap side (um)
 )
 if len(sys.argv) > 2:
@@ -66,8 +65,8 @@ for i in range(3):
 
 # summing stage
 for i in range(2):
-    n(f'MBA{i+1}', 'trima', 'ya', 'sa' if P['rb_l'] else 'vss', 'vss', P['bot_w'], P['bot_l'], P['bot_ng'])
-    n(f'MBB{i+1}', 'trimb', 'ya', 'sb' if P['rb_l'] else 'vss', 'vss', P['bot_w'], P['bot_l'], P['bot_ng'])
+    n(f'MBA{i+1}', 'trima', 'ya', 'vss', 'vss', P['bot_w'], P['bot_l'], P['bot_ng'])
+    n(f'MBB{i+1}', 'trimb', 'ya', 'vss', 'vss', P['bot_w'], P['bot_l'], P['bot_ng'])
 n('MCNA', 'ya', 'vbn2', 'trima', 'vss', P['cn_w'], P['cn_l'])
 n('MCNB', 'yb', 'vbn2', 'trimb', 'vss', P['cn_w'], P['cn_l'])
 p('MCPA', 'xa', 'vbp2', 'fta', 'vdd', P['cp_w'], P['cp_l'])
@@ -97,7 +96,6 @@ devs = [(a, t, ren.get(d, d), g, ren.get(s, s), b, w, l, ng, c) for (a, t, d, g,
 
 caps = [('CCA', 'ftb', 'out', P['cc']), ('CCB', 'trimb', 'out', P['cc']),
         ('CBN', 'vbn2', 'vss', P['cb']), ('CBP', 'vbp2', 'vdd', P['cb'])]
-resistors = [('RBA', 'sa', 'vss', P['rb_w'], P['rb_l']), ('RBB', 'sb', 'vss', P['rb_w'], P['rb_l'])] if P['rb_l'] else []
 
 ports = ['vdd', 'vss', 'inp', 'inn', 'out', 'ibias', 'trima', 'trimb']
 
@@ -107,8 +105,6 @@ def spice():
         o.append(f"X{a} {d} {g} {s} {b} sg13_hv_{'nmos' if t=='n' else 'pmos'} w={w}u l={l}u ng={ng} m=1")
     for (a, c0, c1, side) in caps:
         o.append(f"X{a} {c0} {c1} cap_cmim w={side}u l={side}u m=1")
-    for (a, r0, r1, w, l) in resistors:
-        o.append(f"X{a} {r0} {r1} vss rppd w={w}u l={l}u m=1 b=0")
     o.append(".ends buf_ota")
     return "\n".join(o)
 
@@ -121,22 +117,25 @@ GROUPS = [
     ('TAILS', ['MTN', 'MTND', 'MTP', 'MTPD']),
     ('INPUT PAIRS', ['MN1', 'MN2', 'MP1', 'MP2']),
     ('DUMMY PAIRS', ['MND', 'MPD']),
-    ('SUMMING STAGE', ['MTA', 'MTB', 'MCP', 'MCN', 'MBA', 'MBB', 'RB']),
+    ('SUMMING STAGE', ['MTA', 'MTB', 'MCP', 'MCN', 'MBA', 'MBB']),
     ('CLASS-AB CONTROL', ['MFS', 'MAB', 'MRP', 'MRN']),
     ('OUTPUT', ['MOP', 'MON', 'CC']),
 ]
 NOTES = {
     'MNB': 'diode for the 4 uA from bias_gen',
     'MTN1': 'tails are unit copies of the diode, 4 Ib main and 3 Ib dummy',
-    'MN1': 'L=4u for matching, W/L keeps Ib in strong inversion',
+    'MN1': 'long for matching, W/L keeps Ib in strong inversion',
     'MND1': 'dummy drains tied, three units match the main current density',
     'MPD1': 'PMOS dummy feeds 3 Ib into the NMOS main tail',
-    'MTA1': 'five units a side at Ib each, 320 um2',
-    'MBA1': 'two halves of 204 um2 a side, rppd degeneration below',
-    'MRP1': 'replicas of the output and class-AB devices set 20 uA quiescent',
+    'MTA1': 'five units a side at Ib, 2000 um2 for matching',
+    'MBA1': 'two halves of 700 um2 a side for matching',
+    'MCNA': 'wide for a low vdsat, yb sets the headroom at fast',
+    'MFC': 'feed branches at half the unit current',
+    'MRP1': 'replicas at 2 uA of the output and class-AB devices set the quiescent current',
     'MOP': 'wide so that out reaches 0.3 V from either rail',
-    'CCA': 'cascoded Miller compensation, 1 pF each',
-    'MBN2': 'puts trima and trimb near 0.35 V',
+    'CCA': 'cascoded Miller compensation, about 2 pF each, sets the sampled noise',
+    'CBN': 'decouples the cascode bias',
+    'MBN2': 'splits the headroom between mirror and cascode at slow and at ff 3.0 V',
 }
 
 def group_of(name):
@@ -155,8 +154,6 @@ def xschem():
         rows.setdefault(group_of(dev[0]), []).append(dev)
     for (a, c0, c1, side) in caps:
         rows.setdefault(group_of(a), []).append((a, 'c', c0, c1, side))
-    for (a, r0, r1, w, l) in resistors:
-        rows.setdefault(group_of(a), []).append((a, 'r', r0, r1, w, l))
     label = [0]
     def lab(x, y, net, flip):
         label[0] += 1
@@ -175,11 +172,6 @@ def xschem():
                 o.append(f'C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={a} model=cap_cmim w={side}e-6 l={side}e-6 m=1 spiceprefix=X}}')
                 lab(x, y - 30, c0, 1)
                 lab(x, y + 30, c1, 1)
-            elif dev[1] == 'r':
-                a, _, r0, r1, w, l = dev
-                o.append(f'C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={a} w={w}u l={l}u model=rppd body=vss spiceprefix=X b=0 m=1}}')
-                lab(x, y - 30, r0, 1)
-                lab(x, y + 30, r1, 1)
             else:
                 a, t, d, g, s, b, w, l, ng, c = dev
                 sym = 'sg13_hv_nmos' if t == 'n' else 'sg13_hv_pmos'
