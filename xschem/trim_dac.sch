@@ -238,7 +238,7 @@ C {lab_pin.sym} 20 1290 0 1 {name=l175 lab=vdd}
 C {lab_pin.sym} 20 1350 0 1 {name=l176 lab=n5}
 C {lab_pin.sym} -20 1320 0 0 {name=l177 lab=ref}
 C {lab_pin.sym} 20 1320 0 1 {name=l178 lab=vdd}
-T {always on, centres code 16} 40 1240 0 0 0.2 0.2 {}
+T {always on into outa, with MU33 and MU34} 40 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 1320 0 0 {name=MSA0 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1290 0 1 {name=l179 lab=n0}
 C {lab_pin.sym} 280 1350 0 1 {name=l180 lab=outa}
@@ -291,10 +291,26 @@ C {lab_pin.sym} 500 1540 0 0 {name=l217 lab=b4}
 C {lab_pin.sym} 540 1540 0 1 {name=l218 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 1540 0 0 {name=MSX l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1510 0 1 {name=l219 lab=n5}
-C {lab_pin.sym} 800 1570 0 1 {name=l220 lab=outb}
+C {lab_pin.sym} 800 1570 0 1 {name=l220 lab=outa}
 C {lab_pin.sym} 760 1540 0 0 {name=l221 lab=vss}
 C {lab_pin.sym} 800 1540 0 1 {name=l222 lab=vdd}
 T {matches the switch drop of the steered units} 820 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=MU33 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l300 lab=vdd}
+C {lab_pin.sym} 20 1790 0 1 {name=l301 lab=n6}
+C {lab_pin.sym} -20 1760 0 0 {name=l302 lab=ref}
+C {lab_pin.sym} 20 1760 0 1 {name=l303 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1760 0 0 {name=MU34 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1730 0 1 {name=l304 lab=vdd}
+C {lab_pin.sym} 280 1790 0 1 {name=l305 lab=n6}
+C {lab_pin.sym} 240 1760 0 0 {name=l306 lab=ref}
+C {lab_pin.sym} 280 1760 0 1 {name=l307 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1760 0 0 {name=MSY l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1730 0 1 {name=l308 lab=n6}
+C {lab_pin.sym} 540 1790 0 1 {name=l309 lab=outa}
+C {lab_pin.sym} 500 1760 0 0 {name=l310 lab=vss}
+C {lab_pin.sym} 540 1760 0 1 {name=l311 lab=vdd}
+T {Code 16 leaves four units more in outa than in outb, about +1.6 mV at the output, to centre the range on the CDS switch-charge offset.} 0 1860 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=vcm}
