@@ -3,7 +3,7 @@ CELLS    := pixel3t col_load cds_ota buf_ota trim_dac level_shift bias_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
 
-.PHONY: all netlists schematics read crossings test clean
+.PHONY: all netlists schematics read crossings offset-spread test clean
 
 all: netlists
 
@@ -28,6 +28,10 @@ read: netlists
 # the shortest bench of each block at the crossings of the specification's ranges, outside CI
 crossings: netlists
 	signoff run crossings/crossings.toml
+
+# untrimmed offset over 300 mismatch samples, outside CI
+offset-spread: netlists
+	signoff sim $(CONFIG) offset --corner tt --samples 300
 
 # every configuration in signoff/, then the open items; only PASS or OPEN goes on
 test: netlists

@@ -45,6 +45,7 @@ trim::ngspice::close_deck
 # FIGURES
 set target $trim::target
 puts "offset_before_mv = [format %.4f [expr {1000 * abs([dict get $result untrimmed] - $target)}]]"
+puts "offset_untrimmed_mv = [format %.4f [expr {1000 * ([dict get $result untrimmed] - $target)}]]"
 puts "offset_after_mv = [format %.4f [expr {1000 * abs([dict get $result residual])}]]"
 puts "trim_code = [dict get $result code]"
 puts "trim_steps = [dict get $result steps]"
