@@ -96,10 +96,13 @@ setplot const
 let sample1 = $noise1/$gain
 let freeze = $noise2/$gain
 let hold = $noise3/$gain
-* charge frozen on vg when phi1e opens, Cin + Cf + 0.1 pF of stray, over Cf
+* The charge frozen on vg when phi1e opens, kT (Cin + Cf + 0.1 pF of stray),
+* is printed but kept out of the total. The phi1e switch alone between ideal
+* sources gives 153 uV on sample1 in this phase-1 .noise, which is exactly
+* 3 sqrt(kT / 1.6 pF), so sample1 already holds that charge.
 let ktc = sqrt($kt*1.6e-12)/0.5e-12/$gain
-let total = sqrt(sample1^2 + freeze^2 + hold^2 + ktc^2)
-* buffer term against 2kT gamma / Cc with gamma 2/3 and Cc 2 pF, as a noise factor
+let total = sqrt(sample1^2 + freeze^2 + hold^2)
+* buffer term against 2kT gamma / Cc with gamma 2/3 and the budget's Cc of 2 pF
 let buffer = $noise_buffer/$gain
 let buffer_factor = $noise_buffer^2/(2*$kt*(2/3)/2e-12)
 let reset_noise = 1e6*sqrt($kt/$cpd_total)
