@@ -11,15 +11,15 @@ Systematic part
 ---------------
 
 Without mismatch the buffer adds less than 0.03 mV at 1.5 V, but the CDS stage
-does not. Its output (``xcolumn.cds_out`` at 8 us in the trim fixture) sits
-below vref by the switch charge of phi1e and phic:
+does not. Its output sits below vref by the switch charge of phi1e and phic
+(``signoff sim signoff/column.toml offset --corner C``, no mismatch):
 
 ======= ================ =====================
 corner  CDS output (mV)  column output (mV)
 ======= ================ =====================
-slow    -0.79            +0.83
-tt      -1.69            -0.03
-fast    -2.59            -0.88
+slow    -0.82            +0.82
+tt      -1.88            -0.20
+fast    -2.97            -1.25
 ======= ================ =====================
 
 The second column is with the trim DAC change below. The DAC now leaves four

@@ -31,5 +31,7 @@ The smaller trim half-span at tt is 12.57 mV (trim_dac), and 12.35 mV at slow,
 so mean plus and minus 4.5 sigma fits with about 6 mV to spare. The CDS output
 varies by only 0.04 mV sigma, so nearly the whole spread comes from the driver.
 The project's three-sigma row on the trim bench's 20 samples gave -5.37 to
-+5.24 mV at tt. The spread at slow and fast was not run over many samples. Their
-systematic parts are +0.83 and -0.88 mV (buffer-offset.rst).
++5.24 mV at tt. The spread at slow and fast was not run over many samples. Their systematic
+parts are +0.82 and -1.25 mV (buffer-offset.rst). With the tt sigma, fast
+would span -7.7 to +5.2 mV at 4.5 sigma, inside its shifts of -13.50 and
++12.66 mV at codes 0 and 31.
