@@ -3,21 +3,24 @@ import sys, json
 
 P = dict(
     un_w=4, un_l=4,        # NMOS bias unit
-    up_w=10, up_l=4,       # PMOS bias unit
-    inn_w=5.3, inn_l=4,    # NMOS main pair
-    inp_w=18.7, inp_l=4,      # PMOS main pair
-    bot_w=34, bot_l=7, bot_ng=4,   # bottom mirror half (two per side)
-    cn_w=30, cn_l=1,       # NMOS cascode
-    cp_w=60, cp_l=1,       # PMOS cascode
+    up_w=16, up_l=4,       # PMOS bias unit
+    inn_w=15.9, inn_l=12,  # NMOS main pair
+    inp_w=28, inp_l=6,     # PMOS main pair
+    bot_w=70, bot_l=10, bot_ng=4,   # bottom mirror half (two per side)
+    cn_w=150, cn_l=1,      # NMOS cascode
+    cp_w=120, cp_l=1,      # PMOS cascode
     on_w=24, on_l=1,       # output NMOS
     op_w=60, op_l=1,      # output PMOS
-    abn_w=5, abn_l=1, abp_w=10, abp_l=1,
-    rabn_w=2, rabp_w=4,    # replicas of AB pair at 4 uA
-    ron_w=4.8, rop_w=12,     # replicas of output devices at 4 uA
-    bn2_w=0.9, bn2_l=4,      # NMOS cascode bias diode
-    bp2_w=2.5, bp2_l=4,    # PMOS cascode bias diode
-    cc=25.8,               # Miller cap side (um), two caps
-    top_units=6, fsp_w=20,
+    abn_w=4.5, abn_l=1, abp_w=9, abp_l=1,
+    rabn_w=1, rabp_w=2,    # replicas of AB pair at 2 uA
+    ron_w=2.4, rop_w=6,    # replicas of output devices at 2 uA
+    bn2_w=0.9, bn2_l=4,    # NMOS cascode bias diode
+    bp2_w=1.9, bp2_l=4,    # PMOS cascode bias diode
+    cc=36,               # Miller cap side (um), two caps
+    top_units=5, fsp_w=40,
+    tp_w=40, tp_l=10,       # summing-stage top source unit
+    fn_w=2, fp_w=8,        # feed units of the bias branches, 2 uA
+    cb=25.8,               # cascode bias decoupling cap side (um)
 )
 if len(sys.argv) > 2:
     P.update(json.loads(sys.argv[2]))
@@ -37,15 +40,16 @@ n('MNB', 'ibias', 'ibias', 'vss', 'vss', *UN)
 for i in range(4): n(f'MTN{i+1}', 'tailn', 'ibias', 'vss', 'vss', *UN)
 for i in range(3): n(f'MTND{i+1}', 'taild', 'ibias', 'vss', 'vss', *UN)
 n('MFP', 'biasp', 'ibias', 'vss', 'vss', *UN)
-n('MFC', 'vbp2', 'ibias', 'vss', 'vss', *UN)
-n('MFA', 'pab', 'ibias', 'vss', 'vss', *UN)
+n('MFC', 'vbp2', 'ibias', 'vss', 'vss', P['fn_w'], P['un_l'])
+n('MFA', 'pab', 'ibias', 'vss', 'vss', P['fn_w'], P['un_l'])
 p('MPB', 'biasp', 'biasp', 'vdd', 'vdd', *UP)
 for i in range(4): p(f'MTP{i+1}', 'tailp', 'biasp', 'vdd', 'vdd', *UP)
 for i in range(3): p(f'MTPD{i+1}', 'tailpd', 'biasp', 'vdd', 'vdd', *UP)
-for i in range(P['top_units']): p(f'MTA{i+1}', 'fta', 'biasp', 'vdd', 'vdd', *UP)
-for i in range(P['top_units']): p(f'MTB{i+1}', 'ftb', 'biasp', 'vdd', 'vdd', *UP)
-p('MFN', 'vbn2', 'biasp', 'vdd', 'vdd', *UP)
-p('MFB', 'nab', 'biasp', 'vdd', 'vdd', *UP)
+TP = (P['tp_w'], P['tp_l'])
+for i in range(P['top_units']): p(f'MTA{i+1}', 'fta', 'biasp', 'vdd', 'vdd', *TP)
+for i in range(P['top_units']): p(f'MTB{i+1}', 'ftb', 'biasp', 'vdd', 'vdd', *TP)
+p('MFN', 'vbn2', 'biasp', 'vdd', 'vdd', P['fp_w'], P['up_l'])
+p('MFB', 'nab', 'biasp', 'vdd', 'vdd', P['fp_w'], P['up_l'])
 
 # input pairs: inp drains to the output side (b)
 n('MN1', 'fta', 'inn', 'tailn', 'vss', P['inn_w'], P['inn_l'])
@@ -90,7 +94,8 @@ n('MON', 'out', 'yb', 'vss', 'vss', P['on_w'], P['on_l'], max(1, int(P['on_w']//
 ren = {'pab': 'vpab', 'nab': 'vnab'}
 devs = [(a, t, ren.get(d, d), g, ren.get(s, s), b, w, l, ng, c) for (a, t, d, g, s, b, w, l, ng, c) in devs]
 
-caps = [('CCA', 'ftb', 'out'), ('CCB', 'trimb', 'out')]
+caps = [('CCA', 'ftb', 'out', P['cc']), ('CCB', 'trimb', 'out', P['cc']),
+        ('CBN', 'vbn2', 'vss', P['cb']), ('CBP', 'vbp2', 'vdd', P['cb'])]
 
 ports = ['vdd', 'vss', 'inp', 'inn', 'out', 'ibias', 'trima', 'trimb']
 
@@ -98,8 +103,8 @@ def spice():
     o = [f".subckt buf_ota {' '.join(ports)}"]
     for (a, t, d, g, s, b, w, l, ng, c) in devs:
         o.append(f"X{a} {d} {g} {s} {b} sg13_hv_{'nmos' if t=='n' else 'pmos'} w={w}u l={l}u ng={ng} m=1")
-    for (a, c0, c1) in caps:
-        o.append(f"X{a} {c0} {c1} cap_cmim w={P['cc']}u l={P['cc']}u m=1")
+    for (a, c0, c1, side) in caps:
+        o.append(f"X{a} {c0} {c1} cap_cmim w={side}u l={side}u m=1")
     o.append(".ends buf_ota")
     return "\n".join(o)
 
@@ -108,7 +113,7 @@ if sys.argv[1] == 'spice':
 
 # schematic groups: (title, device name prefixes)
 GROUPS = [
-    ('BIAS', ['MNB', 'MFP', 'MFC', 'MFA', 'MPB', 'MFN', 'MFB', 'MBN2', 'MBP2']),
+    ('BIAS', ['MNB', 'MFP', 'MFC', 'MFA', 'MPB', 'MFN', 'MFB', 'MBN2', 'MBP2', 'CB']),
     ('TAILS', ['MTN', 'MTND', 'MTP', 'MTPD']),
     ('INPUT PAIRS', ['MN1', 'MN2', 'MP1', 'MP2']),
     ('DUMMY PAIRS', ['MND', 'MPD']),
@@ -119,15 +124,18 @@ GROUPS = [
 NOTES = {
     'MNB': 'diode for the 4 uA from bias_gen',
     'MTN1': 'tails are unit copies of the diode, 4 Ib main and 3 Ib dummy',
-    'MN1': 'L=4u for matching, W/L keeps Ib in strong inversion',
+    'MN1': 'long for matching, W/L keeps Ib in strong inversion',
     'MND1': 'dummy drains tied, three units match the main current density',
     'MPD1': 'PMOS dummy feeds 3 Ib into the NMOS main tail',
-    'MTA1': 'six units a side, 240 um2, Vov near 0.3 V for offset',
-    'MBA1': 'two halves of 238 um2 a side for offset',
-    'MRP1': 'replicas of the output and class-AB devices set 20 uA quiescent',
+    'MTA1': 'five units a side at Ib, 2000 um2 for matching',
+    'MBA1': 'two halves of 700 um2 a side for matching',
+    'MCNA': 'wide for a low vdsat, yb sets the headroom at fast',
+    'MFC': 'feed branches at half the unit current',
+    'MRP1': 'replicas at 2 uA of the output and class-AB devices set the quiescent current',
     'MOP': 'wide so that out reaches 0.3 V from either rail',
-    'CCA': 'cascoded Miller compensation, 1 pF each',
-    'MBN2': 'puts trima and trimb near 0.45 V',
+    'CCA': 'cascoded Miller compensation, about 2 pF each, sets the sampled noise',
+    'CBN': 'decouples the cascode bias',
+    'MBN2': 'splits the headroom between mirror and cascode at slow and at ff 3.0 V',
 }
 
 def group_of(name):
@@ -144,8 +152,8 @@ def xschem():
     rows = {}
     for dev in devs:
         rows.setdefault(group_of(dev[0]), []).append(dev)
-    for (a, c0, c1) in caps:
-        rows.setdefault(group_of(a), []).append((a, 'c', c0, c1))
+    for (a, c0, c1, side) in caps:
+        rows.setdefault(group_of(a), []).append((a, 'c', c0, c1, side))
     label = [0]
     def lab(x, y, net, flip):
         label[0] += 1
@@ -160,8 +168,8 @@ def xschem():
                 x = 0
                 y += 300
             if dev[1] == 'c':
-                a, _, c0, c1 = dev
-                o.append(f'C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={a} model=cap_cmim w={P["cc"]}e-6 l={P["cc"]}e-6 m=1 spiceprefix=X}}')
+                a, _, c0, c1, side = dev
+                o.append(f'C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={a} model=cap_cmim w={side}e-6 l={side}e-6 m=1 spiceprefix=X}}')
                 lab(x, y - 30, c0, 1)
                 lab(x, y + 30, c1, 1)
             else:
