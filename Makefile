@@ -2,10 +2,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := pixel3t col_load cds_ota buf_ota trim_dac level_shift bias_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics read test clean
+.PHONY: all netlists schematics layout read test clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -15,6 +16,15 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >/dev/null
 	@test -s $@
+
+layout: build/layout/buf_ota.gds
+
+# magic leaves its exit status at 0 when the script stops, so the GDS is removed first
+build/layout/buf_ota.gds: layout/buf_ota.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/buf_ota.log 2>&1 </dev/null
+	@test -s $@ || { tail -n 20 $(@D)/buf_ota.log; exit 1; }
 
 # schematics typed out by scripts; the .sch files are committed
 schematics:
@@ -26,7 +36,7 @@ read: netlists
 	signoff sim $(CONFIG) read --corner tt
 
 # every configuration in signoff/, then the open items; only PASS or OPEN goes on
-test: netlists
+test: netlists layout
 	@mkdir -p build
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  name=$$(basename $$config .toml); \

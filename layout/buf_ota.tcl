@@ -1,0 +1,477 @@
+# SIZES AND COUNTS (um), as in the schematic
+set unit_n        {4 4}       ;# NMOS bias and tail unit, w l
+set unit_p        {10 4}      ;# PMOS bias, tail and summing-source unit
+set pair_n        {5.3 4}     ;# NMOS main pair and dummy-pair unit
+set pair_p        {18.7 4}
+set bias_n        4           ;# MNB, MFP, MFC, MFA
+set bias_p        3           ;# MPB, MFN, MFB
+set tail_main     4
+set tail_dummy    3
+set dummy_pair    3           ;# units a side in each dummy pair
+set summing       6           ;# MTA and MTB units a side
+set bottom        {34 7 4}    ;# MBA and MBB half, w l ng
+set bottom_halves 2           ;# halves a side
+set cascode_n     {30 1}
+set cascode_p     {60 1}
+set float_n       {5 1}       ;# MFSN
+set float_p       {20 1}      ;# MFSP
+set class_ab_n    {5 1}       ;# MABN
+set class_ab_p    {10 1}      ;# MABP
+set replica_n     {4.8 1 2 1} ;# MRN1 w l, MRN2 w l
+set replica_p     {12 1 4 1}  ;# MRP1 w l, MRP2 w l
+set output_n      {24 1 2}    ;# w l ng
+set output_p      {60 1 6}
+set diode_n2      {0.9 4}     ;# MBN2
+set diode_p2      {2.5 4}     ;# MBP2
+set miller        25.8        ;# side of each cap_cmim
+set finger_max    12
+set bottom_rows   2
+
+set output_gds [lindex $argv end]
+if {![string match *.gds $output_gds]} {
+    set output_gds [file join [pwd] build layout buf_ota.gds]
+}
+
+# DRAWING RULES
+set gap_array   0.6         ;# between arrays in one well
+set gap_well    5.0         ;# between PMOS arrays in different wells
+set tie_drop    1.2         ;# diffusion bottom to tie centre
+set tie_reach   0.9         ;# tie beyond the outer diffusion
+set well_over   0.62
+set track_pitch 0.45
+set row_gap     1.0
+set spine_pitch 0.6
+
+# HELPERS
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    paint $layer
+}
+
+# Via regions are 0.2 um, which Magic fills with one 0.19 um cut.
+proc via {type x y} {
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc fingers {w ng} {
+    global finger_max
+    set per [expr {int(ceil(double($w) / $ng / $finger_max - 1e-6))}]
+    return [expr {$ng * $per}]
+}
+
+# DEVICE CELLS
+# One cell for each kind, finger width, length and finger count, with the
+# gate contacted at the bottom only, so that every wire can leave downwards.
+proc device {kind w l nf} {
+    global cells
+    set name [string map {. p} "buf_ota_hv${kind}_w${w}_l${l}_f${nf}"]
+    if {[info exists cells($name)]} {return $name}
+    load $name -silent
+    set options [list w $w l $l nf $nf m 1 guard 0 topc 0 botc 1 \
+        viasrc 0 viadrn 0 viagate 0 doports 0]
+    if {$kind eq "n"} {
+        sg13g2::sg13_hv_nmos_draw [dict merge [sg13g2::sg13_hv_nmos_defaults] $options]
+        set contact hvndc
+    } else {
+        sg13g2::sg13_hv_pmos_draw [dict merge [sg13g2::sg13_hv_pmos_defaults] $options]
+        set contact hvpdc
+    }
+    select top cell
+    set bbox [box values]
+    select area $contact
+    set sd [select bbox]
+    box values {*}$bbox
+    select area pc
+    set gate [select bbox]
+    select clear
+    set pitch [expr {([lindex $sd 2] - [lindex $sd 0] - 0.16) / $nf}]
+    set cells($name) [dict create bbox $bbox \
+        column [expr {[lindex $sd 0] + 0.08}] pitch $pitch \
+        contact_bottom [lindex $sd 1] \
+        diffusion_bottom [expr {[lindex $sd 1] - 0.07}] \
+        diffusion_left [expr {[lindex $sd 0] - 0.07}] \
+        diffusion_right [expr {[lindex $sd 2] + 0.07}] \
+        gate_y [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0}]]
+    load buf_ota
+    return $name
+}
+
+# ARRAY SPECIFICATIONS
+# An array is one generator call: even columns are drains, odd columns are
+# sources, and every finger has its own gate net.
+proc array_spec {kind w l columns gates well} {
+    return [dict create kind $kind w [snap $w] l $l columns $columns gates $gates well $well]
+}
+
+proc single {kind w l ng drain gate source {well ""}} {
+    set nf [fingers $w $ng]
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend columns [expr {$k % 2 ? $source : $drain}]
+    }
+    return [array_spec $kind [expr {double($w) / $nf}] $l $columns [lrepeat $nf $gate] $well]
+}
+
+proc dummy {kind w l net} {
+    return [single $kind $w $l 1 $net $net $net $net]
+}
+
+# A, B, B, A, A, B, ... keeps the shared drain columns on one side each and
+# puts the two centroids together for an even count a side.
+proc interdigitate {count {first A}} {
+    set other [expr {$first eq "A" ? "B" : "A"}]
+    set pattern {}
+    for {set i 0} {$i < 2 * $count} {incr i} {
+        lappend pattern [expr {(($i + 1) / 2) % 2 ? $other : $first}]
+    }
+    return $pattern
+}
+
+# groups maps a letter to its drain and gate
+proc matched {kind w l pattern groups source {well ""}} {
+    set columns {}
+    set gates {}
+    set nf [llength $pattern]
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2} {
+            lappend columns $source
+        } else {
+            lappend columns [lindex [dict get $groups [lindex $pattern [expr {min($k, $nf - 1)}]]] 0]
+        }
+    }
+    foreach letter $pattern {
+        lappend gates [lindex [dict get $groups $letter] 1]
+    }
+    return [array_spec $kind $w $l $columns $gates $well]
+}
+
+# Two lists merged one by one, the longer one starting.
+proc interleave {first second} {
+    if {[llength $second] > [llength $first]} {
+        lassign [list $second $first] first second
+    }
+    set merged {}
+    foreach a $first b $second {
+        lappend merged $a
+        if {$b ne ""} {lappend merged $b}
+    }
+    return $merged
+}
+
+# ROWS
+# Each row is placed below the last one. Its arrays sit on one diffusion
+# baseline, a tie stripe runs under each well group, and every terminal
+# drops a Metal2 stub to its own Metal3 track in the channel below the tie.
+set cursor 0.0
+set tracks {}
+
+proc draw_row {kind arrays} {
+    global cells cursor tracks gap_array gap_well tie_drop tie_reach well_over \
+        track_pitch row_gap
+
+    # cells and heights
+    set names {}
+    set height 0
+    foreach spec $arrays {
+        set name [device $kind [dict get $spec w] [dict get $spec l] [llength [dict get $spec gates]]]
+        lappend names $name
+        set geometry $cells($name)
+        set above [expr {[lindex [dict get $geometry bbox] 3] - [dict get $geometry diffusion_bottom]}]
+        set height [expr {max($height, $above)}]
+    }
+    set baseline [snap [expr {$cursor - $height}]]
+
+    # placement
+    set x 0.0
+    set pins {}
+    set groups {}
+    set previous ""
+    foreach spec $arrays name $names {
+        set geometry $cells($name)
+        set well [dict get $spec well]
+        if {$well eq ""} {set well vss}
+        if {$previous ne ""} {
+            set x [expr {$x + ($well eq $previous ? $gap_array : $gap_well)}]
+        }
+        set origin_x [snap [expr {$x - [dict get $geometry diffusion_left]}]]
+        set origin_y [snap [expr {$baseline - [dict get $geometry diffusion_bottom]}]]
+        box values 0 0 0 0
+        getcell $name child 0 0 parent ${origin_x}um ${origin_y}um
+        set left [expr {$origin_x + [dict get $geometry diffusion_left]}]
+        set right [expr {$origin_x + [dict get $geometry diffusion_right]}]
+        set top [expr {$origin_y + [lindex [dict get $geometry bbox] 3]}]
+        if {$well ne $previous} {
+            lappend groups [list $well $left $right $top]
+        } else {
+            lassign [lindex $groups end] net group_left group_right group_top
+            lset groups end [list $net $group_left $right [expr {max($group_top, $top)}]]
+        }
+        set previous $well
+        set x $right
+
+        # terminals
+        set column0 [expr {$origin_x + [dict get $geometry column]}]
+        set pitch [dict get $geometry pitch]
+        set via_y [expr {$origin_y + [dict get $geometry contact_bottom] + 0.15}]
+        set k 0
+        foreach net [dict get $spec columns] {
+            set cx [expr {$column0 + $k * $pitch}]
+            via via1 $cx $via_y
+            lappend pins [list $net $cx $via_y]
+            incr k
+        }
+        set gate_y [expr {$origin_y + [dict get $geometry gate_y]}]
+        set k 0
+        foreach net [dict get $spec gates] {
+            set gx [expr {$column0 + ($k + 0.5) * $pitch}]
+            rect m1 [expr {$gx - 0.15}] [expr {$gate_y - 0.11}] [expr {$gx + 0.15}] [expr {$gate_y + 0.11}]
+            via via1 $gx $gate_y
+            lappend pins [list $net $gx $gate_y]
+            incr k
+        }
+    }
+
+    # ties and wells
+    set tie_y [expr {$baseline - $tie_drop}]
+    foreach group $groups {
+        lassign $group net left right top
+        set x0 [expr {$left - $tie_reach}]
+        set x1 [expr {$right + $tie_reach}]
+        if {$kind eq "n"} {
+            set diffusion hvpsd
+            set contact hvpsc
+        } else {
+            set diffusion hvnsd
+            set contact hvnsc
+            rect nwell [expr {$x0 - $well_over}] [expr {$tie_y - 0.15 - $well_over}] \
+                [expr {$x1 + $well_over}] $top
+        }
+        rect $diffusion $x0 [expr {$tie_y - 0.15}] $x1 [expr {$tie_y + 0.15}]
+        rect m1 [expr {$x0 + 0.02}] [expr {$tie_y - 0.13}] [expr {$x1 - 0.02}] [expr {$tie_y + 0.13}]
+        rect $contact [expr {$x0 + 0.07}] [expr {$tie_y - 0.08}] [expr {$x1 - 0.07}] [expr {$tie_y + 0.08}]
+        foreach tx [list [expr {$x0 + 0.3}] [expr {$x1 - 0.3}]] {
+            via via1 $tx $tie_y
+            lappend pins [list $net $tx $tie_y]
+        }
+    }
+
+    # channel
+    set nets {}
+    foreach pin $pins {
+        set net [lindex $pin 0]
+        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+    }
+    set first_track [expr {$tie_y - 0.15 - 0.7}]
+    set index 0
+    foreach net $nets {
+        set track_y($net) [snap [expr {$first_track - $index * $track_pitch}]]
+        set track_left($net) 1e9
+        incr index
+    }
+    foreach pin $pins {
+        lassign $pin net px py
+        set ty $track_y($net)
+        rect m2 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] [expr {$py + 0.15}]
+        via via2 $px $ty
+        set track_left($net) [expr {min($track_left($net), $px)}]
+    }
+    foreach net $nets {
+        lappend tracks [list $net $track_left($net) $track_y($net)]
+    }
+    set cursor [expr {$first_track - ($index - 1) * $track_pitch - 0.1 - $row_gap}]
+}
+
+# LAYOUT
+load buf_ota -silent
+box values 0 0 0 0
+
+lassign $unit_n wn ln
+lassign $unit_p wp lp
+lassign $pair_n wpn lpn
+lassign $pair_p wpp lpp
+
+# PMOS bias and tails
+set units {}
+for {set i 0} {$i < $tail_main} {incr i} {lappend units tailp}
+set dummies {}
+for {set i 0} {$i < $tail_dummy} {incr i} {lappend dummies tailpd}
+set tails [interleave $units $dummies]
+set middle [expr {[llength $tails] / 2}]
+set feeds [lrange {vbn2 biasp vnab} 0 [expr {$bias_p - 1}]]
+set row [list [dummy p $wp $lp vdd]]
+foreach drain [linsert $tails $middle {*}$feeds] {
+    lappend row [single p $wp $lp 1 $drain biasp vdd vdd]
+}
+lassign $diode_p2 w l
+lappend row [single p $w $l 1 vbp2 vbp2 vdd vdd] [dummy p $wp $lp vdd]
+draw_row p $row
+
+# SUMMING-STAGE SOURCES
+draw_row p [list [dummy p $wp $lp vdd] \
+    [matched p $wp $lp [interdigitate $summing] {A {fta biasp} B {ftb biasp}} vdd vdd] \
+    [dummy p $wp $lp vdd]]
+
+# PMOS INPUT PAIRS
+# Every unit is drawn as two half-width fingers, so that a pattern with an
+# odd count a side still has its centroid in the middle.
+set half [expr {$wpp / 2.0}]
+draw_row p [list \
+    [dummy p $half $lpp tailp] \
+    [matched p $half $lpp [interdigitate 2] {A {trima inn} B {trimb inp}} tailp tailp] \
+    [dummy p $half $lpp tailp] \
+    [dummy p $half $lpp tailpd] \
+    [matched p $half $lpp [interdigitate [expr {2 * $dummy_pair}]] {A {tailn inn} B {tailn inp}} tailpd tailpd] \
+    [dummy p $half $lpp tailpd]]
+
+# PMOS CASCODES AND OUTPUT
+lassign $cascode_p w l
+set row [list [single p $w $l 1 xa vbp2 fta vdd] [single p $w $l 1 xb vbp2 ftb vdd]]
+lassign $float_p w l
+lappend row [single p $w $l 1 ya vpab xa vdd]
+lassign $class_ab_p w l
+lappend row [single p $w $l 1 yb vpab xb vdd]
+lassign $replica_p w1 l1 w2 l2
+lappend row [single p $w1 $l1 1 rp rp vdd vdd] [single p $w2 $l2 1 vpab vpab rp vdd]
+lassign $output_p w l ng
+lappend row [single p $w $l $ng out xb vdd vdd]
+draw_row p $row
+
+# NMOS CASCODES AND OUTPUT
+lassign $cascode_n w l
+set row [list [single n $w $l 1 ya vbn2 trima] [single n $w $l 1 yb vbn2 trimb]]
+lassign $float_n w l
+lappend row [single n $w $l 1 xa vnab ya]
+lassign $class_ab_n w l
+lappend row [single n $w $l 1 xb vnab yb]
+lassign $replica_n w1 l1 w2 l2
+lappend row [single n $w1 $l1 1 rn rn vss] [single n $w2 $l2 1 vnab vnab rn]
+lassign $output_n w l ng
+lappend row [single n $w $l $ng out yb vss]
+draw_row n $row
+
+# BOTTOM MIRROR
+# The fingers of both sides share one pattern, split over the rows with the
+# first letter swapped from row to row.
+lassign $bottom w l ng
+set per_row [expr {$ng * $bottom_halves / $bottom_rows}]
+set wf [expr {double($w) / $ng}]
+for {set r 0} {$r < $bottom_rows} {incr r} {
+    set first [expr {$r % 2 ? "B" : "A"}]
+    draw_row n [list [dummy n $wf $l vss] \
+        [matched n $wf $l [interdigitate $per_row $first] {A {trima ya} B {trimb ya}} vss] \
+        [dummy n $wf $l vss]]
+}
+
+# NMOS INPUT PAIRS
+set half [expr {$wpn / 2.0}]
+draw_row n [list \
+    [dummy n $half $lpn vss] \
+    [matched n $half $lpn [interdigitate 2] {A {fta inn} B {ftb inp}} tailn] \
+    [dummy n $half $lpn vss] \
+    [matched n $half $lpn [interdigitate [expr {2 * $dummy_pair}]] {A {tailp inn} B {tailp inp}} taild] \
+    [dummy n $half $lpn vss]]
+
+# NMOS BIAS AND TAILS
+set units {}
+for {set i 0} {$i < $tail_main} {incr i} {lappend units tailn}
+set dummies {}
+for {set i 0} {$i < $tail_dummy} {incr i} {lappend dummies taild}
+set tails [interleave $units $dummies]
+set middle [expr {[llength $tails] / 2}]
+set feeds [lrange {biasp ibias vbp2 vpab} 0 [expr {$bias_n - 1}]]
+set row [list [dummy n $wn $ln vss]]
+foreach drain [linsert $tails $middle {*}$feeds] {
+    lappend row [single n $wn $ln 1 $drain ibias vss]
+}
+lassign $diode_n2 w l
+lappend row [single n $w $l 1 vbn2 vbn2 vss] [dummy n $wn $ln vss]
+draw_row n $row
+
+# SPINES
+# Each net has one vertical Metal4 spine right of the rows, and each of its
+# Metal3 tracks runs to it.
+select top cell
+set right [lindex [box values] 2]
+set spine_x0 [expr {$right + 2.0}]
+set order {}
+foreach track $tracks {
+    set net [lindex $track 0]
+    if {[lsearch -exact $order $net] < 0} {lappend order $net}
+}
+set index 0
+foreach net $order {
+    set spine($net) [snap [expr {$spine_x0 + $index * $spine_pitch}]]
+    set spine_low($net) 1e9
+    set spine_high($net) -1e9
+    incr index
+}
+foreach track $tracks {
+    lassign $track net left y
+    rect m3 [expr {$left - 0.15}] [expr {$y - 0.1}] [expr {$spine($net) + 0.15}] [expr {$y + 0.1}]
+    via via3 $spine($net) $y
+    set spine_low($net) [expr {min($spine_low($net), $y)}]
+    set spine_high($net) [expr {max($spine_high($net), $y)}]
+}
+set spine_right [expr {$spine_x0 + ($index - 1) * $spine_pitch}]
+
+# MILLER CAPACITORS
+# The bottom plates (Metal5) are out, the top plates (TopMetal1) go through
+# TopVia1 and a Metal5 strap to their spines.
+load buf_ota_cmim -silent
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $miller l $miller doports 0]]
+load buf_ota
+set plate [expr {$miller / 2.0 + 0.6}]
+set top_plate [expr {$miller / 2.0 - 0.2}]
+set cap_x [snap [expr {$spine_right + 4.0 + $plate}]]
+set cap_y 0.0
+foreach net {ftb trimb} {
+    set cap_y [snap [expr {$cap_y - $plate}]]
+    box values 0 0 0 0
+    getcell buf_ota_cmim child 0 0 parent ${cap_x}um ${cap_y}um
+    set plate_left [expr {$cap_x - $plate}]
+
+    set y [expr {$cap_y - 3.0}]
+    rect m5 [expr {$spine(out) - 0.15}] [expr {$y - 0.15}] [expr {$plate_left + 0.5}] [expr {$y + 0.15}]
+    via via4 $spine(out) $y
+    set spine_low(out) [expr {min($spine_low(out), $y)}]
+    set spine_high(out) [expr {max($spine_high(out), $y)}]
+
+    set y [expr {$cap_y + 3.0}]
+    set via_x [expr {$plate_left - 1.5}]
+    rect m6 [expr {$via_x - 0.65}] [expr {$y - 0.82}] [expr {$cap_x - $top_plate}] [expr {$y + 0.82}]
+    rect m5 [expr {$spine($net) - 0.15}] [expr {$y - 0.15}] [expr {$via_x + 0.31}] [expr {$y + 0.15}]
+    rect via5 [expr {$via_x - 0.31}] [expr {$y - 0.31}] [expr {$via_x + 0.31}] [expr {$y + 0.31}]
+    via via4 $spine($net) $y
+    set spine_low($net) [expr {min($spine_low($net), $y)}]
+    set spine_high($net) [expr {max($spine_high($net), $y)}]
+
+    set cap_y [expr {$cap_y - $plate - 2.0}]
+}
+
+foreach net $order {
+    set spine_high($net) [expr {max($spine_high($net), $spine_low($net) + 0.5)}]
+    rect m4 [expr {$spine($net) - 0.1}] [expr {$spine_low($net) - 0.15}] \
+        [expr {$spine($net) + 0.1}] [expr {$spine_high($net) + 0.15}]
+}
+
+# PORTS
+set index 1
+foreach port {vdd vss inp inn out ibias trima trimb} {
+    set y [expr {$spine_high($port) + 0.05}]
+    box values [snap [expr {$spine($port) - 0.1}]]um [snap [expr {$y - 0.1}]]um \
+        [snap [expr {$spine($port) + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    label $port c m4
+    select area label
+    port make $index
+    incr index
+}
+
+# GDS
+file mkdir [file dirname $output_gds]
+select top cell
+gds write $output_gds
+quit -noprompt
