@@ -39,7 +39,7 @@ set tie_drop    1.2         ;# diffusion bottom to tie centre
 set tie_reach   0.9         ;# tie beyond the outer diffusion
 set well_over   0.62
 set track_pitch 0.45
-set row_gap     1.0
+set row_gap     2.0
 set spine_pitch 0.6
 
 # HELPERS
@@ -164,8 +164,9 @@ proc interleave {first second} {
 
 # ROWS
 # Each row is placed below the last one. Its arrays sit on one diffusion
-# baseline, a tie stripe runs under each well group, and every terminal
-# drops a Metal2 stub to its own Metal3 track in the channel below the tie.
+# baseline and a tie stripe runs under each well group. Every terminal is
+# contacted at the bottom and rises on a Metal2 stub to its own Metal3
+# track, which runs over the devices of the row.
 set cursor 0.0
 set tracks {}
 
@@ -173,8 +174,9 @@ proc draw_row {kind arrays} {
     global cells cursor tracks gap_array gap_well tie_drop tie_reach well_over \
         track_pitch row_gap
 
-    # cells and heights
+    # cells, nets and height
     set names {}
+    set nets {}
     set height 0
     foreach spec $arrays {
         set name [device $kind [dict get $spec w] [dict get $spec l] [llength [dict get $spec gates]]]
@@ -182,8 +184,20 @@ proc draw_row {kind arrays} {
         set geometry $cells($name)
         set above [expr {[lindex [dict get $geometry bbox] 3] - [dict get $geometry diffusion_bottom]}]
         set height [expr {max($height, $above)}]
+        set well [dict get $spec well]
+        foreach net [concat [dict get $spec columns] [dict get $spec gates] [expr {$well eq "" ? "vss" : $well}]] {
+            if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+        }
     }
+    set first_track 0.6
+    set height [expr {max($height, $first_track + [llength $nets] * $track_pitch)}]
     set baseline [snap [expr {$cursor - $height}]]
+    set index 0
+    foreach net $nets {
+        set track_y($net) [snap [expr {$baseline + $first_track + $index * $track_pitch}]]
+        set track_left($net) 1e9
+        incr index
+    }
 
     # placement
     set x 0.0
@@ -259,30 +273,19 @@ proc draw_row {kind arrays} {
         }
     }
 
-    # channel
-    set nets {}
-    foreach pin $pins {
-        set net [lindex $pin 0]
-        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
-    }
-    set first_track [expr {$tie_y - 0.15 - 0.7}]
-    set index 0
-    foreach net $nets {
-        set track_y($net) [snap [expr {$first_track - $index * $track_pitch}]]
-        set track_left($net) 1e9
-        incr index
-    }
+    # stubs and tracks
     foreach pin $pins {
         lassign $pin net px py
         set ty $track_y($net)
-        rect m2 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] [expr {$py + 0.15}]
+        # a stub of 0.2 um needs 0.75 um of length for the Metal2 minimum area
+        rect m2 [expr {$px - 0.1}] [expr {$py - 0.15}] [expr {$px + 0.1}] [expr {max($ty, $py + 0.45) + 0.15}]
         via via2 $px $ty
         set track_left($net) [expr {min($track_left($net), $px)}]
     }
     foreach net $nets {
         lappend tracks [list $net $track_left($net) $track_y($net)]
     }
-    set cursor [expr {$first_track - ($index - 1) * $track_pitch - 0.1 - $row_gap}]
+    set cursor [expr {$tie_y - 0.15 - $well_over - $row_gap}]
 }
 
 # LAYOUT
@@ -315,21 +318,20 @@ draw_row p [list [dummy p $wp $lp vdd] \
     [matched p $wp $lp [interdigitate $summing] {A {fta biasp} B {ftb biasp}} vdd vdd] \
     [dummy p $wp $lp vdd]]
 
-# PMOS INPUT PAIRS
-# Every unit is drawn as two half-width fingers, so that a pattern with an
-# odd count a side still has its centroid in the middle.
+# PMOS DUMMY PAIR
+# Every pair unit is drawn as two half-width fingers, so that a pattern with
+# an odd count a side still has its centroid in the middle.
 set half [expr {$wpp / 2.0}]
-draw_row p [list \
-    [dummy p $half $lpp tailp] \
-    [matched p $half $lpp [interdigitate 2] {A {trima inn} B {trimb inp}} tailp tailp] \
-    [dummy p $half $lpp tailp] \
-    [dummy p $half $lpp tailpd] \
+draw_row p [list [dummy p $half $lpp tailpd] \
     [matched p $half $lpp [interdigitate [expr {2 * $dummy_pair}]] {A {tailn inn} B {tailn inp}} tailpd tailpd] \
     [dummy p $half $lpp tailpd]]
 
-# PMOS CASCODES AND OUTPUT
+# PMOS MAIN PAIR, CASCODES AND OUTPUT
+set row [list [dummy p $half $lpp tailp] \
+    [matched p $half $lpp [interdigitate 2] {A {trima inn} B {trimb inp}} tailp tailp] \
+    [dummy p $half $lpp tailp]]
 lassign $cascode_p w l
-set row [list [single p $w $l 1 xa vbp2 fta vdd] [single p $w $l 1 xb vbp2 ftb vdd]]
+lappend row [single p $w $l 1 xa vbp2 fta vdd] [single p $w $l 1 xb vbp2 ftb vdd]
 lassign $float_p w l
 lappend row [single p $w $l 1 ya vpab xa vdd]
 lassign $class_ab_p w l
@@ -340,7 +342,7 @@ lassign $output_p w l ng
 lappend row [single p $w $l $ng out xb vdd vdd]
 draw_row p $row
 
-# NMOS CASCODES AND OUTPUT
+# NMOS CASCODES, OUTPUT AND MAIN PAIR
 lassign $cascode_n w l
 set row [list [single n $w $l 1 ya vbn2 trima] [single n $w $l 1 yb vbn2 trimb]]
 lassign $float_n w l
@@ -351,6 +353,10 @@ lassign $replica_n w1 l1 w2 l2
 lappend row [single n $w1 $l1 1 rn rn vss] [single n $w2 $l2 1 vnab vnab rn]
 lassign $output_n w l ng
 lappend row [single n $w $l $ng out yb vss]
+set half [expr {$wpn / 2.0}]
+lappend row [dummy n $half $lpn vss] \
+    [matched n $half $lpn [interdigitate 2] {A {fta inn} B {ftb inp}} tailn] \
+    [dummy n $half $lpn vss]
 draw_row n $row
 
 # BOTTOM MIRROR
@@ -366,12 +372,8 @@ for {set r 0} {$r < $bottom_rows} {incr r} {
         [dummy n $wf $l vss]]
 }
 
-# NMOS INPUT PAIRS
-set half [expr {$wpn / 2.0}]
-draw_row n [list \
-    [dummy n $half $lpn vss] \
-    [matched n $half $lpn [interdigitate 2] {A {fta inn} B {ftb inp}} tailn] \
-    [dummy n $half $lpn vss] \
+# NMOS DUMMY PAIR
+draw_row n [list [dummy n $half $lpn vss] \
     [matched n $half $lpn [interdigitate [expr {2 * $dummy_pair}]] {A {tailp inn} B {tailp inp}} taild] \
     [dummy n $half $lpn vss]]
 
@@ -396,7 +398,7 @@ draw_row n $row
 # Metal3 tracks runs to it.
 select top cell
 set right [lindex [box values] 2]
-set spine_x0 [expr {$right + 2.0}]
+set spine_x0 [expr {$right + 2.5}]
 set order {}
 foreach track $tracks {
     set net [lindex $track 0]
@@ -416,41 +418,49 @@ foreach track $tracks {
     set spine_low($net) [expr {min($spine_low($net), $y)}]
     set spine_high($net) [expr {max($spine_high($net), $y)}]
 }
-set spine_right [expr {$spine_x0 + ($index - 1) * $spine_pitch}]
 
 # MILLER CAPACITORS
-# The bottom plates (Metal5) are out, the top plates (TopMetal1) go through
-# TopVia1 and a Metal5 strap to their spines.
+# The two caps sit side by side over the top rows, which carry only bias
+# nets. Their bottom plates (Metal5) are out and joined, and each top plate
+# (TopMetal1) reaches its spine through TopVia1 and a Metal5 strap.
 load buf_ota_cmim -silent
 sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $miller l $miller doports 0]]
 load buf_ota
 set plate [expr {$miller / 2.0 + 0.6}]
 set top_plate [expr {$miller / 2.0 - 0.2}]
-set cap_x [snap [expr {$spine_right + 4.0 + $plate}]]
-set cap_y 0.0
-foreach net {ftb trimb} {
-    set cap_y [snap [expr {$cap_y - $plate}]]
+set cap_y [snap [expr {-$plate}]]
+set right_x [snap [expr {$right - $plate}]]
+set left_x [snap [expr {$right_x - 2 * $plate - 2.0}]]
+foreach x [list $left_x $right_x] {
     box values 0 0 0 0
-    getcell buf_ota_cmim child 0 0 parent ${cap_x}um ${cap_y}um
-    set plate_left [expr {$cap_x - $plate}]
+    getcell buf_ota_cmim child 0 0 parent ${x}um ${cap_y}um
+}
 
-    set y [expr {$cap_y - 3.0}]
-    rect m5 [expr {$spine(out) - 0.15}] [expr {$y - 0.15}] [expr {$plate_left + 0.5}] [expr {$y + 0.15}]
-    via via4 $spine(out) $y
-    set spine_low(out) [expr {min($spine_low(out), $y)}]
-    set spine_high(out) [expr {max($spine_high(out), $y)}]
-
-    set y [expr {$cap_y + 3.0}]
-    set via_x [expr {$plate_left - 1.5}]
-    rect m6 [expr {$via_x - 0.65}] [expr {$y - 0.82}] [expr {$cap_x - $top_plate}] [expr {$y + 0.82}]
-    rect m5 [expr {$spine($net) - 0.15}] [expr {$y - 0.15}] [expr {$via_x + 0.31}] [expr {$y + 0.15}]
-    rect via5 [expr {$via_x - 0.31}] [expr {$y - 0.31}] [expr {$via_x + 0.31}] [expr {$y + 0.31}]
+proc strap {net x y} {
+    global spine spine_low spine_high
+    rect m5 $x [expr {$y - 0.15}] [expr {$spine($net) + 0.15}] [expr {$y + 0.15}]
     via via4 $spine($net) $y
     set spine_low($net) [expr {min($spine_low($net), $y)}]
     set spine_high($net) [expr {max($spine_high($net), $y)}]
-
-    set cap_y [expr {$cap_y - $plate - 2.0}]
 }
+
+proc topvia {x y} {
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
+
+rect m5 [expr {$left_x + $plate - 0.5}] [expr {$cap_y - 0.5}] [expr {$right_x - $plate + 0.5}] [expr {$cap_y + 0.5}]
+strap out [expr {$right_x + $plate - 0.5}] [expr {$cap_y - 3.0}]
+
+set via_x [expr {$right + 1.2}]
+set y [expr {$cap_y + 3.0}]
+rect m6 [expr {$right_x + $top_plate}] [expr {$y - 0.82}] [expr {$via_x + 0.65}] [expr {$y + 0.82}]
+topvia $via_x $y
+strap trimb $via_x $y
+
+set via_y [expr {$cap_y - $plate - 1.5}]
+rect m6 [expr {$left_x - 0.82}] [expr {$via_y - 0.65}] [expr {$left_x + 0.82}] [expr {$cap_y - $top_plate}]
+topvia $left_x $via_y
+strap ftb $left_x $via_y
 
 foreach net $order {
     set spine_high($net) [expr {max($spine_high($net), $spine_low($net) + 0.5)}]
