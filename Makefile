@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics layout read test clean
+.PHONY: all netlists schematics layout read crossings test clean
 
 all: netlists layout
 
@@ -34,6 +34,10 @@ schematics:
 
 read: netlists
 	signoff sim $(CONFIG) read --corner tt
+
+# the shortest bench of each block at the crossings of the specification's ranges, outside CI
+crossings: netlists
+	signoff run crossings/column.toml
 
 # every configuration in signoff/, then the open items; only PASS or OPEN goes on
 test: netlists layout
