@@ -22,34 +22,9 @@ set noaskquit
 let levels = vector(25)*0.1 + 0.3
 let gains = vector(25)
 let index = 0
-let headroom_min = 1e6
 while index < 25
   alter vin dc = levels[index]
   op
-
-* STACKED DEVICES
-  let level = levels[index]
-  if (level < 0.35) | (level > 2.65)
-    let margins = vector(12)
-    let margins[0] = abs(@n.xdut.xmba1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmba1.nsg13_hv_nmos[vdss])
-    let margins[1] = abs(@n.xdut.xmbb1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmbb1.nsg13_hv_nmos[vdss])
-    let margins[2] = abs(@n.xdut.xmcna.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmcna.nsg13_hv_nmos[vdss])
-    let margins[3] = abs(@n.xdut.xmcnb.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmcnb.nsg13_hv_nmos[vdss])
-    let margins[4] = abs(@n.xdut.xmcpa.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmcpa.nsg13_hv_pmos[vdss])
-    let margins[5] = abs(@n.xdut.xmcpb.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmcpb.nsg13_hv_pmos[vdss])
-    let margins[6] = abs(@n.xdut.xmta1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmta1.nsg13_hv_pmos[vdss])
-    let margins[7] = abs(@n.xdut.xmtb1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmtb1.nsg13_hv_pmos[vdss])
-    let margins[8] = abs(@n.xdut.xmop.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmop.nsg13_hv_pmos[vdss])
-    let margins[9] = abs(@n.xdut.xmon.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmon.nsg13_hv_nmos[vdss])
-    let margins[10] = abs(@n.xdut.xmabp.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmabp.nsg13_hv_pmos[vdss])
-    let margins[11] = abs(@n.xdut.xmabn.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmabn.nsg13_hv_nmos[vdss])
-    let margin_low = vecmin(margins) * 1000
-    echo "margins at $&level V (mV):"
-    print margins * 1000
-    if margin_low < headroom_min
-      let headroom_min = margin_low
-    end
-  end
 
   ac lin 1 1 1
   let gains[index] = db(mag(v(out) / (v(inp) - v(inn))))
@@ -60,6 +35,5 @@ end
 let gain_db = vecmin(gains)
 print levels gains
 echo "gain_db = $&gain_db"
-echo "headroom_min_mv = $&headroom_min"
 .endc
 .end

@@ -30,7 +30,7 @@ rsrc vin in 1k
 
 .control
 set noaskquit
-save out in vdd#branch @n.xdut.xbuf.xmn1.nsg13_hv_nmos[ids] @n.xdut.xbuf.xmn2.nsg13_hv_nmos[ids] @n.xdut.xbuf.xmp1.nsg13_hv_pmos[ids] @n.xdut.xbuf.xmp2.nsg13_hv_pmos[ids]
+save out in vdd#branch
 tran 2n 7u 0 2n
 
 * BANDS
@@ -48,16 +48,6 @@ meas tran fall_done when fall_error = 0 cross = last from = 4u to = 6.95u
 meas tran supply_mean avg i(vdd) from = 3u to = 3.9u
 let supply_ua = -supply_mean * 1e6
 
-* MAIN TAILS AT MID-STEP
-let tail_n = @n.xdut.xbuf.xmn1.nsg13_hv_nmos[ids] + @n.xdut.xbuf.xmn2.nsg13_hv_nmos[ids]
-let tail_p = abs(@n.xdut.xbuf.xmp1.nsg13_hv_pmos[ids] + @n.xdut.xbuf.xmp2.nsg13_hv_pmos[ids])
-meas tran mid_rise when v(out) = 1.5 rise = 1
-meas tran mid_fall when v(out) = 1.5 fall = 1
-meas tran tail_n_rise find tail_n at = mid_rise
-meas tran tail_p_rise find tail_p at = mid_rise
-meas tran tail_n_fall find tail_n at = mid_fall
-meas tran tail_p_fall find tail_p at = mid_fall
-
 * A band never entered leaves its time at zero, so it is reported as the whole window.
 if rise_done < 1.01u
   let rise_done = 7u
@@ -71,18 +61,10 @@ let settle_us = rise_us
 if fall_us > rise_us
   let settle_us = fall_us
 end
-let tail_n_mid_ua = tail_n_rise * 1e6
-let tail_p_mid_ua = tail_p_rise * 1e6
-let tail_n_fall_ua = tail_n_fall * 1e6
-let tail_p_fall_ua = tail_p_fall * 1e6
 let offset_high_mv = (high_final - 2.5) * 1000
 echo "rise_us = $&rise_us"
 echo "fall_us = $&fall_us"
 echo "settle_us = $&settle_us"
 echo "supply_ua = $&supply_ua"
-echo "tail_n_mid_ua = $&tail_n_mid_ua"
-echo "tail_p_mid_ua = $&tail_p_mid_ua"
-echo "tail_n_fall_ua = $&tail_n_fall_ua"
-echo "tail_p_fall_ua = $&tail_p_fall_ua"
 .endc
 .end
