@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics layout read crossings test clean
+.PHONY: all netlists schematics layout plot read crossings test clean
 
 all: netlists layout
 
@@ -25,6 +25,10 @@ build/layout/buf_ota.gds: layout/buf_ota.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/buf_ota.log 2>&1 </dev/null
 	@test -s $@ || { tail -n 20 $(@D)/buf_ota.log; exit 1; }
+
+# the committed picture of the drawn cell, from the GDS
+plot: layout
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/buf_ota.gds doc/buf_ota_layout.png
 
 # schematics typed out by scripts; the .sch files are committed
 schematics:
