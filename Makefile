@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics layout plot read crossings test clean
+.PHONY: all netlists schematics layout plot read crossings probes test clean
 
 all: netlists layout
 
@@ -42,6 +42,10 @@ read: netlists
 # the shortest bench of each block at the crossings of the specification's ranges, outside CI
 crossings: netlists
 	signoff run crossings/crossings.toml
+
+# benches that read single buffer devices, on its schematic at the column's corners, outside CI
+probes: netlists
+	signoff run probes/probes.toml
 
 # every configuration in signoff/, then the open items; only PASS or OPEN goes on
 test: netlists layout

@@ -1,7 +1,7 @@
 buf_headroom: vds - vdsat of the stacked devices of buf_ota at the ends of the input range
 
 * The probes name the schematic's devices, which an extraction renumbers,
-* so this bench is run with --schematic once buf_ota is drawn.
+* so this bench runs in the probes and crossings configurations only.
 xdut vdd vss inp inn out ib trima trimb buf_ota
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,7 +1,7 @@
 buf_tails: buf_ota main tail currents halfway through a full-scale step
 
 * The probes name the schematic's devices, which an extraction renumbers,
-* so this bench is run with --schematic once buf_ota is drawn.
+* so this bench runs in the probes configuration only.
 
 .include spice/adc_driver.sp
 

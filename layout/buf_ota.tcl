@@ -1,16 +1,18 @@
 # SIZES AND COUNTS (um), as in the schematic
 set unit_n        {4 4}       ;# NMOS bias and tail unit, w l
-set unit_p        {10 4}      ;# PMOS bias, tail and summing-source unit
+set unit_p        {10 4}      ;# PMOS bias and tail unit
+set feed_n        {4 4}       ;# MFC, MFA
+set feed_p        {10 4}      ;# MFN, MFB
 set pair_n        {5.3 4}     ;# NMOS main pair and dummy-pair unit
 set pair_p        {18.7 4}
-set bias_n        4           ;# MNB, MFP, MFC, MFA
-set bias_p        3           ;# MPB, MFN, MFB
 set tail_main     4
 set tail_dummy    3
 set dummy_pair    3           ;# units a side in each dummy pair
-set summing       6           ;# MTA and MTB units a side
+set summing       3           ;# MTA and MTB units a side
+set summing_unit  {10 4}
 set bottom        {34 7 4}    ;# MBA and MBB half, w l ng
 set bottom_halves 2           ;# halves a side
+set degeneration  {2 48}      ;# RBA and RBB, w l
 set cascode_n     {30 1}
 set cascode_p     {60 1}
 set float_n       {5 1}       ;# MFSN
@@ -23,7 +25,8 @@ set output_n      {24 1 2}    ;# w l ng
 set output_p      {60 1 6}
 set diode_n2      {0.9 4}     ;# MBN2
 set diode_p2      {2.5 4}     ;# MBP2
-set miller        25.8        ;# side of each cap_cmim
+set miller        25.8        ;# side of CCA and CCB
+set decoupling    25.8        ;# side of CBN and CBP
 set finger_max    12
 set bottom_rows   2
 
@@ -304,9 +307,15 @@ set dummies {}
 for {set i 0} {$i < $tail_dummy} {incr i} {lappend dummies tailpd}
 set tails [interleave $units $dummies]
 set middle [expr {[llength $tails] / 2}]
-set feeds [lrange {vbn2 biasp vnab} 0 [expr {$bias_p - 1}]]
+lassign $feed_p wf lf
 set row [list [dummy p $wp $lp vdd]]
-foreach drain [linsert $tails $middle {*}$feeds] {
+foreach drain [lrange $tails 0 [expr {$middle - 1}]] {
+    lappend row [single p $wp $lp 1 $drain biasp vdd vdd]
+}
+lappend row [single p $wf $lf 1 vbn2 biasp vdd vdd] \
+    [single p $wp $lp 1 biasp biasp vdd vdd] \
+    [single p $wf $lf 1 vnab biasp vdd vdd]
+foreach drain [lrange $tails $middle end] {
     lappend row [single p $wp $lp 1 $drain biasp vdd vdd]
 }
 lassign $diode_p2 w l
@@ -314,13 +323,16 @@ lappend row [single p $w $l 1 vbp2 vbp2 vdd vdd] [dummy p $wp $lp vdd]
 draw_row p $row
 
 # SUMMING-STAGE SOURCES
-draw_row p [list [dummy p $wp $lp vdd] \
-    [matched p $wp $lp [interdigitate $summing] {A {fta biasp} B {ftb biasp}} vdd vdd] \
-    [dummy p $wp $lp vdd]]
+# Every unit here and in the pairs below is drawn as two half-width fingers,
+# so that a pattern with an odd count a side still has its centroid in the
+# middle.
+lassign $summing_unit w l
+set half [expr {$w / 2.0}]
+draw_row p [list [dummy p $half $l vdd] \
+    [matched p $half $l [interdigitate [expr {2 * $summing}]] {A {fta biasp} B {ftb biasp}} vdd vdd] \
+    [dummy p $half $l vdd]]
 
 # PMOS DUMMY PAIR
-# Every pair unit is drawn as two half-width fingers, so that a pattern with
-# an odd count a side still has its centroid in the middle.
 set half [expr {$wpp / 2.0}]
 draw_row p [list [dummy p $half $lpp tailpd] \
     [matched p $half $lpp [interdigitate [expr {2 * $dummy_pair}]] {A {tailn inn} B {tailn inp}} tailpd tailpd] \
@@ -360,16 +372,21 @@ lappend row [dummy n $half $lpn vss] \
 draw_row n $row
 
 # BOTTOM MIRROR
-# The fingers of both sides share one pattern, split over the rows with the
-# first letter swapped from row to row.
+# The two sides have their own degenerated sources, so no diffusion is shared
+# between them. Each unit is a pair of fingers around its drain, and the units
+# follow A B B A in one row and B A A B in the next.
 lassign $bottom w l ng
-set per_row [expr {$ng * $bottom_halves / $bottom_rows}]
+set units_per_row [expr {$ng * $bottom_halves / 2 / $bottom_rows}]
 set wf [expr {double($w) / $ng}]
+set sides {A {trima sa} B {trimb sb}}
 for {set r 0} {$r < $bottom_rows} {incr r} {
-    set first [expr {$r % 2 ? "B" : "A"}]
-    draw_row n [list [dummy n $wf $l vss] \
-        [matched n $wf $l [interdigitate $per_row $first] {A {trima ya} B {trimb ya}} vss] \
-        [dummy n $wf $l vss]]
+    set row [list [dummy n $wf $l vss]]
+    foreach letter [interdigitate $units_per_row [expr {$r % 2 ? "B" : "A"}]] {
+        lassign [dict get $sides $letter] drain source
+        lappend row [array_spec n $wf $l [list $source $drain $source] {ya ya} ""]
+    }
+    lappend row [dummy n $wf $l vss]
+    draw_row n $row
 }
 
 # NMOS DUMMY PAIR
@@ -384,14 +401,64 @@ set dummies {}
 for {set i 0} {$i < $tail_dummy} {incr i} {lappend dummies taild}
 set tails [interleave $units $dummies]
 set middle [expr {[llength $tails] / 2}]
-set feeds [lrange {biasp ibias vbp2 vpab} 0 [expr {$bias_n - 1}]]
+lassign $feed_n wf lf
 set row [list [dummy n $wn $ln vss]]
-foreach drain [linsert $tails $middle {*}$feeds] {
+foreach drain [lrange $tails 0 [expr {$middle - 1}]] {
+    lappend row [single n $wn $ln 1 $drain ibias vss]
+}
+lappend row [single n $wn $ln 1 biasp ibias vss] \
+    [single n $wn $ln 1 ibias ibias vss] \
+    [single n $wf $lf 1 vbp2 ibias vss] \
+    [single n $wf $lf 1 vpab ibias vss]
+foreach drain [lrange $tails $middle end] {
     lappend row [single n $wn $ln 1 $drain ibias vss]
 }
 lassign $diode_n2 w l
 lappend row [single n $w $l 1 vbn2 vbn2 vss] [dummy n $wn $ln vss]
 draw_row n $row
+
+# DEGENERATION RESISTORS
+# RBA and RBB are two straight bars under the rows. Each end is carried past
+# the poly on Metal1 to a via. The upper bar's wires rise to tracks above it
+# and the lower bar's drop to tracks below, so the pair is mirrored.
+# Magic writes rppd without EXTBlock, so the block is given as a mask hint.
+lassign $degeneration w l
+load buf_ota_rppd -silent
+sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $w l $l bar 0 guard 0 vias 0 doports 0]]
+select top cell
+lassign [box values] x0 y0 x1 y1
+property MASKHINTS_EXTBLOCK [join [list [expr {$x0 - 0.18}] [expr {$y0 - 0.18}] \
+    [expr {$x1 + 0.18}] [expr {$y1 + 0.18}]] " "]
+select area m1
+set head [lindex [select bbox] 3]
+select clear
+set reach [expr {$head + 0.315}]
+foreach side {1 -1} {
+    rect m1 -0.3 [expr {$side * ($head - 0.29)}] 0.3 [expr {$side * ($head + 0.565)}]
+}
+load buf_ota
+
+set bar_x [expr {$reach + 0.3}]
+set upper [snap [expr {$cursor - 2.6}]]
+set lower [snap [expr {$upper - 4.0}]]
+foreach y [list $upper $lower] {
+    box values 0 0 0 0
+    getcell buf_ota_rppd 90 child 0 0 parent ${bar_x}um ${y}um
+}
+foreach {y direction nets} [list $upper 1 {vss sa} $lower -1 {vss sb}] {
+    set ends [list [expr {$bar_x - $reach}] [expr {$bar_x + $reach}]]
+    foreach net $nets px $ends k {0 1} {
+        set ty [snap [expr {$y + $direction * (2.3 - 0.45 * $k)}]]
+        via via1 $px $y
+        if {$direction > 0} {
+            rect m2 [expr {$px - 0.1}] [expr {$y - 0.15}] [expr {$px + 0.1}] [expr {$ty + 0.15}]
+        } else {
+            rect m2 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] [expr {$y + 0.15}]
+        }
+        via via2 $px $ty
+        lappend tracks [list $net $px $ty]
+    }
+}
 
 # SPINES
 # Each net has one vertical Metal4 spine right of the rows, and each of its
@@ -419,23 +486,11 @@ foreach track $tracks {
     set spine_high($net) [expr {max($spine_high($net), $y)}]
 }
 
-# MILLER CAPACITORS
-# The two caps sit side by side over the top rows, which carry only bias
-# nets. Their bottom plates (Metal5) are out and joined, and each top plate
-# (TopMetal1) reaches its spine through TopVia1 and a Metal5 strap.
-load buf_ota_cmim -silent
-sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $miller l $miller doports 0]]
-load buf_ota
-set plate [expr {$miller / 2.0 + 0.6}]
-set top_plate [expr {$miller / 2.0 - 0.2}]
-set cap_y [snap [expr {-$plate}]]
-set right_x [snap [expr {$right - $plate}]]
-set left_x [snap [expr {$right_x - 2 * $plate - 2.0}]]
-foreach x [list $left_x $right_x] {
-    box values 0 0 0 0
-    getcell buf_ota_cmim child 0 0 parent ${x}um ${cap_y}um
-}
-
+# CAPACITORS
+# Each pair sits side by side over rows with few sensitive nets. Both plates
+# of the right cap leave on the right: the bottom plate (Metal5) on a strap,
+# the top plate (TopMetal1) through TopVia1 beside the rows. The left cap's
+# plates leave downwards and run below the right cap to their spines.
 proc strap {net x y} {
     global spine spine_low spine_high
     rect m5 $x [expr {$y - 0.15}] [expr {$spine($net) + 0.15}] [expr {$y + 0.15}]
@@ -448,19 +503,58 @@ proc topvia {x y} {
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
-rect m5 [expr {$left_x + $plate - 0.5}] [expr {$cap_y - 0.5}] [expr {$right_x - $plate + 0.5}] [expr {$cap_y + 0.5}]
-strap out [expr {$right_x + $plate - 0.5}] [expr {$cap_y - 3.0}]
+# left and right are {top bottom} nets
+proc cap_pair {cell side y left right} {
+    global right_edge
+    load $cell -silent
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $side l $side doports 0]]
+    load buf_ota
+    set plate [expr {$side / 2.0 + 0.6}]
+    set top_plate [expr {$side / 2.0 - 0.2}]
+    set right_x [snap [expr {$right_edge - $plate}]]
+    set left_x [snap [expr {$right_x - 2 * $plate - 2.0}]]
+    foreach x [list $left_x $right_x] {
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    }
+    lassign $left left_top left_bottom
+    lassign $right right_top right_bottom
 
-set via_x [expr {$right + 1.2}]
-set y [expr {$cap_y + 3.0}]
-rect m6 [expr {$right_x + $top_plate}] [expr {$y - 0.82}] [expr {$via_x + 0.65}] [expr {$y + 0.82}]
-topvia $via_x $y
-strap trimb $via_x $y
+    # right cap
+    strap $right_bottom [expr {$right_x + $plate - 0.5}] [expr {$y - 3.0}]
+    set via_x [expr {$right_edge + 1.2}]
+    set via_y [expr {$y + 3.0}]
+    rect m6 [expr {$right_x + $top_plate}] [expr {$via_y - 0.82}] [expr {$via_x + 0.65}] [expr {$via_y + 0.82}]
+    topvia $via_x $via_y
+    strap $right_top $via_x $via_y
 
-set via_y [expr {$cap_y - $plate - 1.5}]
-rect m6 [expr {$left_x - 0.82}] [expr {$via_y - 0.65}] [expr {$left_x + 0.82}] [expr {$cap_y - $top_plate}]
-topvia $left_x $via_y
-strap ftb $left_x $via_y
+    # left cap, bottom plates joined where they share a net
+    set low [expr {$y - $plate}]
+    if {$left_bottom eq $right_bottom} {
+        rect m5 [expr {$left_x + $plate - 0.5}] [expr {$y - 0.5}] [expr {$right_x - $plate + 0.5}] [expr {$y + 0.5}]
+        set via_y [expr {$low - 1.5}]
+    } else {
+        set stub_x [expr {$left_x + $plate - 1.0}]
+        set strap_y [expr {$low - 1.2}]
+        rect m5 [expr {$stub_x - 0.15}] [expr {$strap_y - 0.15}] [expr {$stub_x + 0.15}] [expr {$low + 0.5}]
+        strap $left_bottom $stub_x $strap_y
+        set via_y [expr {$strap_y - 2.0}]
+    }
+    rect m6 [expr {$left_x - 0.82}] [expr {$via_y - 0.65}] [expr {$left_x + 0.82}] [expr {$y - $top_plate}]
+    topvia $left_x $via_y
+    strap $left_top $left_x $via_y
+}
+
+set right_edge $right
+
+# Miller caps over the top rows, which carry only bias nets and the
+# summing-stage sources
+set plate [expr {$miller / 2.0 + 0.6}]
+cap_pair buf_ota_cmim_miller $miller [snap [expr {-$plate}]] {ftb out} {trimb out}
+
+# cascode-bias decoupling over the lower rows, clear of the resistors' tracks
+set plate [expr {$decoupling / 2.0 + 0.6}]
+cap_pair buf_ota_cmim_decoupling $decoupling [snap [expr {$upper + 3.0 + $plate}]] {vbn2 vss} {vbp2 vdd}
 
 foreach net $order {
     set spine_high($net) [expr {max($spine_high($net), $spine_low($net) + 0.5)}]
