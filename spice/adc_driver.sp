@@ -15,8 +15,6 @@ xshift4 vdd vss vddd trim4 b4 b4n level_shift
 * trim lines run about 60 um from the DAC into the summing nodes
 cwire_trima trima vss 8f
 cwire_trimb trimb vss 8f
-* feedback from out back to inn across the buffer
-cwire_out out vss 15f
 * bit lines from the shifters to the DAC switches, about 30 um each
 cwire_b0 b0 vss 3f
 cwire_b1 b1 vss 3f
