@@ -1,30 +1,30 @@
 # SIZES AND COUNTS (um), as in the schematic
 set unit_n        {4 4}       ;# NMOS bias and tail unit, w l
-set unit_p        {10 4}      ;# PMOS bias and tail unit
+set unit_p        {16 4}      ;# PMOS bias and tail unit
 set feed_n        {4 4}       ;# MFC, MFA
-set feed_p        {10 4}      ;# MFN, MFB
+set feed_p        {16 4}      ;# MFN, MFB
 set pair_n        {5.3 4}     ;# NMOS main pair and dummy-pair unit
 set pair_p        {18.7 4}
 set tail_main     4
 set tail_dummy    3
 set dummy_pair    3           ;# units a side in each dummy pair
-set summing       3           ;# MTA and MTB units a side
-set summing_unit  {10 4}
-set bottom        {34 7 4}    ;# MBA and MBB half, w l ng
+set summing       5           ;# MTA and MTB units a side
+set summing_unit  {16 4}
+set bottom        {34 6 4}    ;# MBA and MBB half, w l ng
 set bottom_halves 2           ;# halves a side
-set degeneration  {2 48}      ;# RBA and RBB, w l
+set degeneration  {2 7}       ;# RBA and RBB, w l
 set cascode_n     {30 1}
 set cascode_p     {60 1}
-set float_n       {5 1}       ;# MFSN
-set float_p       {20 1}      ;# MFSP
-set class_ab_n    {5 1}       ;# MABN
-set class_ab_p    {10 1}      ;# MABP
+set float_n       {4.5 1}     ;# MFSN
+set float_p       {40 1}      ;# MFSP
+set class_ab_n    {4.5 1}     ;# MABN
+set class_ab_p    {9 1}       ;# MABP
 set replica_n     {4.8 1 2 1} ;# MRN1 w l, MRN2 w l
 set replica_p     {12 1 4 1}  ;# MRP1 w l, MRP2 w l
 set output_n      {24 1 2}    ;# w l ng
 set output_p      {60 1 6}
-set diode_n2      {0.9 4}     ;# MBN2
-set diode_p2      {2.5 4}     ;# MBP2
+set diode_n2      {1.12 4}    ;# MBN2
+set diode_p2      {3.4 4}     ;# MBP2
 set miller        25.8        ;# side of CCA and CCB
 set decoupling    25.8        ;# side of CBN and CBP
 set finger_max    12
