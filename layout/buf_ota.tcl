@@ -8,24 +8,24 @@ set pair_p        {18.7 4}
 set tail_main     4
 set tail_dummy    3
 set dummy_pair    3           ;# units a side in each dummy pair
-set summing       5           ;# MTA and MTB units a side
+set summing       4           ;# MTA and MTB units a side
 set summing_unit  {16 4}
-set bottom        {34 6 4}    ;# MBA and MBB half, w l ng
+set bottom        {42 6 4}    ;# MBA and MBB half, w l ng
 set bottom_halves 2           ;# halves a side
 set degeneration  {2 7}       ;# RBA and RBB, w l
-set cascode_n     {30 1}
-set cascode_p     {60 1}
-set float_n       {4.5 1}     ;# MFSN
-set float_p       {40 1}      ;# MFSP
-set class_ab_n    {4.5 1}     ;# MABN
-set class_ab_p    {9 1}       ;# MABP
+set cascode_n     {60 1}
+set cascode_p     {120 1}
+set float_n       {3.4 1}     ;# MFSN
+set float_p       {30 1}      ;# MFSP
+set class_ab_n    {3.4 1}     ;# MABN
+set class_ab_p    {6.9 1}     ;# MABP
 set replica_n     {4.8 1 2 1} ;# MRN1 w l, MRN2 w l
 set replica_p     {12 1 4 1}  ;# MRP1 w l, MRP2 w l
 set output_n      {24 1 2}    ;# w l ng
 set output_p      {60 1 6}
-set diode_n2      {1.12 4}    ;# MBN2
-set diode_p2      {3.4 4}     ;# MBP2
-set miller        25.8        ;# side of CCA and CCB
+set diode_n2      {1.45 4}    ;# MBN2
+set diode_p2      {4.2 4}     ;# MBP2
+set miller        36          ;# side of CCA and CCB
 set decoupling    25.8        ;# side of CBN and CBP
 set finger_max    12
 set bottom_rows   2
