@@ -8,23 +8,23 @@ set pair_p        {18.7 4}
 set tail_main     4
 set tail_dummy    3
 set dummy_pair    3           ;# units a side in each dummy pair
-set summing       4           ;# MTA and MTB units a side
-set summing_unit  {16 4}
-set bottom        {42 6 4}    ;# MBA and MBB half, w l ng
+set summing       5           ;# MTA and MTB units a side
+set summing_unit  {24 6}
+set bottom        {56 8 4}    ;# MBA and MBB half, w l ng
 set bottom_halves 2           ;# halves a side
-set degeneration  {2 7}       ;# RBA and RBB, w l
-set cascode_n     {60 1}
+set degeneration  {}          ;# RBA and RBB, w l
+set cascode_n     {150 1}
 set cascode_p     {120 1}
-set float_n       {3.4 1}     ;# MFSN
-set float_p       {30 1}      ;# MFSP
-set class_ab_n    {3.4 1}     ;# MABN
-set class_ab_p    {6.9 1}     ;# MABP
+set float_n       {4.5 1}     ;# MFSN
+set float_p       {40 1}      ;# MFSP
+set class_ab_n    {4.5 1}     ;# MABN
+set class_ab_p    {9 1}       ;# MABP
 set replica_n     {4.8 1 2 1} ;# MRN1 w l, MRN2 w l
 set replica_p     {12 1 4 1}  ;# MRP1 w l, MRP2 w l
 set output_n      {24 1 2}    ;# w l ng
 set output_p      {60 1 6}
-set diode_n2      {1.45 4}    ;# MBN2
-set diode_p2      {4.2 4}     ;# MBP2
+set diode_n2      {1.71 4}    ;# MBN2
+set diode_p2      {3.9 4}     ;# MBP2
 set miller        36          ;# side of CCA and CCB
 set decoupling    25.8        ;# side of CBN and CBP
 set finger_max    12
@@ -119,8 +119,9 @@ proc single {kind w l ng drain gate source {well ""}} {
     return [array_spec $kind [expr {double($w) / $nf}] $l $columns [lrepeat $nf $gate] $well]
 }
 
+# one finger, as wide as the fingers beside it
 proc dummy {kind w l net} {
-    return [single $kind $w $l 1 $net $net $net $net]
+    return [array_spec $kind $w $l [list $net $net] [list $net] $net]
 }
 
 # A, B, B, A, A, B, ... keeps the shared drain columns on one side each and
@@ -308,7 +309,8 @@ for {set i 0} {$i < $tail_dummy} {incr i} {lappend dummies tailpd}
 set tails [interleave $units $dummies]
 set middle [expr {[llength $tails] / 2}]
 lassign $feed_p wf lf
-set row [list [dummy p $wp $lp vdd]]
+set finger [expr {double($wp) / [fingers $wp 1]}]
+set row [list [dummy p $finger $lp vdd]]
 foreach drain [lrange $tails 0 [expr {$middle - 1}]] {
     lappend row [single p $wp $lp 1 $drain biasp vdd vdd]
 }
@@ -319,7 +321,7 @@ foreach drain [lrange $tails $middle end] {
     lappend row [single p $wp $lp 1 $drain biasp vdd vdd]
 }
 lassign $diode_p2 w l
-lappend row [single p $w $l 1 vbp2 vbp2 vdd vdd] [dummy p $wp $lp vdd]
+lappend row [single p $w $l 1 vbp2 vbp2 vdd vdd] [dummy p $finger $lp vdd]
 draw_row p $row
 
 # SUMMING-STAGE SOURCES
@@ -379,6 +381,7 @@ lassign $bottom w l ng
 set units_per_row [expr {$ng * $bottom_halves / 2 / $bottom_rows}]
 set wf [expr {double($w) / $ng}]
 set sides {A {trima sa} B {trimb sb}}
+if {![llength $degeneration]} {set sides {A {trima vss} B {trimb vss}}}
 for {set r 0} {$r < $bottom_rows} {incr r} {
     set row [list [dummy n $wf $l vss]]
     foreach letter [interdigitate $units_per_row [expr {$r % 2 ? "B" : "A"}]] {
@@ -422,41 +425,44 @@ draw_row n $row
 # the poly on Metal1 to a via. The upper bar's wires rise to tracks above it
 # and the lower bar's drop to tracks below, so the pair is mirrored.
 # Magic writes rppd without EXTBlock, so the block is given as a mask hint.
-lassign $degeneration w l
-load buf_ota_rppd -silent
-sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $w l $l bar 0 guard 0 vias 0 doports 0]]
-select top cell
-lassign [box values] x0 y0 x1 y1
-property MASKHINTS_EXTBLOCK [join [list [expr {$x0 - 0.18}] [expr {$y0 - 0.18}] \
-    [expr {$x1 + 0.18}] [expr {$y1 + 0.18}]] " "]
-select area m1
-set head [lindex [select bbox] 3]
-select clear
-set reach [expr {$head + 0.315}]
-foreach side {1 -1} {
-    rect m1 -0.3 [expr {$side * ($head - 0.29)}] 0.3 [expr {$side * ($head + 0.565)}]
-}
-load buf_ota
-
-set bar_x [expr {$reach + 0.3}]
+# An empty degeneration leaves the mirror sources on vss and draws no bars.
 set upper [snap [expr {$cursor - 2.6}]]
-set lower [snap [expr {$upper - 4.0}]]
-foreach y [list $upper $lower] {
-    box values 0 0 0 0
-    getcell buf_ota_rppd 90 child 0 0 parent ${bar_x}um ${y}um
-}
-foreach {y direction nets} [list $upper 1 {vss sa} $lower -1 {vss sb}] {
-    set ends [list [expr {$bar_x - $reach}] [expr {$bar_x + $reach}]]
-    foreach net $nets px $ends k {0 1} {
-        set ty [snap [expr {$y + $direction * (2.3 - 0.45 * $k)}]]
-        via via1 $px $y
-        if {$direction > 0} {
-            rect m2 [expr {$px - 0.1}] [expr {$y - 0.15}] [expr {$px + 0.1}] [expr {$ty + 0.15}]
-        } else {
-            rect m2 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] [expr {$y + 0.15}]
+if {[llength $degeneration]} {
+    lassign $degeneration w l
+    load buf_ota_rppd -silent
+    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $w l $l bar 0 guard 0 vias 0 doports 0]]
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    property MASKHINTS_EXTBLOCK [join [list [expr {$x0 - 0.18}] [expr {$y0 - 0.18}] \
+        [expr {$x1 + 0.18}] [expr {$y1 + 0.18}]] " "]
+    select area m1
+    set head [lindex [select bbox] 3]
+    select clear
+    set reach [expr {$head + 0.315}]
+    foreach side {1 -1} {
+        rect m1 -0.3 [expr {$side * ($head - 0.29)}] 0.3 [expr {$side * ($head + 0.565)}]
+    }
+    load buf_ota
+
+    set bar_x [expr {$reach + 0.3}]
+    set lower [snap [expr {$upper - 4.0}]]
+    foreach y [list $upper $lower] {
+        box values 0 0 0 0
+        getcell buf_ota_rppd 90 child 0 0 parent ${bar_x}um ${y}um
+    }
+    foreach {y direction nets} [list $upper 1 {vss sa} $lower -1 {vss sb}] {
+        set ends [list [expr {$bar_x - $reach}] [expr {$bar_x + $reach}]]
+        foreach net $nets px $ends k {0 1} {
+            set ty [snap [expr {$y + $direction * (2.3 - 0.45 * $k)}]]
+            via via1 $px $y
+            if {$direction > 0} {
+                rect m2 [expr {$px - 0.1}] [expr {$y - 0.15}] [expr {$px + 0.1}] [expr {$ty + 0.15}]
+            } else {
+                rect m2 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] [expr {$y + 0.15}]
+            }
+            via via2 $px $ty
+            lappend tracks [list $net $px $ty]
         }
-        via via2 $px $ty
-        lappend tracks [list $net $px $ty]
     }
 }
 
