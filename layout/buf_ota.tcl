@@ -1,16 +1,18 @@
 # SIZES AND COUNTS (um), as in the schematic
 set unit_n        {4 4}       ;# NMOS bias and tail unit, w l
 set unit_p        {16 4}      ;# PMOS bias and tail unit
-set feed_n        {4 4}       ;# MFC, MFA
-set feed_p        {16 4}      ;# MFN, MFB
-set pair_n        {5.3 4}     ;# NMOS main pair and dummy-pair unit
-set pair_p        {18.7 4}
+set feed_n        {2 4}       ;# MFC, MFA
+set feed_p        {8 4}       ;# MFN, MFB
+set pair_n        {15.9 12}   ;# NMOS main pair and dummy-pair unit
+set pair_p        {28 6}
 set tail_main     4
 set tail_dummy    3
 set dummy_pair    3           ;# units a side in each dummy pair
+set dummy_rows    2
 set summing       5           ;# MTA and MTB units a side
-set summing_unit  {24 6}
-set bottom        {56 8 4}    ;# MBA and MBB half, w l ng
+set summing_unit  {40 10}
+set summing_rows  4
+set bottom        {70 10 4}   ;# MBA and MBB half, w l ng
 set bottom_halves 2           ;# halves a side
 set degeneration  {}          ;# RBA and RBB, w l
 set cascode_n     {150 1}
@@ -19,12 +21,12 @@ set float_n       {4.5 1}     ;# MFSN
 set float_p       {40 1}      ;# MFSP
 set class_ab_n    {4.5 1}     ;# MABN
 set class_ab_p    {9 1}       ;# MABP
-set replica_n     {4.8 1 2 1} ;# MRN1 w l, MRN2 w l
-set replica_p     {12 1 4 1}  ;# MRP1 w l, MRP2 w l
+set replica_n     {2.4 1 1 1} ;# MRN1 w l, MRN2 w l
+set replica_p     {6 1 2 1}   ;# MRP1 w l, MRP2 w l
 set output_n      {24 1 2}    ;# w l ng
 set output_p      {60 1 6}
-set diode_n2      {1.71 4}    ;# MBN2
-set diode_p2      {3.9 4}     ;# MBP2
+set diode_n2      {0.9 4}     ;# MBN2
+set diode_p2      {1.9 4}     ;# MBP2
 set miller        36          ;# side of CCA and CCB
 set decoupling    25.8        ;# side of CBN and CBP
 set finger_max    12
@@ -292,6 +294,21 @@ proc draw_row {kind arrays} {
     set cursor [expr {$tie_y - 0.15 - $well_over - $row_gap}]
 }
 
+# A matched array folded into rows, each with its end dummies. Units are
+# split into an even number of fingers, and the rows start with A and B in
+# turn, so that the centroids meet however the count a side falls.
+proc folded {kind w l count rows groups source {well ""}} {
+    set split [fingers $w 2]
+    set finger [expr {double($w) / $split}]
+    set end [expr {$well eq "" ? "vss" : $well}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set pattern [interdigitate [expr {$split * $count / $rows}] [expr {$r % 2 ? "B" : "A"}]]
+        draw_row $kind [list [dummy $kind $finger $l $end] \
+            [matched $kind $finger $l $pattern $groups $source $well] \
+            [dummy $kind $finger $l $end]]
+    }
+}
+
 # LAYOUT
 load buf_ota -silent
 box values 0 0 0 0
@@ -325,25 +342,18 @@ lappend row [single p $w $l 1 vbp2 vbp2 vdd vdd] [dummy p $finger $lp vdd]
 draw_row p $row
 
 # SUMMING-STAGE SOURCES
-# Every unit here and in the pairs below is drawn as two half-width fingers,
-# so that a pattern with an odd count a side still has its centroid in the
-# middle.
 lassign $summing_unit w l
-set half [expr {$w / 2.0}]
-draw_row p [list [dummy p $half $l vdd] \
-    [matched p $half $l [interdigitate [expr {2 * $summing}]] {A {fta biasp} B {ftb biasp}} vdd vdd] \
-    [dummy p $half $l vdd]]
+folded p $w $l $summing $summing_rows {A {fta biasp} B {ftb biasp}} vdd vdd
 
 # PMOS DUMMY PAIR
-set half [expr {$wpp / 2.0}]
-draw_row p [list [dummy p $half $lpp tailpd] \
-    [matched p $half $lpp [interdigitate [expr {2 * $dummy_pair}]] {A {tailn inn} B {tailn inp}} tailpd tailpd] \
-    [dummy p $half $lpp tailpd]]
+folded p $wpp $lpp $dummy_pair $dummy_rows {A {tailn inn} B {tailn inp}} tailpd tailpd
 
 # PMOS MAIN PAIR, CASCODES AND OUTPUT
-set row [list [dummy p $half $lpp tailp] \
-    [matched p $half $lpp [interdigitate 2] {A {trima inn} B {trimb inp}} tailp tailp] \
-    [dummy p $half $lpp tailp]]
+set split [fingers $wpp 2]
+set finger [expr {$wpp / $split}]
+set row [list [dummy p $finger $lpp tailp] \
+    [matched p $finger $lpp [interdigitate $split] {A {trima inn} B {trimb inp}} tailp tailp] \
+    [dummy p $finger $lpp tailp]]
 lassign $cascode_p w l
 lappend row [single p $w $l 1 xa vbp2 fta vdd] [single p $w $l 1 xb vbp2 ftb vdd]
 lassign $float_p w l
@@ -367,10 +377,11 @@ lassign $replica_n w1 l1 w2 l2
 lappend row [single n $w1 $l1 1 rn rn vss] [single n $w2 $l2 1 vnab vnab rn]
 lassign $output_n w l ng
 lappend row [single n $w $l $ng out yb vss]
-set half [expr {$wpn / 2.0}]
-lappend row [dummy n $half $lpn vss] \
-    [matched n $half $lpn [interdigitate 2] {A {fta inn} B {ftb inp}} tailn] \
-    [dummy n $half $lpn vss]
+set split [fingers $wpn 2]
+set finger [expr {$wpn / $split}]
+lappend row [dummy n $finger $lpn vss] \
+    [matched n $finger $lpn [interdigitate $split] {A {fta inn} B {ftb inp}} tailn] \
+    [dummy n $finger $lpn vss]
 draw_row n $row
 
 # BOTTOM MIRROR
@@ -393,9 +404,7 @@ for {set r 0} {$r < $bottom_rows} {incr r} {
 }
 
 # NMOS DUMMY PAIR
-draw_row n [list [dummy n $half $lpn vss] \
-    [matched n $half $lpn [interdigitate [expr {2 * $dummy_pair}]] {A {tailp inn} B {tailp inp}} taild] \
-    [dummy n $half $lpn vss]]
+folded n $wpn $lpn $dummy_pair $dummy_rows {A {tailp inn} B {tailp inp}} taild
 
 # NMOS BIAS AND TAILS
 set units {}
