@@ -14,7 +14,6 @@ set summing_unit  {40 10}
 set summing_rows  4
 set bottom        {70 10 4}   ;# MBA and MBB half, w l ng
 set bottom_halves 2           ;# halves a side
-set degeneration  {}          ;# RBA and RBB, w l
 set cascode_n     {150 1}
 set cascode_p     {120 1}
 set float_n       {4.5 1}     ;# MFSN
@@ -385,19 +384,16 @@ lappend row [dummy n $finger $lpn vss] \
 draw_row n $row
 
 # BOTTOM MIRROR
-# The two sides have their own degenerated sources, so no diffusion is shared
-# between them. Each unit is a pair of fingers around its drain, and the units
-# follow A B B A in one row and B A A B in the next.
+# Each unit is a pair of fingers around its drain, and the units follow
+# A B B A in one row and B A A B in the next.
 lassign $bottom w l ng
 set units_per_row [expr {$ng * $bottom_halves / 2 / $bottom_rows}]
 set wf [expr {double($w) / $ng}]
-set sides {A {trima sa} B {trimb sb}}
-if {![llength $degeneration]} {set sides {A {trima vss} B {trimb vss}}}
+set drains {A trima B trimb}
 for {set r 0} {$r < $bottom_rows} {incr r} {
     set row [list [dummy n $wf $l vss]]
     foreach letter [interdigitate $units_per_row [expr {$r % 2 ? "B" : "A"}]] {
-        lassign [dict get $sides $letter] drain source
-        lappend row [array_spec n $wf $l [list $source $drain $source] {ya ya} ""]
+        lappend row [array_spec n $wf $l [list vss [dict get $drains $letter] vss] {ya ya} ""]
     }
     lappend row [dummy n $wf $l vss]
     draw_row n $row
@@ -428,52 +424,6 @@ foreach drain [lrange $tails $middle end] {
 lassign $diode_n2 w l
 lappend row [single n $w $l 1 vbn2 vbn2 vss] [dummy n $wn $ln vss]
 draw_row n $row
-
-# DEGENERATION RESISTORS
-# RBA and RBB are two straight bars under the rows. Each end is carried past
-# the poly on Metal1 to a via. The upper bar's wires rise to tracks above it
-# and the lower bar's drop to tracks below, so the pair is mirrored.
-# Magic writes rppd without EXTBlock, so the block is given as a mask hint.
-# An empty degeneration leaves the mirror sources on vss and draws no bars.
-set upper [snap [expr {$cursor - 2.6}]]
-if {[llength $degeneration]} {
-    lassign $degeneration w l
-    load buf_ota_rppd -silent
-    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $w l $l bar 0 guard 0 vias 0 doports 0]]
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    property MASKHINTS_EXTBLOCK [join [list [expr {$x0 - 0.18}] [expr {$y0 - 0.18}] \
-        [expr {$x1 + 0.18}] [expr {$y1 + 0.18}]] " "]
-    select area m1
-    set head [lindex [select bbox] 3]
-    select clear
-    set reach [expr {$head + 0.315}]
-    foreach side {1 -1} {
-        rect m1 -0.3 [expr {$side * ($head - 0.29)}] 0.3 [expr {$side * ($head + 0.565)}]
-    }
-    load buf_ota
-
-    set bar_x [expr {$reach + 0.3}]
-    set lower [snap [expr {$upper - 4.0}]]
-    foreach y [list $upper $lower] {
-        box values 0 0 0 0
-        getcell buf_ota_rppd 90 child 0 0 parent ${bar_x}um ${y}um
-    }
-    foreach {y direction nets} [list $upper 1 {vss sa} $lower -1 {vss sb}] {
-        set ends [list [expr {$bar_x - $reach}] [expr {$bar_x + $reach}]]
-        foreach net $nets px $ends k {0 1} {
-            set ty [snap [expr {$y + $direction * (2.3 - 0.45 * $k)}]]
-            via via1 $px $y
-            if {$direction > 0} {
-                rect m2 [expr {$px - 0.1}] [expr {$y - 0.15}] [expr {$px + 0.1}] [expr {$ty + 0.15}]
-            } else {
-                rect m2 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] [expr {$y + 0.15}]
-            }
-            via via2 $px $ty
-            lappend tracks [list $net $px $ty]
-        }
-    }
-}
 
 # SPINES
 # Each net has one vertical Metal4 spine right of the rows, and each of its
@@ -567,9 +517,9 @@ set right_edge $right
 set plate [expr {$miller / 2.0 + 0.6}]
 cap_pair buf_ota_cmim_miller $miller [snap [expr {-$plate}]] {ftb out} {trimb out}
 
-# cascode-bias decoupling over the lower rows, clear of the resistors' tracks
+# cascode-bias decoupling over the lower rows
 set plate [expr {$decoupling / 2.0 + 0.6}]
-cap_pair buf_ota_cmim_decoupling $decoupling [snap [expr {$upper + 3.0 + $plate}]] {vbn2 vss} {vbp2 vdd}
+cap_pair buf_ota_cmim_decoupling $decoupling [snap [expr {$cursor + 0.4 + $plate}]] {vbn2 vss} {vbp2 vdd}
 
 foreach net $order {
     set spine_high($net) [expr {max($spine_high($net), $spine_low($net) + 0.5)}]
