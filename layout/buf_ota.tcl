@@ -8,10 +8,10 @@ set pair_p        {28 6}
 set tail_main     4
 set tail_dummy    3
 set dummy_pair    3           ;# units a side in each dummy pair
-set dummy_rows    2
+set dummy_rows    2           ;# rows for each dummy pair
 set summing       5           ;# MTA and MTB units a side
 set summing_unit  {40 10}
-set summing_rows  4
+set summing_rows  4           ;# rows for the summing sources
 set bottom        {70 10 4}   ;# MBA and MBB half, w l ng
 set bottom_halves 2           ;# halves a side
 set cascode_n     {150 1}
@@ -317,7 +317,7 @@ lassign $unit_p wp lp
 lassign $pair_n wpn lpn
 lassign $pair_p wpp lpp
 
-# PMOS bias and tails
+# PMOS BIAS AND TAILS
 set units {}
 for {set i 0} {$i < $tail_main} {incr i} {lappend units tailp}
 set dummies {}
