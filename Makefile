@@ -2,10 +2,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := pixel3t col_load cds_ota buf_ota trim_dac level_shift bias_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics read crossings offset-spread test clean
+.PHONY: all netlists schematics layout plot read crossings probes offset-spread test clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -15,6 +16,19 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >/dev/null
 	@test -s $@
+
+layout: build/layout/buf_ota.gds
+
+# magic leaves its exit status at 0 when the script stops, so the GDS is removed first
+build/layout/buf_ota.gds: layout/buf_ota.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/buf_ota.log 2>&1 </dev/null
+	@test -s $@ || { tail -n 20 $(@D)/buf_ota.log; exit 1; }
+
+# the committed picture of the drawn cell, from the GDS
+plot: layout
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/buf_ota.gds doc/buf_ota_layout.png
 
 # schematics typed out by scripts; the .sch files are committed
 schematics:
@@ -29,12 +43,16 @@ read: netlists
 crossings: netlists
 	signoff run crossings/crossings.toml
 
+# benches that read single buffer devices, on its schematic at the column's corners, outside CI
+probes: netlists
+	signoff run probes/probes.toml
+
 # untrimmed offset over 300 mismatch samples, outside CI
 offset-spread: netlists
 	signoff sim $(CONFIG) offset --corner tt --samples 300
 
 # every configuration in signoff/, then the open items; only PASS or OPEN goes on
-test: netlists
+test: netlists layout
 	@mkdir -p build
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  name=$$(basename $$config .toml); \
