@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics layout plot read crossings probes offset-spread test clean
+.PHONY: all netlists schematics layout plot read crossings offset-spread test clean
 
 all: netlists layout
 
@@ -42,10 +42,6 @@ read: netlists
 # the shortest bench of each block at the crossings of the specification's ranges, outside CI
 crossings: netlists
 	signoff run crossings/crossings.toml
-
-# benches that read single buffer devices, on its schematic at the column's corners, outside CI
-probes: netlists
-	signoff run probes/probes.toml
 
 # untrimmed offset over 300 mismatch samples, outside CI
 offset-spread: netlists
