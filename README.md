@@ -69,8 +69,11 @@ datasheet are not built yet. They and every figure that is not met stand in
 
 With the tools below on PATH and the kit under `PDK_ROOT`:
 
-    make read    # one dark and one mid-scale row at tt, both outputs and the error
-    make test    # everything CI runs
+    make read            # one dark and one mid-scale row at tt, both outputs and the error
+    make layout          # draws buf_ota into build/layout/buf_ota.gds
+    make test            # everything CI runs
+    make crossings       # the shortest benches at the crossings of the ranges, outside CI
+    make offset-spread   # the untrimmed offset over 300 mismatch samples, outside CI
 
 ## Tools
 
@@ -79,7 +82,9 @@ With the tools below on PATH and the kit under `PDK_ROOT`:
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 | every testbench |
 | xschem 3.4 | leaf-cell schematics and their netlists |
-| IHP SG13G2 PDK | devices, models and xschem symbols, under `PDK_ROOT` |
+| Magic 8.3 | draws buf_ota from `layout/buf_ota.tcl` with the kit's device generators |
+| KLayout 0.30 (Python module under `$PYTHON_EXE`) | the layout picture in `doc/`, by `make plot` |
+| IHP SG13G2 PDK | devices, models, xschem symbols and Magic set-up, under `PDK_ROOT` |
 | Tcl 8.6 | the trim procedure and its testbench |
 | GNU make, coreutils | the build and the test command |
 | Python 3 | the scripts in `xschem/generate` that type out three schematics |
@@ -89,10 +94,12 @@ With the tools below on PATH and the kit under `PDK_ROOT`:
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: pixel3t, col_load, cds_ota, buf_ota, trim_dac, level_shift, bias_gen |
+| `layout/` | the Magic script that draws buf_ota; `make layout` writes `build/layout/buf_ota.gds` |
 | `xschem/generate/` | scripts that typed out cds_ota, pixel3t and buf_ota |
 | `spice/` | hand-written levels above the leaf cells: cds_amp, adc_driver, column |
 | `benches/` | ngspice testbenches and the trim testbench |
 | `trim/` | the production trim procedure and its ngspice back-end |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `signoff/` | the sign-off configurations (column, drawn buffer, buffer device probes), the locked limits and the open items |
+| `crossings/` | the configuration for the crossings of the specification's ranges, run by `make crossings` outside CI |
 | `tests/faults/` | planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, crossings, design notes, the layout picture and its script |
