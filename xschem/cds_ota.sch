@@ -205,52 +205,63 @@ C {lab_pin.sym} 1520 850 0 1 {name=l149 lab=fold_right}
 C {lab_pin.sym} 1480 880 0 0 {name=l150 lab=ibias}
 C {lab_pin.sym} 1520 910 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 1520 880 0 1 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 880 0 0 {name=MNC1 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 850 0 1 {name=l153 lab=mirror}
-C {lab_pin.sym} 1740 880 0 0 {name=l154 lab=vcn}
-C {lab_pin.sym} 1780 910 0 1 {name=l155 lab=fold_left}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 880 0 0 {name=MKL l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 850 0 1 {name=l153 lab=fold_left}
+C {lab_pin.sym} 1740 880 0 0 {name=l154 lab=fold_left}
+C {lab_pin.sym} 1780 910 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 1780 880 0 1 {name=l156 lab=vss}
-T {fold current trades phi1 slew against impact ionisation at 2.5 V out} 1800 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 880 0 0 {name=MNC2 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 850 0 1 {name=l157 lab=out}
-C {lab_pin.sym} 2000 880 0 0 {name=l158 lab=vcn}
-C {lab_pin.sym} 2040 910 0 1 {name=l159 lab=fold_right}
+T {off at 0.25 V, takes the tail excess in a slew so the far side of the pair stays off} 1800 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 880 0 0 {name=MKR l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2040 850 0 1 {name=l157 lab=fold_right}
+C {lab_pin.sym} 2000 880 0 0 {name=l158 lab=fold_right}
+C {lab_pin.sym} 2040 910 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 2040 880 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1100 0 0 {name=MPC1 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1070 0 1 {name=l161 lab=top_left}
-C {lab_pin.sym} 180 1100 0 0 {name=l162 lab=vcp}
-C {lab_pin.sym} 220 1130 0 1 {name=l163 lab=mirror}
-C {lab_pin.sym} 220 1100 0 1 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 1100 0 0 {name=MPC2 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 1070 0 1 {name=l165 lab=top_right}
-C {lab_pin.sym} 440 1100 0 0 {name=l166 lab=vcp}
-C {lab_pin.sym} 480 1130 0 1 {name=l167 lab=out}
-C {lab_pin.sym} 480 1100 0 1 {name=l168 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 1100 0 0 {name=MUL1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 1070 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 700 1100 0 0 {name=l170 lab=mirror}
-C {lab_pin.sym} 740 1130 0 1 {name=l171 lab=top_left}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1100 0 0 {name=MNC1 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1070 0 1 {name=l161 lab=mirror}
+C {lab_pin.sym} 180 1100 0 0 {name=l162 lab=vcn}
+C {lab_pin.sym} 220 1130 0 1 {name=l163 lab=fold_left}
+C {lab_pin.sym} 220 1100 0 1 {name=l164 lab=vss}
+T {fold current trades phi1 slew against impact ionisation at 2.5 V out} 240 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 1100 0 0 {name=MNC2 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1070 0 1 {name=l165 lab=out}
+C {lab_pin.sym} 440 1100 0 0 {name=l166 lab=vcn}
+C {lab_pin.sym} 480 1130 0 1 {name=l167 lab=fold_right}
+C {lab_pin.sym} 480 1100 0 1 {name=l168 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1100 0 0 {name=MPC1 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1070 0 1 {name=l169 lab=top_left}
+C {lab_pin.sym} 700 1100 0 0 {name=l170 lab=vcp}
+C {lab_pin.sym} 740 1130 0 1 {name=l171 lab=mirror}
 C {lab_pin.sym} 740 1100 0 1 {name=l172 lab=vdd}
-T {short for the mirror pole} 760 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 1100 0 0 {name=MUL2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 1070 0 1 {name=l173 lab=vdd}
-C {lab_pin.sym} 960 1100 0 0 {name=l174 lab=mirror}
-C {lab_pin.sym} 1000 1130 0 1 {name=l175 lab=top_left}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 1100 0 0 {name=MPC2 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 1070 0 1 {name=l173 lab=top_right}
+C {lab_pin.sym} 960 1100 0 0 {name=l174 lab=vcp}
+C {lab_pin.sym} 1000 1130 0 1 {name=l175 lab=out}
 C {lab_pin.sym} 1000 1100 0 1 {name=l176 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1100 0 0 {name=MUR1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1100 0 0 {name=MUL1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 1070 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 1220 1100 0 0 {name=l178 lab=mirror}
-C {lab_pin.sym} 1260 1130 0 1 {name=l179 lab=top_right}
+C {lab_pin.sym} 1260 1130 0 1 {name=l179 lab=top_left}
 C {lab_pin.sym} 1260 1100 0 1 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1100 0 0 {name=MUR2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {short for the mirror pole} 1280 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1100 0 0 {name=MUL2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1070 0 1 {name=l181 lab=vdd}
 C {lab_pin.sym} 1480 1100 0 0 {name=l182 lab=mirror}
-C {lab_pin.sym} 1520 1130 0 1 {name=l183 lab=top_right}
+C {lab_pin.sym} 1520 1130 0 1 {name=l183 lab=top_left}
 C {lab_pin.sym} 1520 1100 0 1 {name=l184 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1760 1100 0 0 {name=CC1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 1760 1070 0 1 {name=l185 lab=out}
-C {lab_pin.sym} 1760 1130 0 1 {name=l186 lab=vss}
-T {1.9 pF keeps 58 deg in phi1 at fast} 1800 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1100 0 0 {name=MUR1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 1070 0 1 {name=l185 lab=vdd}
+C {lab_pin.sym} 1740 1100 0 0 {name=l186 lab=mirror}
+C {lab_pin.sym} 1780 1130 0 1 {name=l187 lab=top_right}
+C {lab_pin.sym} 1780 1100 0 1 {name=l188 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 1100 0 0 {name=MUR2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2040 1070 0 1 {name=l189 lab=vdd}
+C {lab_pin.sym} 2000 1100 0 0 {name=l190 lab=mirror}
+C {lab_pin.sym} 2040 1130 0 1 {name=l191 lab=top_right}
+C {lab_pin.sym} 2040 1100 0 1 {name=l192 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 200 1320 0 0 {name=CC1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1290 0 1 {name=l193 lab=out}
+C {lab_pin.sym} 200 1350 0 1 {name=l194 lab=vss}
+T {1.9 pF keeps 58 deg in phi1 at fast} 240 1260 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -160 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -120 0 0 {name=p3 lab=inp}

@@ -7,7 +7,7 @@ from schematic import write
 P = dict(nu_w="40u", nu_l="2u", pu_w="5u", pu_l="1u", top_w="12u", top_l="0.5u", in_w="160u", in_l="1u",
          nc_w="80u", nc_l="3u", vcn_w="10u", vcn_l="5u", nt_w="8u", nt_l="3u", bc_w="40u", bc_l="3u",
          pc_w="20u", pc_l="1u", vcp_w="120u", vcp_l="1u", pt_w="28u", pt_l="3u",
-         n_ref=2, n_pbias=2, n_diode=4, n_sink=4, n_tail=13, n_top=2, cc_w="36u", cc_l="36u")
+         kl_w="2u", kl_l="2u", n_ref=2, n_pbias=2, n_diode=4, n_sink=4, n_tail=13, n_top=2, cc_w="36u", cc_l="36u")
 P.update(json.loads(sys.argv[1]) if len(sys.argv) > 1 else {})
 nu = dict(w=P["nu_w"], l=P["nu_l"])
 pu = dict(w=P["pu_w"], l=P["pu_l"])
@@ -39,6 +39,10 @@ p("MP2", "fold_right", "inn", "tail", dict(w=P["in_w"], l=P["in_l"]))
 for side, fold in (("L", "fold_left"), ("R", "fold_right")):
     for i in range(1, P["n_sink"] + 1): n(f"MS{side}{i}", fold, "ibias", "vss", nu)
 
+# fold clamps
+n("MKL", "fold_left", "fold_left", "vss", dict(w=P["kl_w"], l=P["kl_l"]))
+n("MKR", "fold_right", "fold_right", "vss", dict(w=P["kl_w"], l=P["kl_l"]))
+
 # cascodes and mirror
 n("MNC1", "mirror", "vcn", "fold_left", dict(w=P["nc_w"], l=P["nc_l"]))
 n("MNC2", "out", "vcn", "fold_right", dict(w=P["nc_w"], l=P["nc_l"]))
@@ -59,6 +63,7 @@ notes = {"MR1": "5 uA in, two units, W/L 20 for a low vdsat",
          "MT1": "tail 16.25 uA, 1.9 uA left in each fold branch",
          "MP1": "weak inversion for gm",
          "MSL1": "sink units, L=2u keeps the fold pole high",
+         "MKL": "off at 0.25 V, takes the tail excess in a slew so the far side of the pair stays off",
          "MNC1": "fold current trades phi1 slew against impact ionisation at 2.5 V out",
          "MUL1": "short for the mirror pole",
          "CC1": "1.9 pF keeps 58 deg in phi1 at fast"}
