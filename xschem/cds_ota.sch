@@ -58,7 +58,7 @@ C {lab_pin.sym} 480 190 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 440 220 0 0 {name=l38 lab=pbias}
 C {lab_pin.sym} 480 250 0 1 {name=l39 lab=vcn}
 C {lab_pin.sym} 480 220 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 220 0 0 {name=MCN l=5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 220 0 0 {name=MCN l=5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 190 0 1 {name=l41 lab=vcn}
 C {lab_pin.sym} 700 220 0 0 {name=l42 lab=vcn_low}
 C {lab_pin.sym} 740 250 0 1 {name=l43 lab=vcn_low}
@@ -75,24 +75,24 @@ C {lab_pin.sym} 1260 190 0 1 {name=l49 lab=vcp}
 C {lab_pin.sym} 1220 220 0 0 {name=l50 lab=ibias}
 C {lab_pin.sym} 1260 250 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1260 220 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 220 0 0 {name=MCP l=1u w=120u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 220 0 0 {name=MCP l=1u w=170u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 190 0 1 {name=l53 lab=vcp_high}
 C {lab_pin.sym} 1480 220 0 0 {name=l54 lab=vcp_high}
 C {lab_pin.sym} 1520 250 0 1 {name=l55 lab=vcp}
 C {lab_pin.sym} 1520 220 0 1 {name=l56 lab=vss}
 T {NMOS diode, the same for the top} 1540 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 220 0 0 {name=MTP l=3u w=28u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 220 0 0 {name=MTP l=3u w=56u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 190 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1740 220 0 0 {name=l58 lab=vcp}
 C {lab_pin.sym} 1780 250 0 1 {name=l59 lab=vcp_high}
 C {lab_pin.sym} 1780 220 0 1 {name=l60 lab=vdd}
-T {deep triode, adds about 20 mV} 1800 160 0 0 0.2 0.2 {}
+T {deep triode, trims the top node by a few mV} 1800 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2020 220 0 0 {name=MT1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2040 190 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 2000 220 0 0 {name=l62 lab=pbias}
 C {lab_pin.sym} 2040 250 0 1 {name=l63 lab=tail}
 C {lab_pin.sym} 2040 220 0 1 {name=l64 lab=vdd}
-T {tail 16.25 uA, 1.9 uA left in each fold branch} 2060 160 0 0 0.2 0.2 {}
+T {tail 22.5 uA against 12.5 uA of sinks, 1.25 uA left in each fold branch} 2060 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 440 0 0 {name=MT2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 410 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 180 440 0 0 {name=l66 lab=pbias}
@@ -153,115 +153,150 @@ C {lab_pin.sym} 1000 630 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 960 660 0 0 {name=l110 lab=pbias}
 C {lab_pin.sym} 1000 690 0 1 {name=l111 lab=tail}
 C {lab_pin.sym} 1000 660 0 1 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 660 0 0 {name=MP1 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 630 0 1 {name=l113 lab=tail}
-C {lab_pin.sym} 1220 660 0 0 {name=l114 lab=inp}
-C {lab_pin.sym} 1260 690 0 1 {name=l115 lab=fold_left}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 660 0 0 {name=MT14 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 630 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 1220 660 0 0 {name=l114 lab=pbias}
+C {lab_pin.sym} 1260 690 0 1 {name=l115 lab=tail}
 C {lab_pin.sym} 1260 660 0 1 {name=l116 lab=vdd}
-T {weak inversion for gm} 1280 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 660 0 0 {name=MP2 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 630 0 1 {name=l117 lab=tail}
-C {lab_pin.sym} 1480 660 0 0 {name=l118 lab=inn}
-C {lab_pin.sym} 1520 690 0 1 {name=l119 lab=fold_right}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 660 0 0 {name=MT15 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 630 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 1480 660 0 0 {name=l118 lab=pbias}
+C {lab_pin.sym} 1520 690 0 1 {name=l119 lab=tail}
 C {lab_pin.sym} 1520 660 0 1 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 660 0 0 {name=MSL1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 630 0 1 {name=l121 lab=fold_left}
-C {lab_pin.sym} 1740 660 0 0 {name=l122 lab=ibias}
-C {lab_pin.sym} 1780 690 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 1780 660 0 1 {name=l124 lab=vss}
-T {sink units, L=2u keeps the fold pole high} 1800 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 660 0 0 {name=MSL2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 630 0 1 {name=l125 lab=fold_left}
-C {lab_pin.sym} 2000 660 0 0 {name=l126 lab=ibias}
-C {lab_pin.sym} 2040 690 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 2040 660 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 880 0 0 {name=MSL3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 850 0 1 {name=l129 lab=fold_left}
-C {lab_pin.sym} 180 880 0 0 {name=l130 lab=ibias}
-C {lab_pin.sym} 220 910 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 220 880 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 880 0 0 {name=MSL4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 850 0 1 {name=l133 lab=fold_left}
-C {lab_pin.sym} 440 880 0 0 {name=l134 lab=ibias}
-C {lab_pin.sym} 480 910 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 480 880 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 880 0 0 {name=MSR1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 850 0 1 {name=l137 lab=fold_right}
-C {lab_pin.sym} 700 880 0 0 {name=l138 lab=ibias}
-C {lab_pin.sym} 740 910 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 740 880 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 880 0 0 {name=MSR2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 850 0 1 {name=l141 lab=fold_right}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 660 0 0 {name=MT16 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 630 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 1740 660 0 0 {name=l122 lab=pbias}
+C {lab_pin.sym} 1780 690 0 1 {name=l123 lab=tail}
+C {lab_pin.sym} 1780 660 0 1 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 660 0 0 {name=MT17 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2040 630 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 2000 660 0 0 {name=l126 lab=pbias}
+C {lab_pin.sym} 2040 690 0 1 {name=l127 lab=tail}
+C {lab_pin.sym} 2040 660 0 1 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 880 0 0 {name=MT18 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 850 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 180 880 0 0 {name=l130 lab=pbias}
+C {lab_pin.sym} 220 910 0 1 {name=l131 lab=tail}
+C {lab_pin.sym} 220 880 0 1 {name=l132 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 880 0 0 {name=MP1 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 850 0 1 {name=l133 lab=tail}
+C {lab_pin.sym} 440 880 0 0 {name=l134 lab=inp}
+C {lab_pin.sym} 480 910 0 1 {name=l135 lab=fold_left}
+C {lab_pin.sym} 480 880 0 1 {name=l136 lab=vdd}
+T {weak inversion for gm} 500 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 880 0 0 {name=MP2 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 850 0 1 {name=l137 lab=tail}
+C {lab_pin.sym} 700 880 0 0 {name=l138 lab=inn}
+C {lab_pin.sym} 740 910 0 1 {name=l139 lab=fold_right}
+C {lab_pin.sym} 740 880 0 1 {name=l140 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 880 0 0 {name=MSL1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 850 0 1 {name=l141 lab=fold_left}
 C {lab_pin.sym} 960 880 0 0 {name=l142 lab=ibias}
 C {lab_pin.sym} 1000 910 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1000 880 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 880 0 0 {name=MSR3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 850 0 1 {name=l145 lab=fold_right}
+T {sink units, L=2u keeps the fold pole high, five set the slew current} 1020 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 880 0 0 {name=MSL2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 850 0 1 {name=l145 lab=fold_left}
 C {lab_pin.sym} 1220 880 0 0 {name=l146 lab=ibias}
 C {lab_pin.sym} 1260 910 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1260 880 0 1 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 880 0 0 {name=MSR4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 850 0 1 {name=l149 lab=fold_right}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 880 0 0 {name=MSL3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 850 0 1 {name=l149 lab=fold_left}
 C {lab_pin.sym} 1480 880 0 0 {name=l150 lab=ibias}
 C {lab_pin.sym} 1520 910 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 1520 880 0 1 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 880 0 0 {name=MKL l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 880 0 0 {name=MSL4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 850 0 1 {name=l153 lab=fold_left}
-C {lab_pin.sym} 1740 880 0 0 {name=l154 lab=fold_left}
+C {lab_pin.sym} 1740 880 0 0 {name=l154 lab=ibias}
 C {lab_pin.sym} 1780 910 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 1780 880 0 1 {name=l156 lab=vss}
-T {off at 0.25 V, takes the tail excess in a slew so the far side of the pair stays off} 1800 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 880 0 0 {name=MKR l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 850 0 1 {name=l157 lab=fold_right}
-C {lab_pin.sym} 2000 880 0 0 {name=l158 lab=fold_right}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 880 0 0 {name=MSL5 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2040 850 0 1 {name=l157 lab=fold_left}
+C {lab_pin.sym} 2000 880 0 0 {name=l158 lab=ibias}
 C {lab_pin.sym} 2040 910 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 2040 880 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1100 0 0 {name=MNC1 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1070 0 1 {name=l161 lab=mirror}
-C {lab_pin.sym} 180 1100 0 0 {name=l162 lab=vcn}
-C {lab_pin.sym} 220 1130 0 1 {name=l163 lab=fold_left}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1100 0 0 {name=MSR1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1070 0 1 {name=l161 lab=fold_right}
+C {lab_pin.sym} 180 1100 0 0 {name=l162 lab=ibias}
+C {lab_pin.sym} 220 1130 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 220 1100 0 1 {name=l164 lab=vss}
-T {fold current trades phi1 slew against impact ionisation at 2.5 V out} 240 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 1100 0 0 {name=MNC2 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1070 0 1 {name=l165 lab=out}
-C {lab_pin.sym} 440 1100 0 0 {name=l166 lab=vcn}
-C {lab_pin.sym} 480 1130 0 1 {name=l167 lab=fold_right}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 1100 0 0 {name=MSR2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1070 0 1 {name=l165 lab=fold_right}
+C {lab_pin.sym} 440 1100 0 0 {name=l166 lab=ibias}
+C {lab_pin.sym} 480 1130 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 480 1100 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 1100 0 0 {name=MPC1 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 1070 0 1 {name=l169 lab=top_left}
-C {lab_pin.sym} 700 1100 0 0 {name=l170 lab=vcp}
-C {lab_pin.sym} 740 1130 0 1 {name=l171 lab=mirror}
-C {lab_pin.sym} 740 1100 0 1 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 1100 0 0 {name=MPC2 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 1070 0 1 {name=l173 lab=top_right}
-C {lab_pin.sym} 960 1100 0 0 {name=l174 lab=vcp}
-C {lab_pin.sym} 1000 1130 0 1 {name=l175 lab=out}
-C {lab_pin.sym} 1000 1100 0 1 {name=l176 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1100 0 0 {name=MUL1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 1070 0 1 {name=l177 lab=vdd}
-C {lab_pin.sym} 1220 1100 0 0 {name=l178 lab=mirror}
-C {lab_pin.sym} 1260 1130 0 1 {name=l179 lab=top_left}
-C {lab_pin.sym} 1260 1100 0 1 {name=l180 lab=vdd}
-T {short for the mirror pole} 1280 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1100 0 0 {name=MUL2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1070 0 1 {name=l181 lab=vdd}
-C {lab_pin.sym} 1480 1100 0 0 {name=l182 lab=mirror}
-C {lab_pin.sym} 1520 1130 0 1 {name=l183 lab=top_left}
-C {lab_pin.sym} 1520 1100 0 1 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1100 0 0 {name=MUR1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 1070 0 1 {name=l185 lab=vdd}
-C {lab_pin.sym} 1740 1100 0 0 {name=l186 lab=mirror}
-C {lab_pin.sym} 1780 1130 0 1 {name=l187 lab=top_right}
-C {lab_pin.sym} 1780 1100 0 1 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 1100 0 0 {name=MUR2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2040 1070 0 1 {name=l189 lab=vdd}
-C {lab_pin.sym} 2000 1100 0 0 {name=l190 lab=mirror}
-C {lab_pin.sym} 2040 1130 0 1 {name=l191 lab=top_right}
-C {lab_pin.sym} 2040 1100 0 1 {name=l192 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 200 1320 0 0 {name=CC1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1290 0 1 {name=l193 lab=out}
-C {lab_pin.sym} 200 1350 0 1 {name=l194 lab=vss}
-T {1.9 pF keeps 58 deg in phi1 at fast} 240 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1100 0 0 {name=MSR3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1070 0 1 {name=l169 lab=fold_right}
+C {lab_pin.sym} 700 1100 0 0 {name=l170 lab=ibias}
+C {lab_pin.sym} 740 1130 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 740 1100 0 1 {name=l172 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 1100 0 0 {name=MSR4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 1070 0 1 {name=l173 lab=fold_right}
+C {lab_pin.sym} 960 1100 0 0 {name=l174 lab=ibias}
+C {lab_pin.sym} 1000 1130 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 1000 1100 0 1 {name=l176 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1100 0 0 {name=MSR5 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1070 0 1 {name=l177 lab=fold_right}
+C {lab_pin.sym} 1220 1100 0 0 {name=l178 lab=ibias}
+C {lab_pin.sym} 1260 1130 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 1260 1100 0 1 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1100 0 0 {name=MKL l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1070 0 1 {name=l181 lab=fold_left}
+C {lab_pin.sym} 1480 1100 0 0 {name=l182 lab=fold_left}
+C {lab_pin.sym} 1520 1130 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 1520 1100 0 1 {name=l184 lab=vss}
+T {off at 0.25 V, takes the tail excess in a slew so the far side of the pair stays off} 1540 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 1100 0 0 {name=MKR l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 1070 0 1 {name=l185 lab=fold_right}
+C {lab_pin.sym} 1740 1100 0 0 {name=l186 lab=fold_right}
+C {lab_pin.sym} 1780 1130 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 1780 1100 0 1 {name=l188 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 1100 0 0 {name=MNC1 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2040 1070 0 1 {name=l189 lab=mirror}
+C {lab_pin.sym} 2000 1100 0 0 {name=l190 lab=vcn}
+C {lab_pin.sym} 2040 1130 0 1 {name=l191 lab=fold_left}
+C {lab_pin.sym} 2040 1100 0 1 {name=l192 lab=vss}
+T {low fold current keeps impact ionisation small at 2.5 V out} 2060 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1320 0 0 {name=MNC2 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1290 0 1 {name=l193 lab=out}
+C {lab_pin.sym} 180 1320 0 0 {name=l194 lab=vcn}
+C {lab_pin.sym} 220 1350 0 1 {name=l195 lab=fold_right}
+C {lab_pin.sym} 220 1320 0 1 {name=l196 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 1320 0 0 {name=MPC1 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 1290 0 1 {name=l197 lab=top_left}
+C {lab_pin.sym} 440 1320 0 0 {name=l198 lab=vcp}
+C {lab_pin.sym} 480 1350 0 1 {name=l199 lab=mirror}
+C {lab_pin.sym} 480 1320 0 1 {name=l200 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1320 0 0 {name=MPC2 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1290 0 1 {name=l201 lab=top_right}
+C {lab_pin.sym} 700 1320 0 0 {name=l202 lab=vcp}
+C {lab_pin.sym} 740 1350 0 1 {name=l203 lab=out}
+C {lab_pin.sym} 740 1320 0 1 {name=l204 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 1320 0 0 {name=MUL1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 1290 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 960 1320 0 0 {name=l206 lab=mirror}
+C {lab_pin.sym} 1000 1350 0 1 {name=l207 lab=top_left}
+C {lab_pin.sym} 1000 1320 0 1 {name=l208 lab=vdd}
+T {short for the mirror pole} 1020 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1320 0 0 {name=MUL2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 1290 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 1220 1320 0 0 {name=l210 lab=mirror}
+C {lab_pin.sym} 1260 1350 0 1 {name=l211 lab=top_left}
+C {lab_pin.sym} 1260 1320 0 1 {name=l212 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1320 0 0 {name=MUR1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1290 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} 1480 1320 0 0 {name=l214 lab=mirror}
+C {lab_pin.sym} 1520 1350 0 1 {name=l215 lab=top_right}
+C {lab_pin.sym} 1520 1320 0 1 {name=l216 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1320 0 0 {name=MUR2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 1290 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 1740 1320 0 0 {name=l218 lab=mirror}
+C {lab_pin.sym} 1780 1350 0 1 {name=l219 lab=top_right}
+C {lab_pin.sym} 1780 1320 0 1 {name=l220 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2020 1320 0 0 {name=CC1 model=cap_cmim w=38u l=38u m=1 spiceprefix=X}
+C {lab_pin.sym} 2020 1290 0 1 {name=l221 lab=out}
+C {lab_pin.sym} 2020 1350 0 1 {name=l222 lab=vss}
+T {2.2 pF keeps 58 deg in phi1 at fast} 2060 1260 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -160 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -120 0 0 {name=p3 lab=inp}

@@ -5,9 +5,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schematic import write
 
 P = dict(nu_w="40u", nu_l="2u", pu_w="5u", pu_l="1u", top_w="12u", top_l="0.5u", in_w="160u", in_l="1u",
-         nc_w="80u", nc_l="3u", vcn_w="10u", vcn_l="5u", nt_w="8u", nt_l="3u", bc_w="40u", bc_l="3u",
-         pc_w="20u", pc_l="1u", vcp_w="120u", vcp_l="1u", pt_w="28u", pt_l="3u",
-         kl_w="2u", kl_l="2u", n_ref=2, n_pbias=2, n_diode=4, n_sink=4, n_tail=13, n_top=2, cc_w="36u", cc_l="36u")
+         nc_w="80u", nc_l="3u", vcn_w="12u", vcn_l="5u", nt_w="8u", nt_l="3u", bc_w="40u", bc_l="3u",
+         pc_w="20u", pc_l="1u", vcp_w="170u", vcp_l="1u", pt_w="56u", pt_l="3u",
+         kl_w="2u", kl_l="2u", n_ref=2, n_pbias=2, n_diode=4, n_sink=5, n_tail=18, n_top=2, cc_w="38u", cc_l="38u")
 P.update(json.loads(sys.argv[1]) if len(sys.argv) > 1 else {})
 nu = dict(w=P["nu_w"], l=P["nu_l"])
 pu = dict(w=P["pu_w"], l=P["pu_l"])
@@ -58,14 +58,14 @@ notes = {"MR1": "5 uA in, two units, W/L 20 for a low vdsat",
          "MCN": "PMOS diode, its vgs less the cascode vgs keeps fold near 0.25 V at every corner",
          "MTN": "deep triode, adds about 15 mV",
          "MCP": "NMOS diode, the same for the top",
-         "MTP": "deep triode, adds about 20 mV",
+         "MTP": "deep triode, trims the top node by a few mV",
          "MD1": "four units, so the tail steps by 1.25 uA",
-         "MT1": "tail 16.25 uA, 1.9 uA left in each fold branch",
+         "MT1": "tail 22.5 uA against 12.5 uA of sinks, 1.25 uA left in each fold branch",
          "MP1": "weak inversion for gm",
-         "MSL1": "sink units, L=2u keeps the fold pole high",
+         "MSL1": "sink units, L=2u keeps the fold pole high, five set the slew current",
          "MKL": "off at 0.25 V, takes the tail excess in a slew so the far side of the pair stays off",
-         "MNC1": "fold current trades phi1 slew against impact ionisation at 2.5 V out",
+         "MNC1": "low fold current keeps impact ionisation small at 2.5 V out",
          "MUL1": "short for the mirror pole",
-         "CC1": "1.9 pF keeps 58 deg in phi1 at fast"}
+         "CC1": "2.2 pF keeps 58 deg in phi1 at fast"}
 ports = [("vdd", "iopin"), ("vss", "iopin"), ("inp", "ipin"), ("inn", "ipin"), ("out", "opin"), ("ibias", "iopin")]
 write(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cds_ota.sch"), ports, dev, notes)
