@@ -5,8 +5,13 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults they could
 show. A second review of the plan later added three cases (R1 to R3). The
 table keeps each finding with the fix as built and the run that covers it.
-Every figure below comes from the schematic, in the run `signoff run
-signoff/column.toml` of 2026-12-24 unless another run is named.
+The figures of rows DR1 to R3 come from the first cut's schematic, in the
+run `signoff run signoff/column.toml` of 2026-12-24 unless another run is
+named. A review of that first cut found six more cases (FC1 to FC6). Their
+figures come from the CI run (`bash .ci/run` on a clean clone) of b1ebcdb
+on 2026-12-25, with buf_ota extracted from its layout and the other cells
+from their schematics, unless another run is named. Where an FC repair
+changed a fix of an earlier row, the FC row says so.
 
 .. list-table::
    :header-rows: 1
@@ -93,6 +98,12 @@ signoff/column.toml` of 2026-12-24 unless another run is named.
        8 cores with other benches, one read (two rows, 22 us) took 15.4 s
        of ngspice analysis time at tt, and the whole `make test` took
        2 minutes 42 seconds.
+       In the CI run of b1ebcdb on 2026-12-25, with buf_ota drawn and
+       extracted, `signoff run signoff/buf_ota.toml` took about 65 s and
+       the column's spec check 447 s, with 61 s for its planted fault.
+       That run stopped at the column's fault check (the schematic fault
+       no longer reaches the extracted buffer), 9 minutes 27 seconds after
+       it started.
    * - R1
      - serious
      - A 10 us supply ramp couples enough charge into the beta multiplier
@@ -122,3 +133,92 @@ signoff/column.toml` of 2026-12-24 unless another run is named.
        4.3 us after phic opens.
      - trim: offset_after_mv at most 0.401 mV at tt. The model back-end must
        follow the same sequence and is listed as open.
+   * - FC1
+     - serious
+     - The eclipse row passed by the column line's slew. With a 0.5 pF line
+       a saturated pixel at 1 uA read 2.06 V at tt; with 2 pF it read
+       0.18 V only because 5 uA slews the line 1.25 V before phic opens.
+     - An eclipse clamp in col_load. In phi2 an NMOS follower holds col at
+       vcm plus the source-gate voltage of a PMOS follower less its own
+       gate-source voltage, about 1.2 to 1.3 V, so a collapsed reset level
+       reads about 1.2 V above a saturated signal. The eclipse bench reads
+       pixels at 10 nA, 1 uA and 20 uA on 2 pF and 0.5 pF lines.
+     - eclipse, worst over the three pixels and both lines: 0.050 V at tt,
+       0.069 V at slow, 0.043 V at fast, and 0.045 V at fast with 3.0 V (row
+       eclipse_saturated_pixel_low_supply). The clamp's current at a normal
+       reset sample is at most 5.9e-17 A (slow), held below 1 nA by the row
+       eclipse_clamp_off_in_read. At the crossings the row is met at all
+       five (0.043 to 0.061 V), where the first cut failed at two.
+   * - FC2
+     - serious
+     - The block benches biased the OTAs from ideal 4 and 5 uA sources,
+       while bias_gen gives 0.79 of typical at slow and 1.28 at fast.
+     - Every block bench instantiates bias_gen and feeds the OTA through its
+       own bias input.
+     - With that change alone the first cut gave 68.18 dB and 7.9 mV of
+       headroom in cds_gain at fast (74.1 dB and 46 mV with ideal bias), and
+       95.1 dB and 17.65 mV in buf_gain (`signoff sim signoff/column.toml
+       BENCH --corner fast` on 62c7922). FC5 resized both stacks against
+       this bias.
+   * - FC3
+     - serious
+     - Untrimmed offset mean -2.7 mV and sigma 3.0 mV over 20 samples at
+       tt, against a smaller trim half-span of 10.7 mV at slow, so about
+       0.3 % of columns would peg.
+     - The systematic part was the CDS switch charge (phi1e and phic), which
+       leaves the CDS output 0.82, 1.88 and 2.97 mV below vref at slow, tt
+       and fast. Four more trim units into one summing branch centre code 16
+       on it. The buffer's sigma fell with the summing stage on longer
+       devices (FC4). The trim bench prints the signed untrimmed offset.
+     - trim: the signed untrimmed offset, mean plus and minus three sigma over
+       20 samples at tt, is -4.82 to 5.20 mV against -6.5 to 6.5 mV (row
+       offset_untrimmed_spread). ``make offset-spread`` (300 samples at tt,
+       outside CI, on 35d0333 with the trim DAC of 210e9aa) gave a mean of
+       -0.14 mV, a sigma of 1.43 mV and a worst of -4.09 mV, so mean plus and
+       minus 4.5 sigma is -6.57 to 6.28 mV, inside the 12.35 mV half-span
+       at slow (design note Untrimmed offset over 300 samples).
+   * - FC4
+     - moderate
+     - The buffer gave 172 of 332 uV at tt (noise factor 29) and the read
+       noise was 371 uV at fast.
+     - Two cascoded-Miller capacitors of about 2 pF each halve the loop
+       bandwidth and the buffer's sampled noise. The summing sources are
+       longer. The rppd degeneration that was tried added as much noise as
+       it removed and was taken out. A .noise of the phi1e switch alone
+       between ideal sources integrates to 153.0 uV on the sampled node
+       against 152.7 uV for kT/C, so the phase-1 .noise already holds the
+       frozen charge on vg. The explicit term is still printed but no longer
+       added to read_noise_uv.
+     - noise: read noise 223 uV at tt, 194 at slow and 255 at fast, so the
+       300 uV aim is met. The buffer's own term is 103, 90 and 118 uV. Its
+       factor against the 2 pF of the budget is 10.5 at tt as printed, but
+       about 22 against the 4.3 pF now in place, so the factor-10 aim is
+       missed and listed as open with its attempts (design note Buffer noise
+       and the read-noise estimate).
+   * - FC5
+     - moderate
+     - vds - vdsat of 46 mV (cds_ota) and 57 mV (buf_ota) at fast with ideal
+       bias, less with bias_gen, and 77 dB of CDS gain at tt against the
+       90 dB stretch row.
+     - cds_ota runs its sinks and cascodes in weak inversion, with replica
+       cascode bias that holds the fold node near 0.25 V over the corners.
+       buf_ota has wide cascodes and a recentred vbn2 diode.
+     - cds_gain: headroom 122.2, 123.0 and 118.4 mV at tt, slow and fast and
+       116.0 mV at fast with 3.0 V, 110.8 to 130.5 mV at the crossings; gain
+       90.63 dB at tt (stretch met), 89.44 dB at the least. buf_headroom
+       (probes): 115.7, 95.3 and 107.1 mV, and 97.7 mV at fast with 3.0 V,
+       so the buffer misses 100 mV at slow and at that crossing after three
+       recorded attempts (design note Buffer stack headroom), listed as open.
+       The CDS OTA's output capacitor grew from R2's 0.3 pF to 2.2 pF, and
+       fold-node clamps let the first row after idle slew from the rail in
+       phi1 (design note CDS OTA headroom and gain).
+   * - FC6
+     - moderate
+     - cds_loop wrapped the loop phase into (-180, 180] before the margin, so
+       a loop at -185 degrees at crossover printed 355 and passed.
+     - The margin is 180 degrees plus the continuous phase, as in buf_loop.
+     - A scratch copy with the OTA's output capacitor removed and two
+       1 MOhm, 0.2 pF sections between the OTA and its output was at
+       -199.5 degrees at 4.76 MHz, and the bench printed -19.5 degrees and
+       failed both rows (cds_loop at tt on the schematic, recorded in the
+       design note CDS loop phase taken without wrapping).

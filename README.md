@@ -37,33 +37,62 @@ it.
 
 ## Results
 
-All figures come from the schematic, in the run `signoff run
-signoff/column.toml` of 2026-12-24 (CI, SIGNOFF OPEN). Noise is an estimate
-from .noise in each phase with the sampled kT/C added. Trim and offset rows
-run 20 fixed-seed mismatch samples at tt.
+Every figure below comes from CI (`bash .ci/run` on a clean clone of b1ebcdb,
+2026-12-25, `signoff run signoff/column.toml`) unless the row names another
+run. In the column configuration buf_ota is simulated from its drawn and
+extracted layout (capacitance only) and every other cell from its schematic.
+Rows marked "probes" come from `signoff run signoff/probes.toml` on b1ebcdb,
+where buf_ota is its schematic, because they read single devices. Noise is an
+estimate from .noise in each phase. Trim and offset rows run 20 fixed-seed
+mismatch samples at tt.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Read error, dark and mid-scale rows (mV) | at most 10 | 1.95 | 1.04 | 2.87 |
-| Mid-scale output (V) | near 1.5 | 1.510 | 1.525 | 1.491 |
-| Supply current (uA) | at most 250 at tt | 180.6 | 142.2 | 233.3 |
-| CDS OTA gain, 0.5 to 2.5 V (dB) | at least 70 | 77.1 | 77.3 | 74.1 |
-| Buffer OTA gain, 0.3 to 2.7 V (dB) | at least 70 | 106.9 | 109.2 | 104.6 |
-| Buffer Gm deviation from its mean (%) | at most 15 | 10.4 | 8.9 | 11.3 |
-| CDS phase margin, least of three states (deg) | at least 55 | 64.5 | 64.8 | 64.4 |
-| Buffer phase margin into 2 pF (deg) | at least 55 | 74.7 | 72.5 | 70.3 |
-| Buffer settling, 2 V step to 0.1 % (us) | at most 2 at slow | | 0.62 | |
-| Read noise at the photodiode (uV rms) | at most 450 | 332 | 291 | 371 |
+| Read error, dark and mid-scale rows (mV) | at most 10 | 0.571 | 0.685 | 1.54 |
+| Read error at slow with 3.6 V (mV) | at most 10 | | 0.706 | |
+| Mid-scale output (V) | near 1.5 | 1.508 | 1.529 | 1.496 |
+| Supply current (uA) | at most 250 at tt | 157.0 | | |
+| CDS OTA gain, 0.5 to 2.5 V (dB) | at least 70, 90 at tt (stretch) | 90.63 | 90.52 | 89.75 |
+| CDS OTA least vds - vdsat (mV) | at least 100 | 122.2 | 123.0 | 118.4 |
+| Buffer OTA gain, 0.3 to 2.7 V (dB) | at least 70 | 114.9 | 114.9 | 121.5 |
+| Buffer OTA least vds - vdsat, probes (mV) | at least 100 | 115.7 | 95.3 (open) | 107.1 |
+| Buffer Gm deviation from its mean (%) | at most 15 | 10.8 | 10.8 | 10.1 |
+| CDS phase margin, least of three states (deg) | at least 55 | 61.2 | 62.8 | 58.9 |
+| CDS phase margin with phic open (deg) | at least 55 | 64.3 | 65.7 | 61.5 |
+| Buffer phase margin into 2 pF (deg) | at least 55 | 67.6 | 64.2 | 61.9 |
+| Buffer settling, 2 V step to 0.1 % (us) | at most 2 at slow | | 1.49 | |
+| Read noise at the photodiode (uV rms) | at most 450, 300 (stretch) | 223 | 194 | 255 |
+| Buffer's own term in the read noise (uV rms) | reported | 103 | 90 | 118 |
 | Photodiode reset noise (uV rms) | reported | 592 | 544 | 633 |
-| Offset after trim, worst of 20 (mV) | at most 1 | 0.401 | | |
-| Offset before trim, range over 20 (mV) | reported | 0.26 to 7.57 | | |
-| Trim span, smaller side (mV) | at least 10 | 12.5 | 10.7 | 14.6 |
+| Offset after trim, worst of 20 (mV) | at most 1 | 0.412 | | |
+| Offset before trim, mean and three sigma over 20 (mV) | -6.5 to 6.5 | -4.82 to 5.20 | | |
+| Trim span, smaller side (mV) | at least 10 | 12.58 | 12.35 | 12.67 |
 | Bias start-up ratio, 10 us ramp | 0.95 to 1.05 | 0.99993 | 0.99987 | 0.99996 |
-| Saturated pixel output (V) | at most 0.6 | 0.18 | 0.30 | 0.19 |
+| Saturated pixel output, 10 nA to 20 uA, 0.5 and 2 pF lines (V) | at most 0.6 | 0.050 | 0.069 | 0.043 |
+| Eclipse clamp current at a normal reset sample (A) | at most 1 nA | 1.3e-19 | 5.9e-17 | 1.8e-21 |
 
-The model, the trim register and its flow, the drawn buffer and the
-datasheet are not built yet. They and every figure that is not met stand in
-`signoff/pending`, which CI prints.
+At the fast corner with 3.0 V the CDS OTA gives 89.44 dB with 116.0 mV of
+headroom, a saturated pixel reads 0.045 V, and the buffer's headroom is
+97.7 mV (probes, open). The untrimmed offset over 300 samples at tt, outside
+CI, has a mean of -0.14 mV and a sigma of 1.43 mV (design note Untrimmed
+offset over 300 samples). The crossings of the specification's ranges are
+recorded in doc/crossings.rst.
+
+### Drawn buffer core
+
+![buf_ota layout](doc/buf_ota_layout.png)
+
+buf_ota is drawn by `layout/buf_ota.tcl`. In `signoff run signoff/buf_ota.toml`
+(CI on b1ebcdb, SIGNOFF PASS) the cell has no DRC error, matches its schematic
+in LVS, and its input-stage gm deviates at most 10.85 % from its mean on the
+extraction (limit 15 %). The cell measures 146.75 by 205.99 um (30,229 um2),
+and its extracted wiring capacitance is 3,270 fF in all. Of that, the output
+carries 114 fF, the summing nodes fta and ftb 263 and 257 fF, and trima and
+trimb 197 and 198 fF (design note buf_ota layout).
+
+The model, the trim register and its flow and the datasheet are not built
+yet. They and every figure that is not met stand in `signoff/pending`, which
+CI prints.
 
 ## Setting up
 
