@@ -98,8 +98,8 @@ let freeze = $noise2/$gain
 let hold = $noise3/$gain
 * The charge frozen on vg when phi1e opens, kT (Cin + Cf + 0.1 pF of stray),
 * is printed but kept out of the total. The phi1e switch alone between ideal
-* sources gives 153 uV on sample1 in this phase-1 .noise, which is exactly
-* 3 sqrt(kT / 1.6 pF), so sample1 already holds that charge.
+* sources gives 153.0 uV on sample1 in this phase-1 .noise, against 152.7 uV
+* for 3 sqrt(kT / 1.6 pF), so sample1 already holds that charge.
 let ktc = sqrt($kt*1.6e-12)/0.5e-12/$gain
 let total = sqrt(sample1^2 + freeze^2 + hold^2)
 * buffer term against 2kT gamma / Cc with gamma 2/3 and the budget's Cc of 2 pF

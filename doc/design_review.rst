@@ -8,7 +8,7 @@ table keeps each finding with the fix as built and the run that covers it.
 The figures of rows DR1 to R3 come from the first cut's schematic, in the
 run `signoff run signoff/column.toml` of 2026-12-24 unless another run is
 named. A review of that first cut found six more cases (FC1 to FC6). Their
-figures come from the CI run (`bash .ci/run` on a clean clone) of b1ebcdb
+figures come from the CI run (`bash .ci/run` on a clean clone) of 757d5a5
 on 2026-12-25, with buf_ota extracted from its layout and the other cells
 from their schematics, unless another run is named. Where an FC repair
 changed a fix of an earlier row, the FC row says so.
@@ -98,12 +98,11 @@ changed a fix of an earlier row, the FC row says so.
        8 cores with other benches, one read (two rows, 22 us) took 15.4 s
        of ngspice analysis time at tt, and the whole `make test` took
        2 minutes 42 seconds.
-       In the CI run of b1ebcdb on 2026-12-25, with buf_ota drawn and
-       extracted, `signoff run signoff/buf_ota.toml` took about 65 s and
-       the column's spec check 447 s, with 61 s for its planted fault.
-       That run stopped at the column's fault check (the schematic fault
-       no longer reaches the extracted buffer), 9 minutes 27 seconds after
-       it started.
+       In the CI run of 757d5a5 on 2026-12-25 (`bash .ci/run` on a clean
+       clone, green), with buf_ota drawn and extracted, `signoff run
+       signoff/buf_ota.toml` took about 61 s, the column's spec check 396 s
+       and its two planted faults 64 s, and the probes configuration 1 s.
+       The whole run took 8 minutes 36 seconds.
    * - R1
      - serious
      - A 10 us supply ramp couples enough charge into the beta multiplier

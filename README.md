@@ -37,11 +37,11 @@ it.
 
 ## Results
 
-Every figure below comes from CI (`bash .ci/run` on a clean clone of b1ebcdb,
+Every figure below comes from CI (`bash .ci/run` on a clean clone of 757d5a5,
 2026-12-25, `signoff run signoff/column.toml`) unless the row names another
 run. In the column configuration buf_ota is simulated from its drawn and
 extracted layout (capacitance only) and every other cell from its schematic.
-Rows marked "probes" come from `signoff run signoff/probes.toml` on b1ebcdb,
+Rows marked "probes" come from `signoff run signoff/probes.toml` in that run,
 where buf_ota is its schematic, because they read single devices. Noise is an
 estimate from .noise in each phase. Trim and offset rows run 20 fixed-seed
 mismatch samples at tt.
@@ -83,7 +83,7 @@ recorded in doc/crossings.rst.
 ![buf_ota layout](doc/buf_ota_layout.png)
 
 buf_ota is drawn by `layout/buf_ota.tcl`. In `signoff run signoff/buf_ota.toml`
-(CI on b1ebcdb, SIGNOFF PASS) the cell has no DRC error, matches its schematic
+(CI on 757d5a5, SIGNOFF PASS) the cell has no DRC error, matches its schematic
 in LVS, and its input-stage gm deviates at most 10.85 % from its mean on the
 extraction (limit 15 %). The cell measures 146.75 by 205.99 um (30,229 um2),
 and its extracted wiring capacitance is 3,270 fF in all. Of that, the output
