@@ -318,11 +318,7 @@ lassign $pair_n wpn lpn
 lassign $pair_p wpp lpp
 
 # PMOS BIAS AND TAILS
-set units {}
-for {set i 0} {$i < $tail_main} {incr i} {lappend units tailp}
-set dummies {}
-for {set i 0} {$i < $tail_dummy} {incr i} {lappend dummies tailpd}
-set tails [interleave $units $dummies]
+set tails [interleave [lrepeat $tail_main tailp] [lrepeat $tail_dummy tailpd]]
 set middle [expr {[llength $tails] / 2}]
 lassign $feed_p wf lf
 set finger [expr {double($wp) / [fingers $wp 1]}]
@@ -403,11 +399,7 @@ for {set r 0} {$r < $bottom_rows} {incr r} {
 folded n $wpn $lpn $dummy_pair $dummy_rows {A {tailp inn} B {tailp inp}} taild
 
 # NMOS BIAS AND TAILS
-set units {}
-for {set i 0} {$i < $tail_main} {incr i} {lappend units tailn}
-set dummies {}
-for {set i 0} {$i < $tail_dummy} {incr i} {lappend dummies taild}
-set tails [interleave $units $dummies]
+set tails [interleave [lrepeat $tail_main tailn] [lrepeat $tail_dummy taild]]
 set middle [expr {[llength $tails] / 2}]
 lassign $feed_n wf lf
 set row [list [dummy n $wn $ln vss]]
