@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics layout plot read crossings offset-spread test clean
+.PHONY: all netlists schematics layout plot read crossings offset-spread flow test clean
 
 all: netlists layout
 
@@ -46,6 +46,10 @@ crossings: netlists
 # untrimmed offset over 300 mismatch samples, outside CI
 offset-spread: netlists
 	signoff sim $(CONFIG) offset --corner tt --samples 300
+
+# the trim register through the stock OpenROAD flow, timed at slow and fast
+flow:
+	tclsh flow/run.tcl build/flow
 
 # every configuration in signoff/, then the open items; only PASS or OPEN goes on
 test: netlists layout
