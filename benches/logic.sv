@@ -50,7 +50,7 @@ module trim_reg_tb;
         checks++;
         if (!pass) begin
             failures++;
-            $display("FAIL at %0t ns: %s", $time, what);
+            $display("FAIL at %0t: %s", $time, what);
         end
     endtask
 
@@ -114,6 +114,7 @@ module trim_reg_tb;
 
     initial begin
         logic [4:0] codes [$];
+        $timeformat(-9, 0, " ns", 0);
 
         // RESET
         #10 rst_n = 1'b0;
@@ -180,10 +181,11 @@ module trim_reg_reset_tb;
         foreach (outputs[index]) if (outputs[index] === 1'bx || outputs[index] === 1'bz) found++;
         samples++;
         unknowns += found;
-        if (found > 0) $display("UNKNOWN at %0t ns: %0d bits %s (sdo %b, trim %b)", $time, found, when, sdo, trim);
+        if (found > 0) $display("UNKNOWN at %0t: %0d bits %s (sdo %b, trim %b)", $time, found, when, sdo, trim);
     endtask
 
     initial begin
+        $timeformat(-9, 0, " ns", 0);
 
         // POWER-UP WITH UNKNOWN INPUTS
         #10 rst_n = 1'b0;

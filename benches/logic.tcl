@@ -17,19 +17,18 @@ foreach top {trim_reg_tb trim_reg_reset_tb} {
 }
 
 # RUN
-# Each figure must come from its own testbench, because a run that stops
-# early prints none and the missing line must fail the bench.
+# A testbench that stops early prints no figure, and the bench must fail then.
 foreach {top figure} {trim_reg_tb failures trim_reg_reset_tb reset_unknowns} {
     set log [run vvp -n $top.vvp]
     set channel [open $top.log w]
     puts $channel $log
     close $channel
-    if {![regexp -line "^$figure = (\\d+)\$" $log line count]} {
+    if {![regexp -line "^$figure = \\d+\$" $log line]} {
         puts stderr "logic: $top printed no $figure"
         exit 1
     }
-    foreach text [split $log \n] {
-        if {[regexp {^(FAIL|UNKNOWN)} $text]} {puts $text}
+    foreach text [lrange [lsearch -all -inline -regexp [split $log \n] {^(FAIL|UNKNOWN)}] 0 19] {
+        puts $text
     }
     puts $line
 }
