@@ -54,7 +54,7 @@ Clock
 The serial clock is 10 MHz, the rate of a tester's serial port. A code then
 takes 0.6 us (five shift edges and one load edge), which is small against the
 3 us that the column output needs to settle after a load, so a faster clock
-would not shorten the trim. The same figure is given in the SDC.
+would not shorten the trim.
 
 Testbench
 ---------
