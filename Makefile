@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics layout plot read crossings offset-spread test clean
+.PHONY: all netlists schematics layout plot read crossings offset-spread model-params transfer trim-offsets test-trim test clean
 
 all: netlists layout
 
@@ -47,8 +47,26 @@ crossings: netlists
 offset-spread: netlists
 	signoff sim $(CONFIG) offset --corner tt --samples 300
 
+# the model's typical parameters, which the trim tests and the logic bench read
+model-params: netlists layout
+	signoff sim $(CONFIG) model --corner tt --out build/signoff/model-params
+	{ echo "# Written by benches/model.tcl at tt (make model-params), from the column with the"; \
+	  echo "# extracted buffer; the trim tests and the logic bench read it."; \
+	  cat build/signoff/model-params/spec/model/tt/params.txt; } > tests/cases/column_tt.params
+
+# records on the model, outside CI
+transfer:
+	tclsh model/transfer.tcl
+
+trim-offsets:
+	tclsh model/trim_offsets.tcl
+
+# the trim procedure's own tests on the model
+test-trim:
+	tclsh tests/trim_model.tcl
+
 # every configuration in signoff/, then the open items; only PASS or OPEN goes on
-test: netlists layout
+test: test-trim netlists layout
 	@mkdir -p build
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  name=$$(basename $$config .toml); \

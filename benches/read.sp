@@ -28,7 +28,7 @@ vrst_mid rst_mid_drive 0 pwl(0 {vdd} 0.1u {vdd} 0.105u 0 0.6u 0 0.605u {vdd} 14.
 rrst_mid rst_mid_drive rst_mid 1k
 
 .control
-save v(col) v(out) i(vsupply) i(vsupplyd) @n.xcolumn.xload.xm8.nsg13_hv_nmos[ids]
+save v(col) v(out) v(pd_dark) v(pd_mid) i(vsupply) i(vsupplyd) @n.xcolumn.xload.xm8.nsg13_hv_nmos[ids]
 tran 5n 22u
 rusage time
 
@@ -39,6 +39,10 @@ meas tran out_dark find v(out) at=10u
 meas tran sig_mid find v(col) at=13.98u
 meas tran rst_mid find v(col) at=15.7u
 meas tran out_mid find v(out) at=20u
+meas tran pd_sig_dark find v(pd_dark) at=3.98u
+meas tran pd_rst_dark find v(pd_dark) at=5.7u
+meas tran pd_sig_mid find v(pd_mid) at=13.98u
+meas tran pd_rst_mid find v(pd_mid) at=15.7u
 meas tran idd avg i(vsupply) from=12u to=22u
 meas tran iddd avg i(vsupplyd) from=12u to=22u
 

@@ -2,15 +2,10 @@ set root [pwd]
 set dir $::env(SIGNOFF_DIR)
 source [file join $root trim trim.tcl]
 source [file join $root trim backend_ngspice.tcl]
+source [file join $root benches spiceinit.tcl]
 
 # DECK
-set spiceinit [open [file join $dir .spiceinit] w]
-puts $spiceinit "set num_threads=1"
-puts $spiceinit "set ng_nomodcheck"
-foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-    puts $spiceinit "osdi $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi"
-}
-close $spiceinit
+write_spiceinit $dir $root
 
 set deck [open [file join $dir trim.sp] w]
 puts $deck "trim: column with the pixel held in reset"

@@ -16,7 +16,9 @@ proc trim::reading {code} {
         return [dict get $readings $code]
     }
     set value [trim::measure $code]
-    if {![string is double -strict $value]} {
+    # string is double would also pass NaN and Inf, which compare as false
+    # and let the search go on
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         error "trim: no valid reading at code $code (got '$value')"
     }
     dict set readings $code $value
