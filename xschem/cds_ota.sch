@@ -4,302 +4,399 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/generate/cds_ota.py. Edit the script, not this file.} -300 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MR1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=ibias}
-C {lab_pin.sym} 180 0 0 0 {name=l2 lab=ibias}
-C {lab_pin.sym} 220 30 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {5 uA in, two units, W/L 20 for a low vdsat} 240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 0 0 0 {name=MR2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 -30 0 1 {name=l5 lab=ibias}
-C {lab_pin.sym} 440 0 0 0 {name=l6 lab=ibias}
-C {lab_pin.sym} 480 30 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 480 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MBP1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=pbias_low}
-C {lab_pin.sym} 700 0 0 0 {name=l10 lab=ibias}
-C {lab_pin.sym} 740 30 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 0 0 0 {name=MBP2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 1 {name=l13 lab=pbias_low}
-C {lab_pin.sym} 960 0 0 0 {name=l14 lab=ibias}
-C {lab_pin.sym} 1000 30 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 1000 0 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 0 0 0 {name=MBC l=3u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 -30 0 1 {name=l17 lab=pbias}
-C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=vcn}
-C {lab_pin.sym} 1260 30 0 1 {name=l19 lab=pbias_low}
-C {lab_pin.sym} 1260 0 0 1 {name=l20 lab=vss}
-T {holds MBP at the sink vds, so the tail tracks the sinks} 1280 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MD1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=pbias}
-C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=pbias}
-C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=vdd}
-T {four units, so the tail steps by 1.25 uA} 1540 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 0 0 0 {name=MD2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 -30 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 1740 0 0 0 {name=l26 lab=pbias}
-C {lab_pin.sym} 1780 30 0 1 {name=l27 lab=pbias}
-C {lab_pin.sym} 1780 0 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 0 0 0 {name=MD3 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2040 -30 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 2000 0 0 0 {name=l30 lab=pbias}
-C {lab_pin.sym} 2040 30 0 1 {name=l31 lab=pbias}
-C {lab_pin.sym} 2040 0 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 220 0 0 {name=MD4 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 190 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 180 220 0 0 {name=l34 lab=pbias}
-C {lab_pin.sym} 220 250 0 1 {name=l35 lab=pbias}
-C {lab_pin.sym} 220 220 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 220 0 0 {name=MB3 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 190 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 440 220 0 0 {name=l38 lab=pbias}
-C {lab_pin.sym} 480 250 0 1 {name=l39 lab=vcn}
-C {lab_pin.sym} 480 220 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 220 0 0 {name=MCN l=5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 190 0 1 {name=l41 lab=vcn}
-C {lab_pin.sym} 700 220 0 0 {name=l42 lab=vcn_low}
-C {lab_pin.sym} 740 250 0 1 {name=l43 lab=vcn_low}
-C {lab_pin.sym} 740 220 0 1 {name=l44 lab=vcn}
-T {PMOS diode, its vgs less the cascode vgs keeps fold near 0.25 V at every corner} 760 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 220 0 0 {name=MTN l=3u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 190 0 1 {name=l45 lab=vcn_low}
-C {lab_pin.sym} 960 220 0 0 {name=l46 lab=vcn}
-C {lab_pin.sym} 1000 250 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1000 220 0 1 {name=l48 lab=vss}
-T {deep triode, adds about 15 mV} 1020 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 220 0 0 {name=MB4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 190 0 1 {name=l49 lab=vcp}
-C {lab_pin.sym} 1220 220 0 0 {name=l50 lab=ibias}
-C {lab_pin.sym} 1260 250 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1260 220 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 220 0 0 {name=MCP l=1u w=170u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 190 0 1 {name=l53 lab=vcp_high}
-C {lab_pin.sym} 1480 220 0 0 {name=l54 lab=vcp_high}
-C {lab_pin.sym} 1520 250 0 1 {name=l55 lab=vcp}
-C {lab_pin.sym} 1520 220 0 1 {name=l56 lab=vss}
-T {NMOS diode, the same for the top} 1540 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 220 0 0 {name=MTP l=3u w=56u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 190 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 1740 220 0 0 {name=l58 lab=vcp}
-C {lab_pin.sym} 1780 250 0 1 {name=l59 lab=vcp_high}
-C {lab_pin.sym} 1780 220 0 1 {name=l60 lab=vdd}
-T {deep triode, trims the top node by a few mV} 1800 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 220 0 0 {name=MT1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2040 190 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 2000 220 0 0 {name=l62 lab=pbias}
-C {lab_pin.sym} 2040 250 0 1 {name=l63 lab=tail}
-C {lab_pin.sym} 2040 220 0 1 {name=l64 lab=vdd}
-T {tail 22.5 uA against 12.5 uA of sinks, 1.25 uA left in each fold branch} 2060 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 440 0 0 {name=MT2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 410 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 180 440 0 0 {name=l66 lab=pbias}
-C {lab_pin.sym} 220 470 0 1 {name=l67 lab=tail}
-C {lab_pin.sym} 220 440 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 440 0 0 {name=MT3 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 410 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 440 440 0 0 {name=l70 lab=pbias}
-C {lab_pin.sym} 480 470 0 1 {name=l71 lab=tail}
-C {lab_pin.sym} 480 440 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 440 0 0 {name=MT4 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 410 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 700 440 0 0 {name=l74 lab=pbias}
-C {lab_pin.sym} 740 470 0 1 {name=l75 lab=tail}
-C {lab_pin.sym} 740 440 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 440 0 0 {name=MT5 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 410 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 960 440 0 0 {name=l78 lab=pbias}
-C {lab_pin.sym} 1000 470 0 1 {name=l79 lab=tail}
-C {lab_pin.sym} 1000 440 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 440 0 0 {name=MT6 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 410 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 1220 440 0 0 {name=l82 lab=pbias}
-C {lab_pin.sym} 1260 470 0 1 {name=l83 lab=tail}
-C {lab_pin.sym} 1260 440 0 1 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 440 0 0 {name=MT7 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 410 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 1480 440 0 0 {name=l86 lab=pbias}
-C {lab_pin.sym} 1520 470 0 1 {name=l87 lab=tail}
-C {lab_pin.sym} 1520 440 0 1 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 440 0 0 {name=MT8 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 410 0 1 {name=l89 lab=vdd}
-C {lab_pin.sym} 1740 440 0 0 {name=l90 lab=pbias}
-C {lab_pin.sym} 1780 470 0 1 {name=l91 lab=tail}
-C {lab_pin.sym} 1780 440 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 440 0 0 {name=MT9 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2040 410 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 2000 440 0 0 {name=l94 lab=pbias}
-C {lab_pin.sym} 2040 470 0 1 {name=l95 lab=tail}
-C {lab_pin.sym} 2040 440 0 1 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 660 0 0 {name=MT10 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 630 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 180 660 0 0 {name=l98 lab=pbias}
-C {lab_pin.sym} 220 690 0 1 {name=l99 lab=tail}
-C {lab_pin.sym} 220 660 0 1 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 660 0 0 {name=MT11 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 630 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 440 660 0 0 {name=l102 lab=pbias}
-C {lab_pin.sym} 480 690 0 1 {name=l103 lab=tail}
-C {lab_pin.sym} 480 660 0 1 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 660 0 0 {name=MT12 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 630 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 700 660 0 0 {name=l106 lab=pbias}
-C {lab_pin.sym} 740 690 0 1 {name=l107 lab=tail}
-C {lab_pin.sym} 740 660 0 1 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 660 0 0 {name=MT13 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 630 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 960 660 0 0 {name=l110 lab=pbias}
-C {lab_pin.sym} 1000 690 0 1 {name=l111 lab=tail}
-C {lab_pin.sym} 1000 660 0 1 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 660 0 0 {name=MT14 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 630 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 1220 660 0 0 {name=l114 lab=pbias}
-C {lab_pin.sym} 1260 690 0 1 {name=l115 lab=tail}
-C {lab_pin.sym} 1260 660 0 1 {name=l116 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 660 0 0 {name=MT15 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 630 0 1 {name=l117 lab=vdd}
-C {lab_pin.sym} 1480 660 0 0 {name=l118 lab=pbias}
-C {lab_pin.sym} 1520 690 0 1 {name=l119 lab=tail}
-C {lab_pin.sym} 1520 660 0 1 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 660 0 0 {name=MT16 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 630 0 1 {name=l121 lab=vdd}
-C {lab_pin.sym} 1740 660 0 0 {name=l122 lab=pbias}
-C {lab_pin.sym} 1780 690 0 1 {name=l123 lab=tail}
-C {lab_pin.sym} 1780 660 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 660 0 0 {name=MT17 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2040 630 0 1 {name=l125 lab=vdd}
-C {lab_pin.sym} 2000 660 0 0 {name=l126 lab=pbias}
-C {lab_pin.sym} 2040 690 0 1 {name=l127 lab=tail}
-C {lab_pin.sym} 2040 660 0 1 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 880 0 0 {name=MT18 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 850 0 1 {name=l129 lab=vdd}
-C {lab_pin.sym} 180 880 0 0 {name=l130 lab=pbias}
-C {lab_pin.sym} 220 910 0 1 {name=l131 lab=tail}
-C {lab_pin.sym} 220 880 0 1 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 880 0 0 {name=MP1 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 850 0 1 {name=l133 lab=tail}
-C {lab_pin.sym} 440 880 0 0 {name=l134 lab=inp}
-C {lab_pin.sym} 480 910 0 1 {name=l135 lab=fold_left}
-C {lab_pin.sym} 480 880 0 1 {name=l136 lab=vdd}
-T {weak inversion for gm} 500 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 880 0 0 {name=MP2 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 850 0 1 {name=l137 lab=tail}
-C {lab_pin.sym} 700 880 0 0 {name=l138 lab=inn}
-C {lab_pin.sym} 740 910 0 1 {name=l139 lab=fold_right}
-C {lab_pin.sym} 740 880 0 1 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 880 0 0 {name=MSL1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 850 0 1 {name=l141 lab=fold_left}
-C {lab_pin.sym} 960 880 0 0 {name=l142 lab=ibias}
-C {lab_pin.sym} 1000 910 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 1000 880 0 1 {name=l144 lab=vss}
-T {sink units, L=2u keeps the fold pole high, five set the slew current} 1020 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 880 0 0 {name=MSL2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 850 0 1 {name=l145 lab=fold_left}
-C {lab_pin.sym} 1220 880 0 0 {name=l146 lab=ibias}
-C {lab_pin.sym} 1260 910 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 1260 880 0 1 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 880 0 0 {name=MSL3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 850 0 1 {name=l149 lab=fold_left}
-C {lab_pin.sym} 1480 880 0 0 {name=l150 lab=ibias}
-C {lab_pin.sym} 1520 910 0 1 {name=l151 lab=vss}
-C {lab_pin.sym} 1520 880 0 1 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 880 0 0 {name=MSL4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 850 0 1 {name=l153 lab=fold_left}
-C {lab_pin.sym} 1740 880 0 0 {name=l154 lab=ibias}
-C {lab_pin.sym} 1780 910 0 1 {name=l155 lab=vss}
-C {lab_pin.sym} 1780 880 0 1 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 880 0 0 {name=MSL5 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 850 0 1 {name=l157 lab=fold_left}
-C {lab_pin.sym} 2000 880 0 0 {name=l158 lab=ibias}
-C {lab_pin.sym} 2040 910 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 2040 880 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1100 0 0 {name=MSR1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1070 0 1 {name=l161 lab=fold_right}
-C {lab_pin.sym} 180 1100 0 0 {name=l162 lab=ibias}
-C {lab_pin.sym} 220 1130 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 220 1100 0 1 {name=l164 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 1100 0 0 {name=MSR2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1070 0 1 {name=l165 lab=fold_right}
-C {lab_pin.sym} 440 1100 0 0 {name=l166 lab=ibias}
-C {lab_pin.sym} 480 1130 0 1 {name=l167 lab=vss}
-C {lab_pin.sym} 480 1100 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1100 0 0 {name=MSR3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1070 0 1 {name=l169 lab=fold_right}
-C {lab_pin.sym} 700 1100 0 0 {name=l170 lab=ibias}
-C {lab_pin.sym} 740 1130 0 1 {name=l171 lab=vss}
-C {lab_pin.sym} 740 1100 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 1100 0 0 {name=MSR4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 1070 0 1 {name=l173 lab=fold_right}
-C {lab_pin.sym} 960 1100 0 0 {name=l174 lab=ibias}
-C {lab_pin.sym} 1000 1130 0 1 {name=l175 lab=vss}
-C {lab_pin.sym} 1000 1100 0 1 {name=l176 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1100 0 0 {name=MSR5 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 1070 0 1 {name=l177 lab=fold_right}
-C {lab_pin.sym} 1220 1100 0 0 {name=l178 lab=ibias}
-C {lab_pin.sym} 1260 1130 0 1 {name=l179 lab=vss}
-C {lab_pin.sym} 1260 1100 0 1 {name=l180 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1100 0 0 {name=MKL l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1070 0 1 {name=l181 lab=fold_left}
-C {lab_pin.sym} 1480 1100 0 0 {name=l182 lab=fold_left}
-C {lab_pin.sym} 1520 1130 0 1 {name=l183 lab=vss}
-C {lab_pin.sym} 1520 1100 0 1 {name=l184 lab=vss}
-T {off at 0.25 V, takes the tail excess in a slew so the far side of the pair stays off} 1540 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 1100 0 0 {name=MKR l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 1070 0 1 {name=l185 lab=fold_right}
-C {lab_pin.sym} 1740 1100 0 0 {name=l186 lab=fold_right}
-C {lab_pin.sym} 1780 1130 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 1780 1100 0 1 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 1100 0 0 {name=MNC1 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 1070 0 1 {name=l189 lab=mirror}
-C {lab_pin.sym} 2000 1100 0 0 {name=l190 lab=vcn}
-C {lab_pin.sym} 2040 1130 0 1 {name=l191 lab=fold_left}
-C {lab_pin.sym} 2040 1100 0 1 {name=l192 lab=vss}
-T {low fold current keeps impact ionisation small at 2.5 V out} 2060 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1320 0 0 {name=MNC2 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1290 0 1 {name=l193 lab=out}
-C {lab_pin.sym} 180 1320 0 0 {name=l194 lab=vcn}
-C {lab_pin.sym} 220 1350 0 1 {name=l195 lab=fold_right}
-C {lab_pin.sym} 220 1320 0 1 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 1320 0 0 {name=MPC1 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 1290 0 1 {name=l197 lab=top_left}
-C {lab_pin.sym} 440 1320 0 0 {name=l198 lab=vcp}
-C {lab_pin.sym} 480 1350 0 1 {name=l199 lab=mirror}
-C {lab_pin.sym} 480 1320 0 1 {name=l200 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 1320 0 0 {name=MPC2 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 1290 0 1 {name=l201 lab=top_right}
-C {lab_pin.sym} 700 1320 0 0 {name=l202 lab=vcp}
-C {lab_pin.sym} 740 1350 0 1 {name=l203 lab=out}
-C {lab_pin.sym} 740 1320 0 1 {name=l204 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 1320 0 0 {name=MUL1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 1290 0 1 {name=l205 lab=vdd}
-C {lab_pin.sym} 960 1320 0 0 {name=l206 lab=mirror}
-C {lab_pin.sym} 1000 1350 0 1 {name=l207 lab=top_left}
-C {lab_pin.sym} 1000 1320 0 1 {name=l208 lab=vdd}
-T {short for the mirror pole} 1020 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1320 0 0 {name=MUL2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 1290 0 1 {name=l209 lab=vdd}
-C {lab_pin.sym} 1220 1320 0 0 {name=l210 lab=mirror}
-C {lab_pin.sym} 1260 1350 0 1 {name=l211 lab=top_left}
-C {lab_pin.sym} 1260 1320 0 1 {name=l212 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1320 0 0 {name=MUR1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1290 0 1 {name=l213 lab=vdd}
-C {lab_pin.sym} 1480 1320 0 0 {name=l214 lab=mirror}
-C {lab_pin.sym} 1520 1350 0 1 {name=l215 lab=top_right}
-C {lab_pin.sym} 1520 1320 0 1 {name=l216 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1320 0 0 {name=MUR2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 1290 0 1 {name=l217 lab=vdd}
-C {lab_pin.sym} 1740 1320 0 0 {name=l218 lab=mirror}
-C {lab_pin.sym} 1780 1350 0 1 {name=l219 lab=top_right}
-C {lab_pin.sym} 1780 1320 0 1 {name=l220 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 2020 1320 0 0 {name=CC1 model=cap_cmim w=38u l=38u m=1 spiceprefix=X}
-C {lab_pin.sym} 2020 1290 0 1 {name=l221 lab=out}
-C {lab_pin.sym} 2020 1350 0 1 {name=l222 lab=vss}
-T {2.2 pF keeps 58 deg in phi1 at fast} 2060 1260 0 0 0.2 0.2 {}
-C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 -160 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 -120 0 0 {name=p3 lab=inp}
-C {ipin.sym} -300 -80 0 0 {name=p4 lab=inn}
-C {opin.sym} -300 -40 0 0 {name=p5 lab=out}
-C {iopin.sym} -300 0 0 0 {name=p6 lab=ibias}
+T {BIAS} -60 -170 0 0 0.4 0.4 {}
+T {5 uA in, two units, W/L 20 for a low vdsat} 0 72 0 0 0.25 0.25 {}
+T {copy the 5 uA into the PMOS diodes} 0 262 0 0 0.25 0.25 {}
+T {holds MBP at the sink vds, so the tail tracks the sinks} 0 452 0 0 0.25 0.25 {}
+T {four units, so the tail steps by 1.25 uA} 0 642 0 0 0.25 0.25 {}
+T {CASCODE BIAS} 640 -170 0 0 0.4 0.4 {}
+T {one tail unit, 1.25 uA} 880 -12 0 0 0.25 0.25 {}
+T {PMOS diode, its vgs less the cascode vgs keeps fold near 0.25 V at every corner} 880 88 0 0 0.25 0.25 {}
+T {deep triode, adds about 15 mV} 880 188 0 0 0.25 0.25 {}
+T {deep triode, trims the top node by a few mV} 880 348 0 0 0.25 0.25 {}
+T {NMOS diode, the same for the top node} 880 448 0 0 0.25 0.25 {}
+T {one sink unit, 2.5 uA} 880 548 0 0 0.25 0.25 {}
+T {TAIL} 1580 -170 0 0 0.4 0.4 {}
+T {18 units, 22.5 uA against 12.5 uA of sinks, 1.25 uA left in each fold
+branch} 1640 872 0 0 0.25 0.25 {}
+T {INPUT PAIR} 2280 -170 0 0 0.4 0.4 {}
+T {weak inversion for gm, larger costs phi1 margin} 2340 72 0 0 0.25 0.25 {}
+T {FOLDING STAGE} 2790 -170 0 0 0.4 0.4 {}
+T {sink units, L=2u keeps the fold pole high, five set the slew current} 2850 72 0 0 0.25 0.25 {}
+T {off at 0.25 V, takes the tail excess in a slew so the far
+side of the pair stays off} 2850 422 0 0 0.25 0.25 {}
+T {OUTPUT CASCODES AND MIRROR} 3890 -170 0 0 0.4 0.4 {}
+T {short for the mirror pole} 3950 72 0 0 0.25 0.25 {}
+T {weak inversion at the fold current} 3950 422 0 0 0.25 0.25 {}
+T {low fold current keeps impact ionisation small at 2.5 V out} 3950 612 0 0 0.25 0.25 {}
+T {COMPENSATION} 4500 -170 0 0 0.4 0.4 {}
+T {2.2 pF keeps 58 deg in phi1 at fast} 4560 72 0 0 0.25 0.25 {}
+N 20 -40 20 -30 {}
+N 20 -50 20 -40 {}
+N -20 -40 -20 0 {}
+N -20 -40 20 -40 {}
+N 20 0 20 50 {}
+N 20 -50 170 -50 {}
+N 20 50 170 50 {}
+N 170 -40 170 -30 {}
+N 170 -50 170 -40 {}
+N 130 -40 130 0 {}
+N 130 -40 170 -40 {}
+N 170 0 170 50 {}
+N 70 140 70 160 {}
+N 70 190 70 240 {}
+N 70 140 270 140 {}
+N 70 240 270 240 {}
+N 270 140 270 160 {}
+N 270 190 270 240 {}
+N 60 330 60 350 {}
+N 60 410 60 430 {}
+N 60 380 110 380 {}
+N 20 520 20 570 {}
+N 20 600 20 610 {}
+N 20 610 20 620 {}
+N -20 570 -20 610 {}
+N -20 610 20 610 {}
+N 20 520 170 520 {}
+N 20 620 170 620 {}
+N 170 520 170 570 {}
+N 170 600 170 610 {}
+N 170 610 170 620 {}
+N 130 570 130 610 {}
+N 130 610 170 610 {}
+N 170 520 320 520 {}
+N 170 620 320 620 {}
+N 320 520 320 570 {}
+N 320 600 320 610 {}
+N 320 610 320 620 {}
+N 280 570 280 610 {}
+N 280 610 320 610 {}
+N 320 520 470 520 {}
+N 320 620 470 620 {}
+N 470 520 470 570 {}
+N 470 600 470 610 {}
+N 470 610 470 620 {}
+N 430 570 430 610 {}
+N 430 610 470 610 {}
+N 770 -50 770 0 {}
+N 770 30 770 100 {}
+N 770 130 770 140 {}
+N 770 140 770 170 {}
+N 730 100 730 140 {}
+N 730 140 770 140 {}
+N 770 200 770 250 {}
+N 770 310 770 360 {}
+N 770 390 770 420 {}
+N 770 420 770 430 {}
+N 770 490 770 530 {}
+N 730 420 730 460 {}
+N 730 420 770 420 {}
+N 770 460 820 460 {}
+N 770 560 770 610 {}
+N 1710 -50 1710 0 {}
+N 1710 30 1710 50 {}
+N 1710 -50 1910 -50 {}
+N 1710 50 1910 50 {}
+N 1910 -50 1910 0 {}
+N 1910 30 1910 50 {}
+N 1910 -50 2110 -50 {}
+N 1910 50 2110 50 {}
+N 2110 -50 2110 0 {}
+N 2110 30 2110 50 {}
+N 1710 110 1710 160 {}
+N 1710 190 1710 210 {}
+N 1710 110 1910 110 {}
+N 1710 210 1910 210 {}
+N 1910 110 1910 160 {}
+N 1910 190 1910 210 {}
+N 1910 110 2110 110 {}
+N 1910 210 2110 210 {}
+N 2110 110 2110 160 {}
+N 2110 190 2110 210 {}
+N 1710 270 1710 320 {}
+N 1710 350 1710 370 {}
+N 1710 270 1910 270 {}
+N 1710 370 1910 370 {}
+N 1910 270 1910 320 {}
+N 1910 350 1910 370 {}
+N 1910 270 2110 270 {}
+N 1910 370 2110 370 {}
+N 2110 270 2110 320 {}
+N 2110 350 2110 370 {}
+N 1710 430 1710 480 {}
+N 1710 510 1710 530 {}
+N 1710 430 1910 430 {}
+N 1710 530 1910 530 {}
+N 1910 430 1910 480 {}
+N 1910 510 1910 530 {}
+N 1910 430 2110 430 {}
+N 1910 530 2110 530 {}
+N 2110 430 2110 480 {}
+N 2110 510 2110 530 {}
+N 1710 590 1710 640 {}
+N 1710 670 1710 690 {}
+N 1710 590 1910 590 {}
+N 1710 690 1910 690 {}
+N 1910 590 1910 640 {}
+N 1910 670 1910 690 {}
+N 1910 590 2110 590 {}
+N 1910 690 2110 690 {}
+N 2110 590 2110 640 {}
+N 2110 670 2110 690 {}
+N 1710 750 1710 800 {}
+N 1710 830 1710 850 {}
+N 1710 750 1910 750 {}
+N 1710 850 1910 850 {}
+N 1910 750 1910 800 {}
+N 1910 830 1910 850 {}
+N 1910 750 2110 750 {}
+N 1910 850 2110 850 {}
+N 2110 750 2110 800 {}
+N 2110 830 2110 850 {}
+N 2400 -50 2400 -30 {}
+N 2400 30 2400 50 {}
+N 2400 0 2450 0 {}
+N 2400 -50 2590 -50 {}
+N 2590 -50 2590 -30 {}
+N 2590 30 2590 50 {}
+N 2590 0 2640 0 {}
+N 2920 -50 2920 -30 {}
+N 2920 0 2920 50 {}
+N 2920 -50 3120 -50 {}
+N 2920 50 3120 50 {}
+N 3120 -50 3120 -30 {}
+N 3120 0 3120 50 {}
+N 3120 -50 3320 -50 {}
+N 3120 50 3320 50 {}
+N 3320 -50 3320 -30 {}
+N 3320 0 3320 50 {}
+N 3320 -50 3520 -50 {}
+N 3320 50 3520 50 {}
+N 3520 -50 3520 -30 {}
+N 3520 0 3520 50 {}
+N 3520 -50 3720 -50 {}
+N 3520 50 3720 50 {}
+N 3720 -50 3720 -30 {}
+N 3720 0 3720 50 {}
+N 2920 140 2920 160 {}
+N 2920 190 2920 240 {}
+N 2920 140 3120 140 {}
+N 2920 240 3120 240 {}
+N 3120 140 3120 160 {}
+N 3120 190 3120 240 {}
+N 3120 140 3320 140 {}
+N 3120 240 3320 240 {}
+N 3320 140 3320 160 {}
+N 3320 190 3320 240 {}
+N 3320 140 3520 140 {}
+N 3320 240 3520 240 {}
+N 3520 140 3520 160 {}
+N 3520 190 3520 240 {}
+N 3520 140 3720 140 {}
+N 3520 240 3720 240 {}
+N 3720 140 3720 160 {}
+N 3720 190 3720 240 {}
+N 2870 310 2870 320 {}
+N 2870 300 2870 310 {}
+N 2830 310 2830 350 {}
+N 2830 310 2870 310 {}
+N 2870 350 2870 400 {}
+N 3020 310 3020 320 {}
+N 3020 300 3020 310 {}
+N 2980 310 2980 350 {}
+N 2980 310 3020 310 {}
+N 3020 350 3020 400 {}
+N 4030 -50 4030 0 {}
+N 4030 30 4030 50 {}
+N 4030 -50 4240 -50 {}
+N 4030 50 4240 50 {}
+N 4240 -50 4240 0 {}
+N 4240 30 4240 50 {}
+N 4030 140 4030 190 {}
+N 4030 220 4030 240 {}
+N 4030 140 4240 140 {}
+N 4030 240 4240 240 {}
+N 4240 140 4240 190 {}
+N 4240 220 4240 240 {}
+N 4010 300 4010 320 {}
+N 4010 380 4010 400 {}
+N 4010 350 4060 350 {}
+N 4200 300 4200 320 {}
+N 4200 380 4200 400 {}
+N 4200 350 4250 350 {}
+N 4010 490 4010 510 {}
+N 4010 570 4010 590 {}
+N 4010 540 4060 540 {}
+N 4200 490 4200 510 {}
+N 4200 570 4200 590 {}
+N 4200 540 4250 540 {}
+N 4860 -50 4860 -30 {}
+N 4860 30 4860 50 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MR1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 0 0 0 {name=MR2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 50 190 0 0 {name=MBP1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 190 0 0 {name=MBP2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 380 0 0 {name=MBC l=3u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 570 0 0 {name=MD1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 150 570 0 0 {name=MD2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 570 0 0 {name=MD3 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 450 570 0 0 {name=MD4 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 750 0 0 0 {name=MB3 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 750 100 0 0 {name=MCN l=5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 200 0 0 {name=MTN l=3u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 560 0 0 {name=MB4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 460 0 0 {name=MCP l=1u w=170u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 750 360 0 0 {name=MTP l=3u w=56u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1690 0 0 0 {name=MT1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1890 0 0 0 {name=MT2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2090 0 0 0 {name=MT3 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1690 160 0 0 {name=MT4 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1890 160 0 0 {name=MT5 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2090 160 0 0 {name=MT6 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1690 320 0 0 {name=MT7 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1890 320 0 0 {name=MT8 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2090 320 0 0 {name=MT9 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1690 480 0 0 {name=MT10 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1890 480 0 0 {name=MT11 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2090 480 0 0 {name=MT12 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1690 640 0 0 {name=MT13 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1890 640 0 0 {name=MT14 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2090 640 0 0 {name=MT15 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1690 800 0 0 {name=MT16 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1890 800 0 0 {name=MT17 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2090 800 0 0 {name=MT18 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 0 0 0 {name=MP1 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2570 0 0 0 {name=MP2 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 0 0 0 {name=MSL1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 0 0 0 {name=MSL2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 0 0 0 {name=MSL3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 0 0 0 {name=MSL4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 0 0 0 {name=MSL5 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 190 0 0 {name=MSR1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 190 0 0 {name=MSR2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 190 0 0 {name=MSR3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 190 0 0 {name=MSR4 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 190 0 0 {name=MSR5 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2850 350 0 0 {name=MKL l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 350 0 0 {name=MKR l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3990 540 0 0 {name=MNC1 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4180 540 0 0 {name=MNC2 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3990 350 0 0 {name=MPC1 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4180 350 0 0 {name=MPC2 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4010 0 0 0 {name=MUL1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4220 0 0 0 {name=MUL2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4010 190 0 0 {name=MUR1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4220 190 0 0 {name=MUR2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4860 0 0 0 {name=CC1 model=cap_cmim w=38u l=38u m=1 spiceprefix=X}
+C {lab_pin.sym} 170 -50 0 1 {name=l1 lab=ibias}
+C {lab_pin.sym} 170 50 0 1 {name=l2 lab=vss}
+C {lab_pin.sym} 30 190 0 0 {name=l3 lab=ibias}
+C {lab_pin.sym} 230 190 0 0 {name=l4 lab=ibias}
+C {lab_pin.sym} 270 140 0 1 {name=l5 lab=pbias_low}
+C {lab_pin.sym} 270 240 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 20 380 0 0 {name=l7 lab=vcn}
+C {lab_pin.sym} 110 380 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 60 330 0 1 {name=l9 lab=pbias}
+C {lab_pin.sym} 60 430 0 1 {name=l10 lab=pbias_low}
+C {lab_pin.sym} 470 520 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 470 620 0 1 {name=l12 lab=pbias}
+C {lab_pin.sym} 730 0 0 0 {name=l13 lab=pbias}
+C {lab_pin.sym} 770 -50 0 1 {name=l14 lab=vdd}
+C {lab_pin.sym} 770 50 0 1 {name=l15 lab=vcn}
+C {lab_pin.sym} 770 150 0 1 {name=l16 lab=vcn_low}
+C {lab_pin.sym} 730 200 0 0 {name=l17 lab=vcn}
+C {lab_pin.sym} 770 250 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 730 360 0 0 {name=l19 lab=vcp}
+C {lab_pin.sym} 770 310 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 770 410 0 1 {name=l21 lab=vcp_high}
+C {lab_pin.sym} 820 460 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 770 510 0 1 {name=l23 lab=vcp}
+C {lab_pin.sym} 730 560 0 0 {name=l24 lab=ibias}
+C {lab_pin.sym} 770 610 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 1670 0 0 0 {name=l26 lab=pbias}
+C {lab_pin.sym} 1870 0 0 0 {name=l27 lab=pbias}
+C {lab_pin.sym} 2070 0 0 0 {name=l28 lab=pbias}
+C {lab_pin.sym} 2110 -50 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 2110 50 0 1 {name=l30 lab=tail}
+C {lab_pin.sym} 1670 160 0 0 {name=l31 lab=pbias}
+C {lab_pin.sym} 1870 160 0 0 {name=l32 lab=pbias}
+C {lab_pin.sym} 2070 160 0 0 {name=l33 lab=pbias}
+C {lab_pin.sym} 2110 110 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 2110 210 0 1 {name=l35 lab=tail}
+C {lab_pin.sym} 1670 320 0 0 {name=l36 lab=pbias}
+C {lab_pin.sym} 1870 320 0 0 {name=l37 lab=pbias}
+C {lab_pin.sym} 2070 320 0 0 {name=l38 lab=pbias}
+C {lab_pin.sym} 2110 270 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 2110 370 0 1 {name=l40 lab=tail}
+C {lab_pin.sym} 1670 480 0 0 {name=l41 lab=pbias}
+C {lab_pin.sym} 1870 480 0 0 {name=l42 lab=pbias}
+C {lab_pin.sym} 2070 480 0 0 {name=l43 lab=pbias}
+C {lab_pin.sym} 2110 430 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 2110 530 0 1 {name=l45 lab=tail}
+C {lab_pin.sym} 1670 640 0 0 {name=l46 lab=pbias}
+C {lab_pin.sym} 1870 640 0 0 {name=l47 lab=pbias}
+C {lab_pin.sym} 2070 640 0 0 {name=l48 lab=pbias}
+C {lab_pin.sym} 2110 590 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 2110 690 0 1 {name=l50 lab=tail}
+C {lab_pin.sym} 1670 800 0 0 {name=l51 lab=pbias}
+C {lab_pin.sym} 1870 800 0 0 {name=l52 lab=pbias}
+C {lab_pin.sym} 2070 800 0 0 {name=l53 lab=pbias}
+C {lab_pin.sym} 2110 750 0 1 {name=l54 lab=vdd}
+C {lab_pin.sym} 2110 850 0 1 {name=l55 lab=tail}
+C {lab_pin.sym} 2360 0 0 0 {name=l56 lab=inp}
+C {lab_pin.sym} 2450 0 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 2400 50 0 1 {name=l58 lab=fold_left}
+C {lab_pin.sym} 2550 0 0 0 {name=l59 lab=inn}
+C {lab_pin.sym} 2640 0 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 2590 -50 0 1 {name=l61 lab=tail}
+C {lab_pin.sym} 2590 50 0 1 {name=l62 lab=fold_right}
+C {lab_pin.sym} 2880 0 0 0 {name=l63 lab=ibias}
+C {lab_pin.sym} 3080 0 0 0 {name=l64 lab=ibias}
+C {lab_pin.sym} 3280 0 0 0 {name=l65 lab=ibias}
+C {lab_pin.sym} 3480 0 0 0 {name=l66 lab=ibias}
+C {lab_pin.sym} 3680 0 0 0 {name=l67 lab=ibias}
+C {lab_pin.sym} 3720 -50 0 1 {name=l68 lab=fold_left}
+C {lab_pin.sym} 3720 50 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 2880 190 0 0 {name=l70 lab=ibias}
+C {lab_pin.sym} 3080 190 0 0 {name=l71 lab=ibias}
+C {lab_pin.sym} 3280 190 0 0 {name=l72 lab=ibias}
+C {lab_pin.sym} 3480 190 0 0 {name=l73 lab=ibias}
+C {lab_pin.sym} 3680 190 0 0 {name=l74 lab=ibias}
+C {lab_pin.sym} 3720 140 0 1 {name=l75 lab=fold_right}
+C {lab_pin.sym} 3720 240 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 2870 300 0 1 {name=l77 lab=fold_left}
+C {lab_pin.sym} 2870 400 0 1 {name=l78 lab=vss}
+C {lab_pin.sym} 3020 300 0 1 {name=l79 lab=fold_right}
+C {lab_pin.sym} 3020 400 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 3990 0 0 0 {name=l81 lab=mirror}
+C {lab_pin.sym} 4200 0 0 0 {name=l82 lab=mirror}
+C {lab_pin.sym} 4240 -50 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 4240 50 0 1 {name=l84 lab=top_left}
+C {lab_pin.sym} 3990 190 0 0 {name=l85 lab=mirror}
+C {lab_pin.sym} 4200 190 0 0 {name=l86 lab=mirror}
+C {lab_pin.sym} 4240 140 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 4240 240 0 1 {name=l88 lab=top_right}
+C {lab_pin.sym} 3970 350 0 0 {name=l89 lab=vcp}
+C {lab_pin.sym} 4060 350 0 1 {name=l90 lab=vdd}
+C {lab_pin.sym} 4010 300 0 1 {name=l91 lab=top_left}
+C {lab_pin.sym} 4010 400 0 1 {name=l92 lab=mirror}
+C {lab_pin.sym} 4160 350 0 0 {name=l93 lab=vcp}
+C {lab_pin.sym} 4250 350 0 1 {name=l94 lab=vdd}
+C {lab_pin.sym} 4200 300 0 1 {name=l95 lab=top_right}
+C {lab_pin.sym} 4200 400 0 1 {name=l96 lab=out}
+C {lab_pin.sym} 3970 540 0 0 {name=l97 lab=vcn}
+C {lab_pin.sym} 4060 540 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 4010 490 0 1 {name=l99 lab=mirror}
+C {lab_pin.sym} 4010 590 0 1 {name=l100 lab=fold_left}
+C {lab_pin.sym} 4160 540 0 0 {name=l101 lab=vcn}
+C {lab_pin.sym} 4250 540 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 4200 490 0 1 {name=l103 lab=out}
+C {lab_pin.sym} 4200 590 0 1 {name=l104 lab=fold_right}
+C {lab_pin.sym} 4860 -50 0 1 {name=l105 lab=out}
+C {lab_pin.sym} 4860 50 0 1 {name=l106 lab=vss}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=inp}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=inn}
+C {opin.sym} -400 160 0 0 {name=p5 lab=out}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=ibias}

@@ -4,326 +4,432 @@ K {}
 V {}
 S {}
 E {}
+T {REFERENCE LOOP} -60 -170 0 0 0.4 0.4 {}
+T {1 uA from bias_gen, copied into the amplifier tail} 0 72 0 0 0.25 0.25 {}
+T {weak inversion, keeps the tail above 0.4 V} 0 262 0 0 0.25 0.25 {}
+T {mirror load, L=4u for gain and matching} 0 452 0 0 0.25 0.25 {}
+T {about 1 pF, dominant pole of the vcm loop} 0 642 0 0 0.25 0.25 {}
+T {follower keeps the sense node low impedance} 0 832 0 0 0.25 0.25 {}
+T {TRIM RESISTOR} 470 -170 0 0 0.4 0.4 {}
+T {8 x 150k, the same segment as the bias resistor} 940 -12 0 0 0.25 0.25 {}
+T {UNIT CURRENTS} 1390 -170 0 0 0.4 0.4 {}
+T {64 fingers of the unit, 1 uA} 1450 72 0 0 0.25 0.25 {}
+T {bit 0, one unit of 16 nA, L=25u for strong inversion} 1450 262 0 0 0.25 0.25 {}
+T {bit 1, two units} 1450 452 0 0 0.25 0.25 {}
+T {bit 2, four units} 1450 642 0 0 0.25 0.25 {}
+T {bit 3, eight units} 1450 832 0 0 0.25 0.25 {}
+T {bit 4, sixteen units} 1450 1182 0 0 0.25 0.25 {}
+T {always on into outa through MSX} 1450 1372 0 0 0.25 0.25 {}
+T {always on into outa through MSY} 1450 1562 0 0 0.25 0.25 {}
+T {STEERING} 3010 -170 0 0 0.4 0.4 {}
+T {1u/1u switches steer each bit to outa or outb} 3070 262 0 0 0.25 0.25 {}
+T {matches the switch drop of the steered units} 3070 1372 0 0 0.25 0.25 {}
+T {the same for MU33 and MU34} 3070 1562 0 0 0.25 0.25 {}
+T {Code 16 leaves four units more in outa than in outb, about +1.6 mV at the output, to centre the range on the CDS switch-charge offset.} -60 -260 0 0 0.3 0.3 {}
+N 20 -40 20 -30 {}
+N 20 -50 20 -40 {}
+N -20 -40 -20 0 {}
+N -20 -40 20 -40 {}
+N 20 0 20 50 {}
+N 20 50 230 50 {}
+N 230 -50 230 -30 {}
+N 230 0 230 50 {}
+N 60 140 60 160 {}
+N 60 220 60 240 {}
+N 60 190 110 190 {}
+N 60 240 260 240 {}
+N 260 140 260 160 {}
+N 260 220 260 240 {}
+N 260 190 310 190 {}
+N 20 330 20 380 {}
+N 20 410 20 420 {}
+N 20 420 20 430 {}
+N -20 380 -20 420 {}
+N -20 420 20 420 {}
+N 20 330 230 330 {}
+N 230 330 230 380 {}
+N 230 410 230 430 {}
+N 300 520 300 540 {}
+N 300 600 300 620 {}
+N 70 710 70 730 {}
+N 70 790 70 810 {}
+N 70 760 120 760 {}
+N 530 -50 530 -30 {}
+N 530 30 530 70 {}
+N 530 130 530 170 {}
+N 530 230 530 270 {}
+N 530 330 530 370 {}
+N 530 430 530 470 {}
+N 530 530 530 570 {}
+N 530 630 530 670 {}
+N 530 730 530 750 {}
+N 1470 -50 1470 0 {}
+N 1470 30 1470 40 {}
+N 1470 40 1470 50 {}
+N 1430 0 1430 40 {}
+N 1430 40 1470 40 {}
+N 1510 140 1510 190 {}
+N 1510 220 1510 240 {}
+N 1510 330 1510 380 {}
+N 1510 410 1510 430 {}
+N 1510 330 1700 330 {}
+N 1510 430 1700 430 {}
+N 1700 330 1700 380 {}
+N 1700 410 1700 430 {}
+N 1510 520 1510 570 {}
+N 1510 600 1510 620 {}
+N 1510 520 1700 520 {}
+N 1510 620 1700 620 {}
+N 1700 520 1700 570 {}
+N 1700 600 1700 620 {}
+N 1700 520 1890 520 {}
+N 1700 620 1890 620 {}
+N 1890 520 1890 570 {}
+N 1890 600 1890 620 {}
+N 1890 520 2080 520 {}
+N 1890 620 2080 620 {}
+N 2080 520 2080 570 {}
+N 2080 600 2080 620 {}
+N 1510 710 1510 760 {}
+N 1510 790 1510 810 {}
+N 1510 710 1700 710 {}
+N 1510 810 1700 810 {}
+N 1700 710 1700 760 {}
+N 1700 790 1700 810 {}
+N 1700 710 1890 710 {}
+N 1700 810 1890 810 {}
+N 1890 710 1890 760 {}
+N 1890 790 1890 810 {}
+N 1890 710 2080 710 {}
+N 1890 810 2080 810 {}
+N 2080 710 2080 760 {}
+N 2080 790 2080 810 {}
+N 2080 710 2270 710 {}
+N 2080 810 2270 810 {}
+N 2270 710 2270 760 {}
+N 2270 790 2270 810 {}
+N 2270 710 2460 710 {}
+N 2270 810 2460 810 {}
+N 2460 710 2460 760 {}
+N 2460 790 2460 810 {}
+N 2460 710 2650 710 {}
+N 2460 810 2650 810 {}
+N 2650 710 2650 760 {}
+N 2650 790 2650 810 {}
+N 2650 710 2840 710 {}
+N 2650 810 2840 810 {}
+N 2840 710 2840 760 {}
+N 2840 790 2840 810 {}
+N 1510 900 1510 950 {}
+N 1510 980 1510 1000 {}
+N 1510 900 1700 900 {}
+N 1510 1000 1700 1000 {}
+N 1700 900 1700 950 {}
+N 1700 980 1700 1000 {}
+N 1700 900 1890 900 {}
+N 1700 1000 1890 1000 {}
+N 1890 900 1890 950 {}
+N 1890 980 1890 1000 {}
+N 1890 900 2080 900 {}
+N 1890 1000 2080 1000 {}
+N 2080 900 2080 950 {}
+N 2080 980 2080 1000 {}
+N 2080 900 2270 900 {}
+N 2080 1000 2270 1000 {}
+N 2270 900 2270 950 {}
+N 2270 980 2270 1000 {}
+N 2270 900 2460 900 {}
+N 2270 1000 2460 1000 {}
+N 2460 900 2460 950 {}
+N 2460 980 2460 1000 {}
+N 2460 900 2650 900 {}
+N 2460 1000 2650 1000 {}
+N 2650 900 2650 950 {}
+N 2650 980 2650 1000 {}
+N 2650 900 2840 900 {}
+N 2650 1000 2840 1000 {}
+N 2840 900 2840 950 {}
+N 2840 980 2840 1000 {}
+N 1510 1060 1510 1110 {}
+N 1510 1140 1510 1160 {}
+N 1510 1060 1700 1060 {}
+N 1510 1160 1700 1160 {}
+N 1700 1060 1700 1110 {}
+N 1700 1140 1700 1160 {}
+N 1700 1060 1890 1060 {}
+N 1700 1160 1890 1160 {}
+N 1890 1060 1890 1110 {}
+N 1890 1140 1890 1160 {}
+N 1890 1060 2080 1060 {}
+N 1890 1160 2080 1160 {}
+N 2080 1060 2080 1110 {}
+N 2080 1140 2080 1160 {}
+N 2080 1060 2270 1060 {}
+N 2080 1160 2270 1160 {}
+N 2270 1060 2270 1110 {}
+N 2270 1140 2270 1160 {}
+N 2270 1060 2460 1060 {}
+N 2270 1160 2460 1160 {}
+N 2460 1060 2460 1110 {}
+N 2460 1140 2460 1160 {}
+N 2460 1060 2650 1060 {}
+N 2460 1160 2650 1160 {}
+N 2650 1060 2650 1110 {}
+N 2650 1140 2650 1160 {}
+N 2650 1060 2840 1060 {}
+N 2650 1160 2840 1160 {}
+N 2840 1060 2840 1110 {}
+N 2840 1140 2840 1160 {}
+N 1510 1250 1510 1300 {}
+N 1510 1330 1510 1350 {}
+N 1510 1440 1510 1490 {}
+N 1510 1520 1510 1540 {}
+N 1510 1440 1700 1440 {}
+N 1510 1540 1700 1540 {}
+N 1700 1440 1700 1490 {}
+N 1700 1520 1700 1540 {}
+N 3130 140 3130 160 {}
+N 3130 220 3130 240 {}
+N 3130 190 3180 190 {}
+N 3130 140 3310 140 {}
+N 3310 140 3310 160 {}
+N 3310 220 3310 240 {}
+N 3310 190 3360 190 {}
+N 3130 330 3130 350 {}
+N 3130 410 3130 430 {}
+N 3130 380 3180 380 {}
+N 3130 330 3310 330 {}
+N 3310 330 3310 350 {}
+N 3310 410 3310 430 {}
+N 3310 380 3360 380 {}
+N 3130 520 3130 540 {}
+N 3130 600 3130 620 {}
+N 3130 570 3180 570 {}
+N 3130 520 3310 520 {}
+N 3310 520 3310 540 {}
+N 3310 600 3310 620 {}
+N 3310 570 3360 570 {}
+N 3130 710 3130 730 {}
+N 3130 790 3130 810 {}
+N 3130 760 3180 760 {}
+N 3130 710 3310 710 {}
+N 3310 710 3310 730 {}
+N 3310 790 3310 810 {}
+N 3310 760 3360 760 {}
+N 3130 900 3130 920 {}
+N 3130 980 3130 1000 {}
+N 3130 950 3180 950 {}
+N 3130 900 3310 900 {}
+N 3310 900 3310 920 {}
+N 3310 980 3310 1000 {}
+N 3310 950 3360 950 {}
+N 3130 1250 3130 1270 {}
+N 3130 1330 3130 1350 {}
+N 3130 1300 3180 1300 {}
+N 3130 1440 3130 1460 {}
+N 3130 1520 3130 1540 {}
+N 3130 1490 3180 1490 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibtrim}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ibtrim}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {1 uA from bias_gen} 40 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=MB2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=tail}
-C {lab_pin.sym} 280 30 0 1 {name=l6 lab=vss}
-C {lab_pin.sym} 240 0 0 0 {name=l7 lab=ibtrim}
-C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MA1 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=mirror}
-C {lab_pin.sym} 540 30 0 1 {name=l10 lab=tail}
-C {lab_pin.sym} 500 0 0 0 {name=l11 lab=vcm}
-C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
-T {weak inversion, keeps the tail above 0.4 V} 560 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=MA2 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=gate}
-C {lab_pin.sym} 800 30 0 1 {name=l14 lab=tail}
-C {lab_pin.sym} 760 0 0 0 {name=l15 lab=sense}
-C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MA3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 1060 30 0 1 {name=l18 lab=mirror}
-C {lab_pin.sym} 1020 0 0 0 {name=l19 lab=mirror}
-C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MA4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 1320 30 0 1 {name=l22 lab=gate}
-C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=mirror}
-C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CC model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 -30 0 1 {name=l25 lab=gate}
-C {lab_pin.sym} 1560 30 0 1 {name=l26 lab=vss}
-T {about 1 pF, dominant pole of the vcm loop} 1600 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 0 0 0 {name=MF l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 -30 0 1 {name=l27 lab=ref}
-C {lab_pin.sym} 1840 30 0 1 {name=l28 lab=sense}
-C {lab_pin.sym} 1800 0 0 0 {name=l29 lab=gate}
-C {lab_pin.sym} 1840 0 0 1 {name=l30 lab=vss}
-T {follower keeps the sense node low impedance} 1860 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R1 w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 190 0 1 {name=l31 lab=sense}
-C {lab_pin.sym} 0 250 0 1 {name=l32 lab=r1}
-T {8 x 150k, same segment as the bias resistor} 40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 220 0 0 {name=R2 w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 190 0 1 {name=l33 lab=r1}
-C {lab_pin.sym} 260 250 0 1 {name=l34 lab=r2}
-C {sg13g2_pr/rppd.sym} 520 220 0 0 {name=R3 w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 190 0 1 {name=l35 lab=r2}
-C {lab_pin.sym} 520 250 0 1 {name=l36 lab=r3}
-C {sg13g2_pr/rppd.sym} 780 220 0 0 {name=R4 w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 780 190 0 1 {name=l37 lab=r3}
-C {lab_pin.sym} 780 250 0 1 {name=l38 lab=r4}
-C {sg13g2_pr/rppd.sym} 1040 220 0 0 {name=R5 w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 190 0 1 {name=l39 lab=r4}
-C {lab_pin.sym} 1040 250 0 1 {name=l40 lab=r5}
-C {sg13g2_pr/rppd.sym} 1300 220 0 0 {name=R6 w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 190 0 1 {name=l41 lab=r5}
-C {lab_pin.sym} 1300 250 0 1 {name=l42 lab=r6}
-C {sg13g2_pr/rppd.sym} 1560 220 0 0 {name=R7 w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1560 190 0 1 {name=l43 lab=r6}
-C {lab_pin.sym} 1560 250 0 1 {name=l44 lab=r7}
-C {sg13g2_pr/rppd.sym} 1820 220 0 0 {name=R8 w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1820 190 0 1 {name=l45 lab=r7}
-C {lab_pin.sym} 1820 250 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=MR l=25u w=32u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 410 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 20 470 0 1 {name=l48 lab=ref}
-C {lab_pin.sym} -20 440 0 0 {name=l49 lab=ref}
-C {lab_pin.sym} 20 440 0 1 {name=l50 lab=vdd}
-T {64 fingers of the unit, 1 uA} 40 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 440 0 0 {name=MU1 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 410 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 280 470 0 1 {name=l52 lab=n0}
-C {lab_pin.sym} 240 440 0 0 {name=l53 lab=ref}
-C {lab_pin.sym} 280 440 0 1 {name=l54 lab=vdd}
-T {unit 16 nA, strong inversion} 300 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 440 0 0 {name=MU2 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 410 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 540 470 0 1 {name=l56 lab=n1}
-C {lab_pin.sym} 500 440 0 0 {name=l57 lab=ref}
-C {lab_pin.sym} 540 440 0 1 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 440 0 0 {name=MU3 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 410 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 800 470 0 1 {name=l60 lab=n1}
-C {lab_pin.sym} 760 440 0 0 {name=l61 lab=ref}
-C {lab_pin.sym} 800 440 0 1 {name=l62 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 440 0 0 {name=MU4 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 410 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 1060 470 0 1 {name=l64 lab=n2}
-C {lab_pin.sym} 1020 440 0 0 {name=l65 lab=ref}
-C {lab_pin.sym} 1060 440 0 1 {name=l66 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 440 0 0 {name=MU5 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 410 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 1320 470 0 1 {name=l68 lab=n2}
-C {lab_pin.sym} 1280 440 0 0 {name=l69 lab=ref}
-C {lab_pin.sym} 1320 440 0 1 {name=l70 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 440 0 0 {name=MU6 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 410 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 1580 470 0 1 {name=l72 lab=n2}
-C {lab_pin.sym} 1540 440 0 0 {name=l73 lab=ref}
-C {lab_pin.sym} 1580 440 0 1 {name=l74 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 440 0 0 {name=MU7 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 410 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} 1840 470 0 1 {name=l76 lab=n2}
-C {lab_pin.sym} 1800 440 0 0 {name=l77 lab=ref}
-C {lab_pin.sym} 1840 440 0 1 {name=l78 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 660 0 0 {name=MU8 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} 20 690 0 1 {name=l80 lab=n3}
-C {lab_pin.sym} -20 660 0 0 {name=l81 lab=ref}
-C {lab_pin.sym} 20 660 0 1 {name=l82 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 660 0 0 {name=MU9 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 630 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} 280 690 0 1 {name=l84 lab=n3}
-C {lab_pin.sym} 240 660 0 0 {name=l85 lab=ref}
-C {lab_pin.sym} 280 660 0 1 {name=l86 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 660 0 0 {name=MU10 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 630 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 540 690 0 1 {name=l88 lab=n3}
-C {lab_pin.sym} 500 660 0 0 {name=l89 lab=ref}
-C {lab_pin.sym} 540 660 0 1 {name=l90 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 660 0 0 {name=MU11 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 630 0 1 {name=l91 lab=vdd}
-C {lab_pin.sym} 800 690 0 1 {name=l92 lab=n3}
-C {lab_pin.sym} 760 660 0 0 {name=l93 lab=ref}
-C {lab_pin.sym} 800 660 0 1 {name=l94 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 660 0 0 {name=MU12 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 630 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 1060 690 0 1 {name=l96 lab=n3}
-C {lab_pin.sym} 1020 660 0 0 {name=l97 lab=ref}
-C {lab_pin.sym} 1060 660 0 1 {name=l98 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 660 0 0 {name=MU13 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 630 0 1 {name=l99 lab=vdd}
-C {lab_pin.sym} 1320 690 0 1 {name=l100 lab=n3}
-C {lab_pin.sym} 1280 660 0 0 {name=l101 lab=ref}
-C {lab_pin.sym} 1320 660 0 1 {name=l102 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 660 0 0 {name=MU14 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 630 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 1580 690 0 1 {name=l104 lab=n3}
-C {lab_pin.sym} 1540 660 0 0 {name=l105 lab=ref}
-C {lab_pin.sym} 1580 660 0 1 {name=l106 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 660 0 0 {name=MU15 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 630 0 1 {name=l107 lab=vdd}
-C {lab_pin.sym} 1840 690 0 1 {name=l108 lab=n3}
-C {lab_pin.sym} 1800 660 0 0 {name=l109 lab=ref}
-C {lab_pin.sym} 1840 660 0 1 {name=l110 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 880 0 0 {name=MU16 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 850 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 20 910 0 1 {name=l112 lab=n4}
-C {lab_pin.sym} -20 880 0 0 {name=l113 lab=ref}
-C {lab_pin.sym} 20 880 0 1 {name=l114 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 880 0 0 {name=MU17 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 850 0 1 {name=l115 lab=vdd}
-C {lab_pin.sym} 280 910 0 1 {name=l116 lab=n4}
-C {lab_pin.sym} 240 880 0 0 {name=l117 lab=ref}
-C {lab_pin.sym} 280 880 0 1 {name=l118 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 880 0 0 {name=MU18 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 850 0 1 {name=l119 lab=vdd}
-C {lab_pin.sym} 540 910 0 1 {name=l120 lab=n4}
-C {lab_pin.sym} 500 880 0 0 {name=l121 lab=ref}
-C {lab_pin.sym} 540 880 0 1 {name=l122 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 880 0 0 {name=MU19 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 850 0 1 {name=l123 lab=vdd}
-C {lab_pin.sym} 800 910 0 1 {name=l124 lab=n4}
-C {lab_pin.sym} 760 880 0 0 {name=l125 lab=ref}
-C {lab_pin.sym} 800 880 0 1 {name=l126 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 880 0 0 {name=MU20 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 850 0 1 {name=l127 lab=vdd}
-C {lab_pin.sym} 1060 910 0 1 {name=l128 lab=n4}
-C {lab_pin.sym} 1020 880 0 0 {name=l129 lab=ref}
-C {lab_pin.sym} 1060 880 0 1 {name=l130 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 880 0 0 {name=MU21 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 850 0 1 {name=l131 lab=vdd}
-C {lab_pin.sym} 1320 910 0 1 {name=l132 lab=n4}
-C {lab_pin.sym} 1280 880 0 0 {name=l133 lab=ref}
-C {lab_pin.sym} 1320 880 0 1 {name=l134 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 880 0 0 {name=MU22 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 850 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 1580 910 0 1 {name=l136 lab=n4}
-C {lab_pin.sym} 1540 880 0 0 {name=l137 lab=ref}
-C {lab_pin.sym} 1580 880 0 1 {name=l138 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 880 0 0 {name=MU23 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 850 0 1 {name=l139 lab=vdd}
-C {lab_pin.sym} 1840 910 0 1 {name=l140 lab=n4}
-C {lab_pin.sym} 1800 880 0 0 {name=l141 lab=ref}
-C {lab_pin.sym} 1840 880 0 1 {name=l142 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MU24 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=l143 lab=vdd}
-C {lab_pin.sym} 20 1130 0 1 {name=l144 lab=n4}
-C {lab_pin.sym} -20 1100 0 0 {name=l145 lab=ref}
-C {lab_pin.sym} 20 1100 0 1 {name=l146 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 1100 0 0 {name=MU25 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1070 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} 280 1130 0 1 {name=l148 lab=n4}
-C {lab_pin.sym} 240 1100 0 0 {name=l149 lab=ref}
-C {lab_pin.sym} 280 1100 0 1 {name=l150 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1100 0 0 {name=MU26 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1070 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 540 1130 0 1 {name=l152 lab=n4}
-C {lab_pin.sym} 500 1100 0 0 {name=l153 lab=ref}
-C {lab_pin.sym} 540 1100 0 1 {name=l154 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 1100 0 0 {name=MU27 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1070 0 1 {name=l155 lab=vdd}
-C {lab_pin.sym} 800 1130 0 1 {name=l156 lab=n4}
-C {lab_pin.sym} 760 1100 0 0 {name=l157 lab=ref}
-C {lab_pin.sym} 800 1100 0 1 {name=l158 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1100 0 0 {name=MU28 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1070 0 1 {name=l159 lab=vdd}
-C {lab_pin.sym} 1060 1130 0 1 {name=l160 lab=n4}
-C {lab_pin.sym} 1020 1100 0 0 {name=l161 lab=ref}
-C {lab_pin.sym} 1060 1100 0 1 {name=l162 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1100 0 0 {name=MU29 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1070 0 1 {name=l163 lab=vdd}
-C {lab_pin.sym} 1320 1130 0 1 {name=l164 lab=n4}
-C {lab_pin.sym} 1280 1100 0 0 {name=l165 lab=ref}
-C {lab_pin.sym} 1320 1100 0 1 {name=l166 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1100 0 0 {name=MU30 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1070 0 1 {name=l167 lab=vdd}
-C {lab_pin.sym} 1580 1130 0 1 {name=l168 lab=n4}
-C {lab_pin.sym} 1540 1100 0 0 {name=l169 lab=ref}
-C {lab_pin.sym} 1580 1100 0 1 {name=l170 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 1100 0 0 {name=MU31 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 1070 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 1840 1130 0 1 {name=l172 lab=n4}
-C {lab_pin.sym} 1800 1100 0 0 {name=l173 lab=ref}
-C {lab_pin.sym} 1840 1100 0 1 {name=l174 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1320 0 0 {name=MU32 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 1 {name=l175 lab=vdd}
-C {lab_pin.sym} 20 1350 0 1 {name=l176 lab=n5}
-C {lab_pin.sym} -20 1320 0 0 {name=l177 lab=ref}
-C {lab_pin.sym} 20 1320 0 1 {name=l178 lab=vdd}
-T {always on into outa, with MU33 and MU34} 40 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 1320 0 0 {name=MSA0 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1290 0 1 {name=l179 lab=n0}
-C {lab_pin.sym} 280 1350 0 1 {name=l180 lab=outa}
-C {lab_pin.sym} 240 1320 0 0 {name=l181 lab=b0n}
-C {lab_pin.sym} 280 1320 0 1 {name=l182 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1320 0 0 {name=MSB0 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1290 0 1 {name=l183 lab=n0}
-C {lab_pin.sym} 540 1350 0 1 {name=l184 lab=outb}
-C {lab_pin.sym} 500 1320 0 0 {name=l185 lab=b0}
-C {lab_pin.sym} 540 1320 0 1 {name=l186 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 1320 0 0 {name=MSA1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1290 0 1 {name=l187 lab=n1}
-C {lab_pin.sym} 800 1350 0 1 {name=l188 lab=outa}
-C {lab_pin.sym} 760 1320 0 0 {name=l189 lab=b1n}
-C {lab_pin.sym} 800 1320 0 1 {name=l190 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1320 0 0 {name=MSB1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1290 0 1 {name=l191 lab=n1}
-C {lab_pin.sym} 1060 1350 0 1 {name=l192 lab=outb}
-C {lab_pin.sym} 1020 1320 0 0 {name=l193 lab=b1}
-C {lab_pin.sym} 1060 1320 0 1 {name=l194 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1320 0 0 {name=MSA2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1290 0 1 {name=l195 lab=n2}
-C {lab_pin.sym} 1320 1350 0 1 {name=l196 lab=outa}
-C {lab_pin.sym} 1280 1320 0 0 {name=l197 lab=b2n}
-C {lab_pin.sym} 1320 1320 0 1 {name=l198 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1320 0 0 {name=MSB2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1290 0 1 {name=l199 lab=n2}
-C {lab_pin.sym} 1580 1350 0 1 {name=l200 lab=outb}
-C {lab_pin.sym} 1540 1320 0 0 {name=l201 lab=b2}
-C {lab_pin.sym} 1580 1320 0 1 {name=l202 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 1320 0 0 {name=MSA3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 1290 0 1 {name=l203 lab=n3}
-C {lab_pin.sym} 1840 1350 0 1 {name=l204 lab=outa}
-C {lab_pin.sym} 1800 1320 0 0 {name=l205 lab=b3n}
-C {lab_pin.sym} 1840 1320 0 1 {name=l206 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1540 0 0 {name=MSB3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1510 0 1 {name=l207 lab=n3}
-C {lab_pin.sym} 20 1570 0 1 {name=l208 lab=outb}
-C {lab_pin.sym} -20 1540 0 0 {name=l209 lab=b3}
-C {lab_pin.sym} 20 1540 0 1 {name=l210 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 1540 0 0 {name=MSA4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1510 0 1 {name=l211 lab=n4}
-C {lab_pin.sym} 280 1570 0 1 {name=l212 lab=outa}
-C {lab_pin.sym} 240 1540 0 0 {name=l213 lab=b4n}
-C {lab_pin.sym} 280 1540 0 1 {name=l214 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1540 0 0 {name=MSB4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1510 0 1 {name=l215 lab=n4}
-C {lab_pin.sym} 540 1570 0 1 {name=l216 lab=outb}
-C {lab_pin.sym} 500 1540 0 0 {name=l217 lab=b4}
-C {lab_pin.sym} 540 1540 0 1 {name=l218 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 1540 0 0 {name=MSX l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1510 0 1 {name=l219 lab=n5}
-C {lab_pin.sym} 800 1570 0 1 {name=l220 lab=outa}
-C {lab_pin.sym} 760 1540 0 0 {name=l221 lab=vss}
-C {lab_pin.sym} 800 1540 0 1 {name=l222 lab=vdd}
-T {matches the switch drop of the steered units} 820 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=MU33 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1730 0 1 {name=l300 lab=vdd}
-C {lab_pin.sym} 20 1790 0 1 {name=l301 lab=n6}
-C {lab_pin.sym} -20 1760 0 0 {name=l302 lab=ref}
-C {lab_pin.sym} 20 1760 0 1 {name=l303 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 1760 0 0 {name=MU34 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1730 0 1 {name=l304 lab=vdd}
-C {lab_pin.sym} 280 1790 0 1 {name=l305 lab=n6}
-C {lab_pin.sym} 240 1760 0 0 {name=l306 lab=ref}
-C {lab_pin.sym} 280 1760 0 1 {name=l307 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1760 0 0 {name=MSY l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1730 0 1 {name=l308 lab=n6}
-C {lab_pin.sym} 540 1790 0 1 {name=l309 lab=outa}
-C {lab_pin.sym} 500 1760 0 0 {name=l310 lab=vss}
-C {lab_pin.sym} 540 1760 0 1 {name=l311 lab=vdd}
-T {Code 16 leaves four units more in outa than in outb, about +1.6 mV at the output, to centre the range on the CDS switch-charge offset.} 0 1860 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -260 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -220 0 0 {name=p3 lab=vcm}
-C {iopin.sym} -400 -180 0 0 {name=p4 lab=ibtrim}
-C {ipin.sym} -400 -140 0 0 {name=p5 lab=b0}
-C {ipin.sym} -400 -100 0 0 {name=p6 lab=b1}
-C {ipin.sym} -400 -60 0 0 {name=p7 lab=b2}
-C {ipin.sym} -400 -20 0 0 {name=p8 lab=b3}
-C {ipin.sym} -400 20 0 0 {name=p9 lab=b4}
-C {ipin.sym} -400 60 0 0 {name=p10 lab=b0n}
-C {ipin.sym} -400 100 0 0 {name=p11 lab=b1n}
-C {ipin.sym} -400 140 0 0 {name=p12 lab=b2n}
-C {ipin.sym} -400 180 0 0 {name=p13 lab=b3n}
-C {ipin.sym} -400 220 0 0 {name=p14 lab=b4n}
-C {opin.sym} -400 260 0 0 {name=p15 lab=outa}
-C {opin.sym} -400 300 0 0 {name=p16 lab=outb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 210 0 0 0 {name=MB2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 190 0 0 {name=MA1 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 190 0 0 {name=MA2 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MA3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 210 380 0 0 {name=MA4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 570 0 0 {name=CC model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 50 760 0 0 {name=MF l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 530 0 0 0 {name=R1 w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 530 100 0 0 {name=R2 w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 530 200 0 0 {name=R3 w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 530 300 0 0 {name=R4 w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 530 400 0 0 {name=R5 w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 530 500 0 0 {name=R6 w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 530 600 0 0 {name=R7 w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 530 700 0 0 {name=R8 w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1450 0 0 0 {name=MR l=25u w=32u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1490 190 0 0 {name=MU1 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1490 380 0 0 {name=MU2 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 380 0 0 {name=MU3 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1490 570 0 0 {name=MU4 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 570 0 0 {name=MU5 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1870 570 0 0 {name=MU6 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2060 570 0 0 {name=MU7 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1490 760 0 0 {name=MU8 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 760 0 0 {name=MU9 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1870 760 0 0 {name=MU10 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2060 760 0 0 {name=MU11 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2250 760 0 0 {name=MU12 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2440 760 0 0 {name=MU13 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2630 760 0 0 {name=MU14 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2820 760 0 0 {name=MU15 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1490 950 0 0 {name=MU16 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 950 0 0 {name=MU17 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1870 950 0 0 {name=MU18 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2060 950 0 0 {name=MU19 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2250 950 0 0 {name=MU20 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2440 950 0 0 {name=MU21 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2630 950 0 0 {name=MU22 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2820 950 0 0 {name=MU23 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1490 1110 0 0 {name=MU24 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1110 0 0 {name=MU25 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1870 1110 0 0 {name=MU26 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2060 1110 0 0 {name=MU27 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2250 1110 0 0 {name=MU28 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2440 1110 0 0 {name=MU29 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2630 1110 0 0 {name=MU30 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2820 1110 0 0 {name=MU31 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1490 1300 0 0 {name=MU32 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3110 190 0 0 {name=MSA0 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3290 190 0 0 {name=MSB0 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3110 380 0 0 {name=MSA1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3290 380 0 0 {name=MSB1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3110 570 0 0 {name=MSA2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3290 570 0 0 {name=MSB2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3110 760 0 0 {name=MSA3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3290 760 0 0 {name=MSB3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3110 950 0 0 {name=MSA4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3290 950 0 0 {name=MSB4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3110 1300 0 0 {name=MSX l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1490 1490 0 0 {name=MU33 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1490 0 0 {name=MU34 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3110 1490 0 0 {name=MSY l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -50 0 1 {name=l1 lab=ibtrim}
+C {lab_pin.sym} 190 0 0 0 {name=l2 lab=ibtrim}
+C {lab_pin.sym} 230 -50 0 1 {name=l3 lab=tail}
+C {lab_pin.sym} 230 50 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} 20 190 0 0 {name=l5 lab=vcm}
+C {lab_pin.sym} 110 190 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 60 140 0 1 {name=l7 lab=mirror}
+C {lab_pin.sym} 220 190 0 0 {name=l8 lab=sense}
+C {lab_pin.sym} 310 190 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 260 140 0 1 {name=l10 lab=gate}
+C {lab_pin.sym} 260 240 0 1 {name=l11 lab=tail}
+C {lab_pin.sym} 20 430 0 1 {name=l12 lab=mirror}
+C {lab_pin.sym} 190 380 0 0 {name=l13 lab=mirror}
+C {lab_pin.sym} 230 330 0 1 {name=l14 lab=vdd}
+C {lab_pin.sym} 230 430 0 1 {name=l15 lab=gate}
+C {lab_pin.sym} 300 520 0 1 {name=l16 lab=gate}
+C {lab_pin.sym} 300 620 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 30 760 0 0 {name=l18 lab=gate}
+C {lab_pin.sym} 120 760 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 70 710 0 1 {name=l20 lab=ref}
+C {lab_pin.sym} 70 810 0 1 {name=l21 lab=sense}
+C {lab_pin.sym} 530 -50 0 1 {name=l22 lab=sense}
+C {lab_pin.sym} 530 50 0 1 {name=l23 lab=r1}
+C {lab_pin.sym} 530 150 0 1 {name=l24 lab=r2}
+C {lab_pin.sym} 530 250 0 1 {name=l25 lab=r3}
+C {lab_pin.sym} 530 350 0 1 {name=l26 lab=r4}
+C {lab_pin.sym} 530 450 0 1 {name=l27 lab=r5}
+C {lab_pin.sym} 530 550 0 1 {name=l28 lab=r6}
+C {lab_pin.sym} 530 650 0 1 {name=l29 lab=r7}
+C {lab_pin.sym} 530 750 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 1470 -50 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 1470 50 0 1 {name=l32 lab=ref}
+C {lab_pin.sym} 1470 190 0 0 {name=l33 lab=ref}
+C {lab_pin.sym} 1510 140 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 1510 240 0 1 {name=l35 lab=n0}
+C {lab_pin.sym} 1470 380 0 0 {name=l36 lab=ref}
+C {lab_pin.sym} 1660 380 0 0 {name=l37 lab=ref}
+C {lab_pin.sym} 1700 330 0 1 {name=l38 lab=vdd}
+C {lab_pin.sym} 1700 430 0 1 {name=l39 lab=n1}
+C {lab_pin.sym} 1470 570 0 0 {name=l40 lab=ref}
+C {lab_pin.sym} 1660 570 0 0 {name=l41 lab=ref}
+C {lab_pin.sym} 1850 570 0 0 {name=l42 lab=ref}
+C {lab_pin.sym} 2040 570 0 0 {name=l43 lab=ref}
+C {lab_pin.sym} 2080 520 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 2080 620 0 1 {name=l45 lab=n2}
+C {lab_pin.sym} 1470 760 0 0 {name=l46 lab=ref}
+C {lab_pin.sym} 1660 760 0 0 {name=l47 lab=ref}
+C {lab_pin.sym} 1850 760 0 0 {name=l48 lab=ref}
+C {lab_pin.sym} 2040 760 0 0 {name=l49 lab=ref}
+C {lab_pin.sym} 2230 760 0 0 {name=l50 lab=ref}
+C {lab_pin.sym} 2420 760 0 0 {name=l51 lab=ref}
+C {lab_pin.sym} 2610 760 0 0 {name=l52 lab=ref}
+C {lab_pin.sym} 2800 760 0 0 {name=l53 lab=ref}
+C {lab_pin.sym} 2840 710 0 1 {name=l54 lab=vdd}
+C {lab_pin.sym} 2840 810 0 1 {name=l55 lab=n3}
+C {lab_pin.sym} 1470 950 0 0 {name=l56 lab=ref}
+C {lab_pin.sym} 1660 950 0 0 {name=l57 lab=ref}
+C {lab_pin.sym} 1850 950 0 0 {name=l58 lab=ref}
+C {lab_pin.sym} 2040 950 0 0 {name=l59 lab=ref}
+C {lab_pin.sym} 2230 950 0 0 {name=l60 lab=ref}
+C {lab_pin.sym} 2420 950 0 0 {name=l61 lab=ref}
+C {lab_pin.sym} 2610 950 0 0 {name=l62 lab=ref}
+C {lab_pin.sym} 2800 950 0 0 {name=l63 lab=ref}
+C {lab_pin.sym} 2840 900 0 1 {name=l64 lab=vdd}
+C {lab_pin.sym} 2840 1000 0 1 {name=l65 lab=n4}
+C {lab_pin.sym} 1470 1110 0 0 {name=l66 lab=ref}
+C {lab_pin.sym} 1660 1110 0 0 {name=l67 lab=ref}
+C {lab_pin.sym} 1850 1110 0 0 {name=l68 lab=ref}
+C {lab_pin.sym} 2040 1110 0 0 {name=l69 lab=ref}
+C {lab_pin.sym} 2230 1110 0 0 {name=l70 lab=ref}
+C {lab_pin.sym} 2420 1110 0 0 {name=l71 lab=ref}
+C {lab_pin.sym} 2610 1110 0 0 {name=l72 lab=ref}
+C {lab_pin.sym} 2800 1110 0 0 {name=l73 lab=ref}
+C {lab_pin.sym} 2840 1060 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} 2840 1160 0 1 {name=l75 lab=n4}
+C {lab_pin.sym} 1470 1300 0 0 {name=l76 lab=ref}
+C {lab_pin.sym} 1510 1250 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 1510 1350 0 1 {name=l78 lab=n5}
+C {lab_pin.sym} 1470 1490 0 0 {name=l79 lab=ref}
+C {lab_pin.sym} 1660 1490 0 0 {name=l80 lab=ref}
+C {lab_pin.sym} 1700 1440 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 1700 1540 0 1 {name=l82 lab=n6}
+C {lab_pin.sym} 3090 190 0 0 {name=l83 lab=b0n}
+C {lab_pin.sym} 3180 190 0 1 {name=l84 lab=vdd}
+C {lab_pin.sym} 3130 240 0 1 {name=l85 lab=outa}
+C {lab_pin.sym} 3270 190 0 0 {name=l86 lab=b0}
+C {lab_pin.sym} 3360 190 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 3310 140 0 1 {name=l88 lab=n0}
+C {lab_pin.sym} 3310 240 0 1 {name=l89 lab=outb}
+C {lab_pin.sym} 3090 380 0 0 {name=l90 lab=b1n}
+C {lab_pin.sym} 3180 380 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 3130 430 0 1 {name=l92 lab=outa}
+C {lab_pin.sym} 3270 380 0 0 {name=l93 lab=b1}
+C {lab_pin.sym} 3360 380 0 1 {name=l94 lab=vdd}
+C {lab_pin.sym} 3310 330 0 1 {name=l95 lab=n1}
+C {lab_pin.sym} 3310 430 0 1 {name=l96 lab=outb}
+C {lab_pin.sym} 3090 570 0 0 {name=l97 lab=b2n}
+C {lab_pin.sym} 3180 570 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} 3130 620 0 1 {name=l99 lab=outa}
+C {lab_pin.sym} 3270 570 0 0 {name=l100 lab=b2}
+C {lab_pin.sym} 3360 570 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 3310 520 0 1 {name=l102 lab=n2}
+C {lab_pin.sym} 3310 620 0 1 {name=l103 lab=outb}
+C {lab_pin.sym} 3090 760 0 0 {name=l104 lab=b3n}
+C {lab_pin.sym} 3180 760 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 3130 810 0 1 {name=l106 lab=outa}
+C {lab_pin.sym} 3270 760 0 0 {name=l107 lab=b3}
+C {lab_pin.sym} 3360 760 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} 3310 710 0 1 {name=l109 lab=n3}
+C {lab_pin.sym} 3310 810 0 1 {name=l110 lab=outb}
+C {lab_pin.sym} 3090 950 0 0 {name=l111 lab=b4n}
+C {lab_pin.sym} 3180 950 0 1 {name=l112 lab=vdd}
+C {lab_pin.sym} 3130 1000 0 1 {name=l113 lab=outa}
+C {lab_pin.sym} 3270 950 0 0 {name=l114 lab=b4}
+C {lab_pin.sym} 3360 950 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 3310 900 0 1 {name=l116 lab=n4}
+C {lab_pin.sym} 3310 1000 0 1 {name=l117 lab=outb}
+C {lab_pin.sym} 3090 1300 0 0 {name=l118 lab=vss}
+C {lab_pin.sym} 3180 1300 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 3130 1250 0 1 {name=l120 lab=n5}
+C {lab_pin.sym} 3130 1350 0 1 {name=l121 lab=outa}
+C {lab_pin.sym} 3090 1490 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} 3180 1490 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 3130 1440 0 1 {name=l124 lab=n6}
+C {lab_pin.sym} 3130 1540 0 1 {name=l125 lab=outa}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=vcm}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=ibtrim}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=b0}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=b1}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=b2}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=b3}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=b4}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=b0n}
+C {ipin.sym} -400 400 0 0 {name=p11 lab=b1n}
+C {ipin.sym} -400 440 0 0 {name=p12 lab=b2n}
+C {ipin.sym} -400 480 0 0 {name=p13 lab=b3n}
+C {ipin.sym} -400 520 0 0 {name=p14 lab=b4n}
+C {opin.sym} -400 560 0 0 {name=p15 lab=outa}
+C {opin.sym} -400 600 0 0 {name=p16 lab=outb}
