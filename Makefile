@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics layout plot read crossings offset-spread test clean
+.PHONY: all netlists layout plot read crossings offset-spread test clean
 
 all: netlists layout
 
@@ -29,12 +29,6 @@ build/layout/buf_ota.gds: layout/buf_ota.tcl
 # the committed picture of the drawn cell, from the GDS
 plot: layout
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/buf_ota.gds doc/buf_ota_layout.png
-
-# schematics typed out by scripts; the .sch files are committed
-schematics:
-	python3 xschem/generate/cds_ota.py
-	python3 xschem/generate/pixel3t.py
-	python3 xschem/generate/buf_ota.py sch > xschem/buf_ota.sch
 
 read: netlists
 	signoff sim $(CONFIG) read --corner tt

@@ -116,7 +116,6 @@ With the tools below on PATH and the kit under `PDK_ROOT`:
 | IHP SG13G2 PDK | devices, models, xschem symbols and Magic set-up, under `PDK_ROOT` |
 | Tcl 8.6 | the trim procedure and its testbench |
 | GNU make, coreutils | the build and the test command |
-| Python 3 | the scripts in `xschem/generate` that type out three schematics |
 
 ## Layout of the repository
 
@@ -124,7 +123,6 @@ With the tools below on PATH and the kit under `PDK_ROOT`:
 |---|---|
 | `xschem/` | leaf cells: pixel3t, col_load, cds_ota, buf_ota, trim_dac, level_shift, bias_gen |
 | `layout/` | the Magic script that draws buf_ota; `make layout` writes `build/layout/buf_ota.gds` |
-| `xschem/generate/` | scripts that typed out cds_ota, pixel3t and buf_ota |
 | `spice/` | hand-written levels above the leaf cells: cds_amp, adc_driver, column |
 | `benches/` | ngspice testbenches and the trim testbench |
 | `trim/` | the production trim procedure and its ngspice back-end |
