@@ -35,11 +35,13 @@ while index < 5
   meas ac phase_deg find loop_phase at = unity_hz
   let margins[index] = 180 + phase_deg
   let crossings[index] = unity_hz / 1e6
+  wrdata loop_gain_$&index loop_db loop_phase
   destroy
   let index = index + 1
 end
 
 print levels margins crossings
+print levels > loop_levels.txt
 let pm_deg = vecmin(margins)
 let unity_min_mhz = vecmin(crossings)
 echo "pm_deg = $&pm_deg"

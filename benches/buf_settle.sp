@@ -43,6 +43,9 @@ let rise_done = 0
 let fall_done = 0
 meas tran rise_done when rise_error = 0 cross = last from = 1u to = 3.95u
 meas tran fall_done when fall_error = 0 cross = last from = 4u to = 6.95u
+let rise_distance = abs(v(out) - high_final)
+let fall_distance = abs(v(out) - low_final)
+wrdata settle_curve.txt v(in) v(out) rise_distance fall_distance
 
 * IDLE SUPPLY
 meas tran supply_mean avg i(vdd) from = 3u to = 3.9u
