@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics layout plot read crossings offset-spread test clean
+.PHONY: all netlists schematics layout plot plots read crossings offset-spread test clean
 
 all: netlists layout
 
@@ -29,6 +29,12 @@ build/layout/buf_ota.gds: layout/buf_ota.tcl
 # the committed picture of the drawn cell, from the GDS
 plot: layout
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/buf_ota.gds doc/buf_ota_layout.png
+
+# the datasheet's curves from a sign-off run's folders; matplotlib is needed here only
+PLOT_PYTHON ?= python3
+PLOT_RUN    ?= build/signoff/column
+plots:
+	$(PLOT_PYTHON) doc/plot_datasheet.py $(PLOT_RUN) doc build/model/trim_transfer.csv
 
 # schematics typed out by scripts; the .sch files are committed
 schematics:
