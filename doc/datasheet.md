@@ -1,0 +1,224 @@
+# hinge-column datasheet (draft)
+
+hinge-column is one column of an imaging-sensor readout on IHP SG13G2, built
+on the 3.3 V sg13_hv devices. A 3T pixel drives the column line. A
+switched-capacitor CDS stage of gain 2 takes the difference between the
+pixel's reset and signal levels, and a constant-gm rail-to-rail buffer drives
+the 2 pF input of the column ADC. A 5-bit current DAC on the buffer trims the
+output offset in production, and a beta-multiplier bias with start-up feeds
+every block.
+
+```
+             vdd                                  vcm    vref          trim[4:0] (vddd)
+              |                                    |       |                 |
+ pd --[pixel3t]-- col --+--[col_load: sink,        |       |          [level_shift x5]
+                        |   eclipse clamp]         |       |                 |
+                        +--phic--Cin (2 Cu)--vg--[cds_ota]-+--[buf_ota]--+-- out --> ADC 2 pF
+                                             |        |    |      ^  |   |
+                                             +--Cf (Cu)----+ [trim_dac]  +---+
+                                                (vref in phi1)     ^ vcm / R
+                        [bias_gen: beta multiplier with start-up] --> every block
+```
+
+The output falls with light. A dark pixel reads vref (2.5 V), mid scale is
+1.5 V and full scale is 0.5 V, so out = vref - 2 (col_reset - col_signal).
+The reset noise of the 3T photodiode is not cancelled by CDS and is given
+beside the read noise, not in it. A pixel under sunlight is held near its
+reset level by the eclipse clamp in col_load and reads full scale.
+
+## Pins
+
+| port | direction | level | use |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V, 0 V | analog supply |
+| vddd | supply | 1.08 to 1.32 V | low side of the level shifters, the trim register's supply |
+| col | input | 0 to 3.6 V | column line, sunk by the column load |
+| vcm | input | 1.2 V | CDS virtual-ground reference and trim DAC reference |
+| vref | input | 2.5 V read, 1.5 V trim | CDS dark level |
+| phi1, phi1e, phi2, phic | input | 0 or vdd | CDS phases, 5 ns edges |
+| trim[4:0] | input | 0 or vddd | trim code from the trim register |
+| out | output | 0.5 to 2.5 V | to the ADC, 2 pF |
+
+The pixel (pixel3t) has vdd, rst_n, sel, pd and col. The trim register
+(trim_reg, on vddd) has clk, rst_n, sdi, load, sdo and trim[4:0].
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply vdd | 3.0 to 3.6 V |
+| logic supply vddd | 1.08 to 1.32 V |
+| temperature | -20 to 70 C |
+| vcm | 1.2 V |
+| vref | 2.5 V in a read, 1.5 V in the trim |
+| load on out | 2 pF |
+
+The results below are simulated at three corners. tt is typical devices and
+passives at 3.3 V and 27 C. slow is ss devices with wcs passives at 3.0 V and
+-20 C, and fast is ff devices with bcs passives at 3.6 V and 70 C.
+
+## Row timing
+
+A row takes 10 us. The pixel gives its signal level before its reset level,
+so the signal is sampled first.
+
+| event | time in the row (us) | what happens |
+|---|---|---|
+| select | 0 | sel rises and phic closes, the column settles to the signal level |
+| phi1 | 0.1 to 2.0 | cds_ota in unity feedback, Cin and Cf sample |
+| phi1e | opens at 1.98 | the feedback switch opens 20 ns before phi1, so only its charge lands on vg |
+| phi2 | 2.05 to 9.5 | Cf closes around the OTA |
+| reset | 2.2 to 3.2 | rst_n low, the photodiode returns to vdd |
+| freeze | 3.7 | phic opens, so light after the reset no longer moves the output |
+| sample | 8.0 | the ADC samples out |
+| deselect | 9.5 | sel and phi2 fall |
+
+## Results
+
+The figures are those of the CI run of 757d5a5 (`bash .ci/run` on a clean
+clone). They will be refreshed from the final run. Each row names its run:
+
+- column: `signoff run signoff/column.toml`, with buf_ota simulated from its
+  extracted layout (capacitance only) and every other cell from its
+  schematic.
+- probes: `signoff run signoff/probes.toml`, every cell schematic, because
+  the bench reads single devices by name.
+- buf_offset: `signoff sim signoff/column.toml buf_offset --corner tt` on
+  ee09cf1, outside CI, netlist as in column.
+
+Noise is an estimate from .noise in each phase. Offset and trim rows run 20
+fixed-seed mismatch samples at tt. A figure marked open misses its limit and
+stands in signoff/pending.
+
+| figure | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| Read error, dark and mid-scale rows (mV) | at most 10 | 0.571 | 0.685 | 1.54 | column |
+| Read error at slow with 3.6 V (mV) | at most 10 | | 0.706 | | column |
+| Mid-scale output (V) | near 1.5 | 1.508 | 1.529 | 1.496 | column |
+| Supply current (uA) | at most 250 at tt | 157.0 | | | column |
+| CDS OTA gain, 0.5 to 2.5 V (dB) | at least 70, 90 at tt (stretch) | 90.63 | 90.52 | 89.75 | column |
+| CDS OTA least vds - vdsat (mV) | at least 100 | 122.2 | 123.0 | 118.4 | column |
+| Buffer OTA gain, 0.3 to 2.7 V (dB) | at least 70 | 114.9 | 114.9 | 121.5 | column |
+| Buffer OTA least vds - vdsat (mV) | at least 100 | 115.7 | 95.3 (open) | 107.1 | probes |
+| Buffer Gm deviation from its mean (%) | at most 15 | 10.8 | 10.8 | 10.1 | column |
+| CDS phase margin, least of three states (deg) | at least 55 | 61.2 | 62.8 | 58.9 | column |
+| CDS phase margin with phic open (deg) | at least 55 | 64.3 | 65.7 | 61.5 | column |
+| Buffer phase margin into 2 pF (deg) | at least 55 | 67.6 | 64.2 | 61.9 | column |
+| Buffer settling, 2 V step to 0.1 % (us) | at most 2 at slow | | 1.49 | | column |
+| Read noise at the photodiode (uV rms) | at most 450, 300 (stretch) | 223 | 194 | 255 | column |
+| Buffer's own term in the read noise (uV rms) | reported | 103 | 90 | 118 | column |
+| Photodiode reset noise (uV rms) | reported | 592 | 544 | 633 | column |
+| Offset after trim, worst of 20 (mV) | at most 1 | 0.412 | | | column |
+| Offset before trim, mean and three sigma over 20 (mV) | -6.5 to 6.5 | -4.82 to 5.20 | | | column |
+| Buffer offset change over 0.5 to 2.5 V at code 16, worst of 20 (mV) | reported | 1.94 | | | buf_offset |
+| The same change at the trimmed code, worst of 20 (mV) | reported | 1.83 | | | buf_offset |
+| Trim span, smaller side (mV) | at least 10 | 12.58 | 12.35 | 12.67 | column |
+| Bias start-up ratio, 10 us ramp | 0.95 to 1.05 | 0.99993 | 0.99987 | 0.99996 | column |
+| Saturated pixel output, 10 nA to 20 uA, 0.5 and 2 pF lines (V) | at most 0.6 | 0.050 | 0.069 | 0.043 | column |
+| Eclipse clamp current at a normal reset sample (A) | at most 1 nA | 1.3e-19 | 5.9e-17 | 1.8e-21 | column |
+
+No row has been run on the real-number model yet.
+
+## Trim procedure
+
+Every part is trimmed once on the tester, at a 1.5 V output where both
+buffer input pairs conduct. A higher code raises the output, by about
+0.8 mV a code at tt (the trim span row of the column run), and the register
+resets to mid code 16.
+
+1. Select the pixel and hold it in reset (sel high, rst_n low), and set vref
+   to 1.5 V.
+2. Run rows with the read's clock sequence and take out at the ADC sampling
+   instant, 8 us into the row. Every reading below is one such row with the
+   trial code applied.
+3. Find the code by successive approximation from the top bit. Starting from
+   code 0, set each bit in turn from bit 4 down to bit 0, and keep it when
+   out is at or below 1.5 V.
+4. Read the neighbouring code (one up when out at the found code is below
+   1.5 V, one down otherwise) and keep whichever of the two lies nearer
+   1.5 V.
+5. A part whose code ends at 0 or 31 with more than 1 mV left between out
+   and 1.5 V fails, and no code is stored.
+6. A reading that is missing or is not a number stops the search with an
+   error, and the part is not trimmed.
+7. Shift the code into trim_reg through sdi on clk, then pulse load, which
+   moves it into the shadow register so the DAC never sees a partial code.
+   The order in which the bits enter sdi is given here once trim_reg is
+   written. sdo passes the chain on to the next column.
+
+A search takes at most six readings. The procedure is trim/trim.tcl. It
+calls one measurement procedure, which the tester provides, and runs
+unchanged against ngspice (trim/backend_ngspice.tcl) and, once it is built,
+the model.
+
+## Area
+
+Only the buffer core is drawn. buf_ota measures 146.75 by 205.99 um
+(30,229 um2) in `signoff run signoff/buf_ota.toml` (CI on 757d5a5), which
+passed DRC and LVS. The other cells are not drawn, so the column has no area
+yet.
+
+![buf_ota layout](buf_ota_layout.png)
+
+## Curves
+
+The curves are drawn by `make plots` from the run folders of a sign-off run.
+The ones below come from `signoff sim signoff/column.toml BENCH` runs on
+ee09cf1 with buf_ota extracted and every other cell schematic, as each plot
+says under it. They will be redrawn from the final `signoff run`.
+
+Buffer input-stage Gm over the input common mode (buf_gm, tt, slow and fast):
+
+![buffer Gm](buffer_gm.png)
+
+Buffer loop gain and phase as a follower into 2 pF at five common modes
+(buf_loop, tt):
+
+![buffer loop gain](buffer_loop.png)
+
+Settling of 2 V steps at the ADC input and the distance to the final value
+against the 0.1 % band (buf_settle, slow):
+
+![buffer settling](buffer_settling.png)
+
+Read-noise terms at the photodiode (noise, tt, slow and fast, estimate). The
+read noise is the root sum of the signal sample, reset sample and hold
+terms, and the buffer's term is part of the hold:
+
+![read noise terms](read_noise.png)
+
+Buffer offset against output level at mid code and at the code that the
+search finds at 1.5 V, over 20 mismatch samples (buf_offset, tt):
+
+![buffer offset](buffer_offset.png)
+
+The trim transfer (output against code) comes from the model at tt. It is
+drawn into trim_transfer.png once the model writes its table, and is not
+shown yet.
+
+## Not yet met
+
+The open items of the project stand in signoff/pending, which CI prints.
+
+- The real-number model, its parameters from block runs and its agreement
+  with transistors on the mid-scale output are not built.
+- The model back-end of the trim procedure and the procedure's own tests
+  come with the model.
+- The trim register, its self-checking bench, its reset test and its pass
+  through the kit's OpenROAD flow with slack at slow and fast are not built.
+- The second circuit fault (which must move a figure of the model) and the
+  logic fault come with the model and the register.
+- The buffer's bottom mirror has 95.3 mV of headroom at slow with 0.3 V in,
+  and its A-side NMOS cascode 97.7 mV with fast devices at 70 C and 3.0 V,
+  against 100 mV. The fix is a cascode bias from a replica of the output
+  NMOS, which changes the drawn core.
+- The buffer's own sampled noise is about 22 times 2kT gamma / Cc against
+  an aim of 10. The read noise still meets 300 uV at every corner.
+- The planted fault in the buffer schematic no longer reaches the column
+  rows, because they simulate the extracted buffer. Its twin in the layout
+  script is caught.
+- The script of our own that the specification asks for, measuring LU.b and
+  the wide-metal spacing, is not written, because the sign-off's DRC runs
+  the kit's deck with both rules.
+- This datasheet is a draft and its figures are to be refreshed from the
+  final run.
