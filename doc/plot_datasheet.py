@@ -1,5 +1,4 @@
 import csv
-import math
 import os
 import sys
 
@@ -197,7 +196,7 @@ def plot_settle(build, out):
         f"Buffer settling, 2 V steps into 2 pF, slow (0.1 % in {settle:.2f} us)",
         run.caption("slow"), rows=2)
     micro = [t * 1e6 for t in time]
-    wave.plot(micro, vin, color="0.6", linewidth=0.8, label="source")
+    wave.plot(micro, vin, color="0.6", linewidth=0.8, label="in")
     wave.plot(micro, vout, color="tab:blue", label="out")
     wave.set_ylabel("V", fontsize=9)
     wave.legend(fontsize=7, loc="center right")
