@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics layout plot read crossings offset-spread flow test clean
+.PHONY: all netlists layout plot plots read crossings offset-spread model-params transfer trim-offsets test-trim flow test clean
 
 all: netlists layout
 
@@ -30,11 +30,11 @@ build/layout/buf_ota.gds: layout/buf_ota.tcl
 plot: layout
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/buf_ota.gds doc/buf_ota_layout.png
 
-# schematics typed out by scripts; the .sch files are committed
-schematics:
-	python3 xschem/generate/cds_ota.py
-	python3 xschem/generate/pixel3t.py
-	python3 xschem/generate/buf_ota.py sch > xschem/buf_ota.sch
+# the datasheet's curves from a sign-off run's folders; matplotlib is needed here only
+PLOT_PYTHON ?= python3
+PLOT_RUN    ?= build/signoff/column
+plots:
+	$(PLOT_PYTHON) doc/plot_datasheet.py $(PLOT_RUN) doc build/model/trim_transfer.csv
 
 read: netlists
 	signoff sim $(CONFIG) read --corner tt
@@ -47,12 +47,30 @@ crossings: netlists
 offset-spread: netlists
 	signoff sim $(CONFIG) offset --corner tt --samples 300
 
+# the model's typical parameters, which the trim tests and the logic bench read
+model-params: netlists layout
+	signoff sim $(CONFIG) model --corner tt --out build/signoff/model-params
+	{ echo "# Written by benches/model.tcl at tt (make model-params), from the column with the"; \
+	  echo "# extracted buffer; the trim tests and the logic bench read it."; \
+	  cat build/signoff/model-params/spec/model/tt/params.txt; } > tests/cases/column_tt.params
+
+# records on the model, outside CI
+transfer:
+	tclsh model/transfer.tcl
+
+trim-offsets:
+	tclsh model/trim_offsets.tcl
+
+# the trim procedure's own tests on the model
+test-trim:
+	tclsh tests/trim_model.tcl
+
 # the trim register through the stock OpenROAD flow, timed at slow and fast
 flow:
 	tclsh flow/run.tcl build/flow
 
 # every configuration in signoff/, then the open items; only PASS or OPEN goes on
-test: netlists layout
+test: test-trim netlists layout
 	@mkdir -p build
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  name=$$(basename $$config .toml); \
