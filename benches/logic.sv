@@ -125,11 +125,13 @@ module trim_reg_tb;
         check(trim_next === 5'd16, $sformatf("next column trim %b after reset", trim_next));
         check(sdo === 1'b1, $sformatf("sdo %b after reset", sdo));
 
+        // OUTPUT AT THE RESET CODE
         #(3700.0 - 200.0 + SettleTime);
         settled_v = out;
         step_v = model.trim_shift(5'd17) - model.trim_shift(5'd16);
         if (step_v < 0.0) step_v = -step_v;
         check(step_v > 0.0, "the model gives no trim step");
+        $display("trim_step_mv = %.4f", 1000.0 * step_v);
 
         // CODES
         // Alternating from both ends reaches every code with large steps,

@@ -1,6 +1,7 @@
 set root [pwd]
 set dir $::env(SIGNOFF_DIR)
 set sources [lmap file {rtl/trim_reg.sv model/column.sv benches/logic.sv} {file join $root $file}]
+set parameters [file join $root tests cases column_tt.params]
 
 proc run {args} {
     if {[catch {exec {*}$args 2>@1} output]} {
@@ -19,7 +20,7 @@ foreach top {trim_reg_tb trim_reg_reset_tb} {
 # RUN
 # A testbench that stops early prints no figure, and the bench must fail then.
 foreach {top figure} {trim_reg_tb failures trim_reg_reset_tb reset_unknowns} {
-    set log [run vvp -n $top.vvp]
+    set log [run vvp -n $top.vvp +params=$parameters]
     set channel [open $top.log w]
     puts $channel $log
     close $channel
@@ -27,8 +28,11 @@ foreach {top figure} {trim_reg_tb failures trim_reg_reset_tb reset_unknowns} {
         puts stderr "logic: $top printed no $figure"
         exit 1
     }
-    foreach text [lrange [lsearch -all -inline -regexp [split $log \n] {^(FAIL|UNKNOWN)}] 0 19] {
+    set lines [split $log \n]
+    foreach text [lrange [lsearch -all -inline -regexp $lines {^(FAIL|UNKNOWN)}] 0 19] {
         puts $text
     }
-    puts $line
+    foreach text [lsearch -all -inline -regexp $lines {^\w+ = [-0-9.]+$}] {
+        puts $text
+    }
 }
