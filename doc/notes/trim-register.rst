@@ -77,8 +77,28 @@ runs two testbenches in Icarus Verilog.
   resets again with the clock high. It counts the unknown (x or z) bits of
   trim and sdo at each of its 18 samples as reset_unknowns.
 
-The planted fault shadow_enable_from_shift gives the shadow the shift
-register's enable (!load), so the shadow follows every shift edge.
+The model runs with the typical parameters in tests/cases/column_tt.params,
+whose trim step is 0.838 mV at code 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run on e4d3ee5
+     - Checks
+     - failures
+     - reset_unknowns
+   * - trim_reg as committed
+     - 604
+     - 0
+     - 0
+   * - with the fault shadow_enable_from_shift, on a scratch copy
+     - 604
+     - 503
+     - 0
+
+The planted fault gives the shadow the shift register's enable (!load), so
+the shadow follows every shift edge. The first failed check is at the first
+shift edge of code 0, where trim already leaves code 16.
 
 Flow
 ----
@@ -88,7 +108,9 @@ ihp-sg13g2 (a die of 160 by 160 um, core 20 to 140 um, corners slow and
 fast). It then times the routed netlist with its extracted SPEF in OpenSTA,
 one Liberty corner at a time, with a derate of 0.95 early and 1.05 late.
 The flow bench (``signoff sim signoff/column.toml flow --corner tt``) runs it
-in its own folder, and ``make flow`` runs it into build/flow.
+in its own folder, and ``make flow`` runs it into build/flow. The figures
+below are from the flow bench on e4d3ee5, with the SPEF that the flow
+extracts from the routed layout.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +133,12 @@ is set by the flops' clock-to-output delay and the clock skew, not by the
 period, so it stays a fraction of a nanosecond at any clock a tester would
 use. A chain across columns adds the sdo to sdi hop with the skew of the
 array's clock, and its hold must be closed in the array's own flow.
+
+Failures met
+------------
+
+* Icarus warned that trim_reg had no time unit, because the RTL file came
+  first on the command line and set none. The RTL now carries the
+  ``timescale`` of the model and the testbench.
+* The flow's own make lvs fails as installed, so the routed register has no
+  LVS here. Its netlist is timed as the flow wrote it.
