@@ -97,8 +97,9 @@ whose trim step is 0.838 mV at code 16.
      - 0
 
 The planted fault gives the shadow the shift register's enable (!load), so
-the shadow follows every shift edge. The first failed check is at the first
-shift edge of code 0, where trim already leaves code 16.
+the shadow follows every shift edge one edge behind. The first failed check
+is at the second shift edge of code 0 (6.9 us), where trim takes the first
+partial code.
 
 Flow
 ----
