@@ -51,7 +51,7 @@ offset-binary mid code, without a clock. sdo then reads 1.
 Clock
 -----
 
-The serial clock is 10 MHz, the rate of a tester's serial port. A code then
+The serial clock is 10 MHz, a usual rate for a tester's serial port. A code then
 takes 0.6 us (five shift edges and one load edge), which is small against the
 3 us that the column output needs to settle after a load, so a faster clock
 would not shorten the trim.
@@ -135,11 +135,12 @@ period, so it stays a fraction of a nanosecond at any clock a tester would
 use. A chain across columns adds the sdo to sdi hop with the skew of the
 array's clock, and its hold must be closed in the array's own flow.
 
+The flow's own make lvs fails as installed and was not run, so the routed
+register has no LVS check here.
+
 Failures met
 ------------
 
 * Icarus warned that trim_reg had no time unit, because the RTL file came
   first on the command line and set none. The RTL now carries the
   ``timescale`` of the model and the testbench.
-* The flow's own make lvs fails as installed, so the routed register has no
-  LVS here. Its netlist is timed as the flow wrote it.
