@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout plot plots read crossings offset-spread model-params transfer trim-offsets test-trim flow test clean
+.PHONY: all netlists layout plot plots read crossings offset-spread model-params transfer trim-offsets test-trim test-model flow test clean
 
 all: netlists layout
 
@@ -61,16 +61,20 @@ transfer:
 trim-offsets:
 	tclsh model/trim_offsets.tcl
 
-# the trim procedure's own tests on the model
+# the trim procedure's own tests on the model, and the model bench's readers
+# and measures on known inputs
 test-trim:
 	tclsh tests/trim_model.tcl
+
+test-model:
+	tclsh tests/model_bench.tcl
 
 # the trim register through the stock OpenROAD flow, timed at slow and fast
 flow:
 	tclsh flow/run.tcl build/flow
 
 # every configuration in signoff/, then the open items; only PASS or OPEN goes on
-test: test-trim netlists layout
+test: test-trim test-model netlists layout
 	@mkdir -p build
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  name=$$(basename $$config .toml); \

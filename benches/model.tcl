@@ -1,71 +1,15 @@
 set root [pwd]
 set dir $::env(SIGNOFF_DIR)
 source [file join $root benches spiceinit.tcl]
+source [file join $root benches model_runs.tcl]
 write_spiceinit $dir $root
 cd $dir
-
-proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
-}
-
-# Runs one block deck and returns every "name = number" line it printed.
-proc simulate {name body {before {}}} {
-    set deck [open $name.sp w]
-    puts $deck "$name: block run for the column model"
-    puts $deck ".include $::env(SIGNOFF_HEADER)"
-    puts $deck ".include $::env(SIGNOFF_NETLIST)"
-    foreach line $before {
-        puts $deck $line
-    }
-    puts $deck $body
-    puts $deck ".end"
-    close $deck
-    if {[catch {exec ngspice -b $name.sp >& $name.log}]} {
-        fail "ngspice stopped in $name (see $name.log)"
-    }
-    set values {}
-    set log [open $name.log]
-    while {[gets $log line] >= 0} {
-        if {[regexp {^Error|failed!|aborted|[Tt]imestep too small} $line]} {
-            fail "$name: $line"
-        }
-        if {[regexp {^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> key value]} {
-            dict set values $key $value
-        }
-    }
-    close $log
-    return $values
-}
-
-proc column {file index} {
-    set values {}
-    set data [open $file]
-    while {[gets $data line] >= 0} {
-        if {[llength $line] > $index} {
-            lappend values [lindex $line $index]
-        }
-    }
-    close $data
-    return $values
-}
-
-proc need {values keys} {
-    foreach key $keys {
-        if {![dict exists $values $key]} {
-            fail "no figure $key"
-        }
-    }
-}
 
 set include ".include [file join $root benches model]"
 
 # FOLLOWER
 simulate follower "$include/follower.sp"
-set follower [column follower.txt 3]
-if {[llength $follower] != 161} {
-    fail "follower table has [llength $follower] points, not 161"
-}
+set follower [table follower.txt 3 161]
 set follower_level [lindex $follower 150]
 set follower_gain [expr {([lindex $follower 151] - [lindex $follower 149]) / 0.02}]
 
@@ -74,28 +18,9 @@ set ota [simulate cds_ota "$include/cds_ota.sp"]
 need $ota {gain input_cap}
 
 # CAPACITORS
-# Cin and Cf are the cap_cmim units from vg to the sampling and feedback
-# plates. The unit's typical area density only enters the parasitic ratio,
-# whose share of the gain error is below 1e-5 at every corner.
-set area_in 0.0
-set area_feedback 0.0
-set wire_vg 0.0
-set netlist [open [file join $root spice cds_amp.sp]]
-while {[gets $netlist line] >= 0} {
-    if {[regexp {^x\S+\s+vg\s+([xy])\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> plate w l]} {
-        if {$plate eq "x"} {
-            set area_in [expr {$area_in + $w * $l}]
-        } else {
-            set area_feedback [expr {$area_feedback + $w * $l}]
-        }
-    }
-    regexp {^cwire_vg\s+vg\s+\S+\s+([0-9.]+)f} $line -> wire_vg
-}
-close $netlist
-if {$area_in == 0.0 || $area_feedback == 0.0} {
-    fail "no Cin or Cf found in spice/cds_amp.sp"
-}
-set cap_ratio [expr {$area_in / $area_feedback}]
+# The unit's typical area density only enters the parasitic ratio, whose
+# share of the gain error is below 1e-5 at every corner.
+lassign [capacitor_ratio [file join $root spice cds_amp.sp]] cap_ratio area_feedback wire_vg
 set cap_feedback [expr {$area_feedback * 1.5e-15}]
 set cap_parasitic [expr {([dict get $ota input_cap] + $wire_vg * 1e-15) / $cap_feedback}]
 
@@ -110,11 +35,8 @@ set cds_gain_measured [expr {([dict get $cds dark_before] - [dict get $cds swing
 
 # BUFFER AND TRIM
 simulate buffer "$include/buffer.sp"
-set offsets [column offset.txt 1]
-set outputs [column shift.txt 1]
-if {[llength $offsets] != 21 || [llength $outputs] != 32} {
-    fail "buffer tables have [llength $offsets] and [llength $outputs] points, not 21 and 32"
-}
+set offsets [table offset.txt 1 21]
+set outputs [table shift.txt 1 32]
 set mid [lindex $outputs 16]
 set shifts {}
 foreach output $outputs {
@@ -149,13 +71,13 @@ close $params
 # MODEL
 if {[catch {exec iverilog -g2012 -o row.vvp [file join $root model column.sv] \
         [file join $root model row_tb.sv] >& iverilog.log}]} {
-    fail "iverilog failed (see iverilog.log)"
+    error "model: iverilog failed (see iverilog.log)"
 }
 proc model_read {pd_signal pd_reset} {
     set output [exec vvp -n row.vvp +params=params.txt +vref=2.5 \
         +pd_signal=$pd_signal +pd_reset=$pd_reset]
     if {![regexp {out_v = ([-+0-9.eE]+)} $output -> value]} {
-        fail "the model printed no output: $output"
+        error "model: the model printed no output: $output"
     }
     return $value
 }

@@ -44,8 +44,9 @@ changed a fix of an earlier row, the FC row says so.
        code with more than 1 mV left.
      - trim: offset_after_mv is at most 0.401 mV over 20 samples at tt.
        trim_dac: span_mv meets 10 mV at every corner (least 10.7 mV,
-       slow). The Tcl test with an offset 0.9 LSB past a code edge comes
-       with the model back-end and is listed as open.
+       slow). ``make test-trim`` runs the procedure on the model back-end:
+       offsets 0.9 and 0.1 LSB past a code edge give the nearer code,
+       and parts that need codes 0 and 31 get them (CI_RUN).
    * - DR3
      - serious
      - The noise budget counted the buffer as kT/(2 pF) and the frozen
@@ -130,8 +131,10 @@ changed a fix of an earlier row, the FC row says so.
      - The trim step runs the read's clock sequence with the pixel in
        reset, phic opening at 3.7 us, and reads the output at 8.0 us,
        4.3 us after phic opens.
-     - trim: offset_after_mv at most 0.401 mV at tt. The model back-end must
-       follow the same sequence and is listed as open.
+     - trim: offset_after_mv at most 0.401 mV at tt. The model back-end
+       (trim/backend_model.tcl) runs the same row with phic opening at
+       3.7 us and reads at 8.0 us, and ``make test-trim`` passes on it
+       (CI_RUN).
    * - FC1
      - serious
      - The eclipse row passed by the column line's slew. With a 0.5 pF line

@@ -24,7 +24,6 @@ close $csv
 
 # PLANTED OFFSETS
 expr {srand(7)}
-set planted [file join $folder planted.params]
 set csv [open [file join $folder trim_offsets.csv] w]
 puts $csv "offset_mv,code,nearest,residual_mv,pegged"
 set far 0
@@ -32,11 +31,7 @@ set pegged 0
 set worst 0.0
 for {set part 0} {$part < 200} {incr part} {
     set offset [expr {0.024 * rand() - 0.012}]
-    file copy -force $params $planted
-    set out [open $planted a]
-    puts $out "mismatch $offset"
-    close $out
-    set trim::model::params $planted
+    trim::model::part $params $offset $folder
 
     set nearest 0
     for {set code 1} {$code < 32} {incr code} {

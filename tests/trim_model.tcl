@@ -58,12 +58,7 @@ proc lsb {code} {
 
 proc plant {offset} {
     global cases folder
-    set file [file join $folder planted.params]
-    file copy -force $cases $file
-    set out [open $file a]
-    puts $out "mismatch $offset"
-    close $out
-    set trim::model::params $file
+    trim::model::part $cases $offset $folder
 }
 
 # RUNNER

@@ -27,6 +27,17 @@ proc trim::model::open_model {root folder params} {
     set trim::model::params $params
 }
 
+# Makes the model a part with its own output offset OFFSET (volts), as a
+# mismatch sample would have, in a copy of the parameters in FOLDER.
+proc trim::model::part {params offset folder} {
+    set file [file join $folder part.params]
+    file copy -force $params $file
+    set out [open $file a]
+    puts $out "mismatch $offset"
+    close $out
+    set trim::model::params $file
+}
+
 proc trim::measure {code} {
     variable model::program
     variable model::params
