@@ -33,8 +33,9 @@ plot: layout
 # the datasheet's curves from a sign-off run's folders; matplotlib is needed here only
 PLOT_PYTHON ?= python3
 PLOT_RUN    ?= build/signoff/column
-plots:
-	$(PLOT_PYTHON) doc/plot_datasheet.py $(PLOT_RUN) doc build/model/trim_transfer.csv
+PLOT_NAME   ?= $(PLOT_RUN)
+plots: trim-offsets
+	$(PLOT_PYTHON) doc/plot_datasheet.py $(PLOT_RUN) doc build/model/trim_transfer.csv "$(PLOT_NAME)"
 
 read: netlists
 	signoff sim $(CONFIG) read --corner tt

@@ -46,7 +46,7 @@ changed a fix of an earlier row, the FC row says so.
        trim_dac: span_mv meets 10 mV at every corner (least 10.7 mV,
        slow). ``make test-trim`` runs the procedure on the model back-end:
        offsets 0.9 and 0.1 LSB past a code edge give the nearer code,
-       and parts that need codes 0 and 31 get them (CI_RUN).
+       and parts that need codes 0 and 31 get them (CI on fab3cee).
    * - DR3
      - serious
      - The noise budget counted the buffer as kT/(2 pF) and the frozen
@@ -134,7 +134,7 @@ changed a fix of an earlier row, the FC row says so.
      - trim: offset_after_mv at most 0.401 mV at tt. The model back-end
        (trim/backend_model.tcl) runs the same row with phic opening at
        3.7 us and reads at 8.0 us, and ``make test-trim`` passes on it
-       (CI_RUN).
+       (CI on fab3cee).
    * - FC1
      - serious
      - The eclipse row passed by the column line's slew. With a 0.5 pF line

@@ -12,6 +12,9 @@ COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
 SIZE = (6.4, 4.0)
 DPI = 100
 
+# the run named under each plot, in place of its folder when given
+RUN_NAME = None
+
 
 # RUN FOLDERS
 
@@ -64,7 +67,7 @@ class Run:
         return "schematic"
 
     def caption(self, corners):
-        return f"{self.command}, {corners}, {self.netlist()} ({self.folder})"
+        return f"{self.command}, {corners}, {self.netlist()} ({RUN_NAME or self.folder})"
 
     def value(self, row, where):
         return self.values.get((row, where))
@@ -267,7 +270,7 @@ def plot_trim(path, out):
         rows = [(int(line["code"]), float(line["out_v"])) for line in csv.DictReader(table)]
     if not rows:
         raise ValueError(f"{path} holds no codes")
-    fig, (axis,) = figure("Trim transfer of the model at tt", f"model, tt ({path})")
+    fig, (axis,) = figure("Trim transfer of the model at tt", f"model, tt, make trim-offsets ({path})")
     axis.plot([code for code, _ in rows], [1e3 * (level - 1.5) for _, level in rows],
               marker="o", markersize=3, color="tab:blue")
     axis.axhline(0, color="0.4", linewidth=0.8)
@@ -283,6 +286,8 @@ def main():
     build = sys.argv[1].rstrip("/") if len(sys.argv) > 1 else "build/signoff/column"
     out = sys.argv[2] if len(sys.argv) > 2 else "doc"
     transfer = sys.argv[3] if len(sys.argv) > 3 else "build/model/trim_transfer.csv"
+    global RUN_NAME
+    RUN_NAME = sys.argv[4] if len(sys.argv) > 4 else None
     plots = [(plot, build) for plot in (plot_gm, plot_loop, plot_settle, plot_noise, plot_offset)]
     plots.append((plot_trim, transfer))
     failed = []

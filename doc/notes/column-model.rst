@@ -70,6 +70,24 @@ column during the pixel reset. That deficit is frozen with the output, and the
 model's CDS stage, which settles instantly, leaves it out. The block run that
 sets step_freeze steps the column 1.5 us before the freeze and has settled.
 
+We tried three block runs at slow against the read's CDS output just before
+the freeze (1.528514 V, read with v(xcolumn.cds_out) at 15.65 us):
+
+1. The column driven through 1 kOhm at the follower's dark level with a
+   0.5 V swing, as built. The model is 0.564 mV high.
+2. The same run at the read's own column levels (1.8654 V at the source,
+   0.4858 V swing). The CDS output before the freeze is 1.529632 V, so the
+   1.1 mV gap stays and the gain does not depend on the level.
+3. The column driven by pixel3t from a photodiode source (3.025734 V reset
+   level, 0.619208 V swing). The CDS output is 1.529572 V, so the column's
+   source impedance is not the cause either.
+
+In the read the OTA input (v(xcolumn.xcds.vg)) is 3.9 mV above its final
+value at 3.3 us, 0.26 mV below it at 3.6 us and back within 0.01 mV at
+5 us. Only a model of the CDS stage's own settling after the reset, which
+the block runs would have to reproduce with the pixel's reset, could close
+the rest.
+
 Design failure: follower sweep at fast
 --------------------------------------
 

@@ -37,14 +37,16 @@ it.
 
 ## Results
 
-Every figure below comes from CI (`bash .ci/run` on a clean clone of 757d5a5,
+Every figure below comes from CI (`bash .ci/run` on a clean clone of fab3cee,
 2026-12-25, `signoff run signoff/column.toml`) unless the row names another
 run. In the column configuration buf_ota is simulated from its drawn and
 extracted layout (capacitance only) and every other cell from its schematic.
 Rows marked "probes" come from `signoff run signoff/probes.toml` in that run,
-where buf_ota is its schematic, because they read single devices. Noise is an
+where buf_ota is its schematic, because they read single devices. Rows marked
+"model" compare model/column.sv with the transistors, and rows marked "RTL"
+come from trim_reg in Icarus or through the OpenROAD flow. Noise is an
 estimate from .noise in each phase. Trim and offset rows run 20 fixed-seed
-mismatch samples at tt.
+mismatch samples at tt. The full datasheet is doc/datasheet.md.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -62,14 +64,19 @@ mismatch samples at tt.
 | Buffer phase margin into 2 pF (deg) | at least 55 | 67.6 | 64.2 | 61.9 |
 | Buffer settling, 2 V step to 0.1 % (us) | at most 2 at slow | | 1.49 | |
 | Read noise at the photodiode (uV rms) | at most 450, 300 (stretch) | 223 | 194 | 255 |
-| Buffer's own term in the read noise (uV rms) | reported | 103 | 90 | 118 |
 | Photodiode reset noise (uV rms) | reported | 592 | 544 | 633 |
 | Offset after trim, worst of 20 (mV) | at most 1 | 0.412 | | |
 | Offset before trim, mean and three sigma over 20 (mV) | -6.5 to 6.5 | -4.82 to 5.20 | | |
+| Buffer offset change, 0.5 to 2.5 V, worst of 20, code 16 and trimmed (mV) | reported | 1.94 and 1.83 | | |
 | Trim span, smaller side (mV) | at least 10 | 12.58 | 12.35 | 12.67 |
 | Bias start-up ratio, 10 us ramp | 0.95 to 1.05 | 0.99993 | 0.99987 | 0.99996 |
 | Saturated pixel output, 10 nA to 20 uA, 0.5 and 2 pF lines (V) | at most 0.6 | 0.050 | 0.069 | 0.043 |
 | Eclipse clamp current at a normal reset sample (A) | at most 1 nA | 1.3e-19 | 5.9e-17 | 1.8e-21 |
+| Model against transistors, mid-scale output (mV), model | at most 2 | 0.221 | 0.564 | 0.168 |
+| Trim register bench, failed checks of 604, RTL | 0 | 0 | | |
+| Trim register outputs unknown after reset, RTL | 0 | 0 | | |
+| Trim register route violations, RTL | 0 | 0 | | |
+| Trim register worst slack, 5 % derate (ns), RTL | at least 0 | | 0.432 | 0.181 |
 
 At the fast corner with 3.0 V the CDS OTA gives 89.44 dB with 116.0 mV of
 headroom, a saturated pixel reads 0.045 V, and the buffer's headroom is
@@ -78,21 +85,42 @@ CI, has a mean of -0.14 mV and a sigma of 1.43 mV (design note Untrimmed
 offset over 300 samples). The crossings of the specification's ranges are
 recorded in doc/crossings.rst.
 
+### Model
+
+model/column.sv models the column from the photodiode to the ADC input in
+Icarus Verilog: the follower's transfer, the CDS gain from Cin/Cf and the
+OTA's gain, the charge steps at phi1e and at the freeze, the buffer offset
+against its input level, the trim shift against code and slew-limited
+first-order settling. The model bench (benches/model.tcl) makes its own block
+runs at the corner being judged, writes the parameters, runs the model and
+the transistor read, and compares the mid-scale outputs. Outside CI,
+`make transfer` gives the light-to-output transfer over 64 levels and
+`make trim-offsets` runs the trim procedure on 200 planted offsets (design
+note Real-number column model). The procedure's own tests run on the model
+back-end in `make test-trim`.
+
+### Trim register
+
+rtl/trim_reg.sv shifts a code in MSB first on a 10 MHz tester clock, moves it
+to the shadow register that drives the DAC on load, and resets both to code
+16. `make flow` takes it through the stock OpenROAD flow for ihp-sg13g2 (38
+cells on a 160 by 160 um die). The worst slack above is the hold slack, and
+setup slack is 79.2 ns at slow and 79.7 ns at fast against the 100 ns period
+(design note Trim register).
+
 ### Drawn buffer core
 
 ![buf_ota layout](doc/buf_ota_layout.png)
 
 buf_ota is drawn by `layout/buf_ota.tcl`. In `signoff run signoff/buf_ota.toml`
-(CI on 757d5a5, SIGNOFF PASS) the cell has no DRC error, matches its schematic
+(CI on fab3cee, SIGNOFF PASS) the cell has no DRC error, matches its schematic
 in LVS, and its input-stage gm deviates at most 10.85 % from its mean on the
 extraction (limit 15 %). The cell measures 146.75 by 205.99 um (30,229 um2),
 and its extracted wiring capacitance is 3,270 fF in all. Of that, the output
 carries 114 fF, the summing nodes fta and ftb 263 and 257 fF, and trima and
 trimb 197 and 198 fF (design note buf_ota layout).
 
-The model, the trim register and its flow and the datasheet are not built
-yet. They and every figure that is not met stand in `signoff/pending`, which
-CI prints.
+Every figure that is not met stands in `signoff/pending`, which CI prints.
 
 ## Setting up
 
@@ -103,6 +131,12 @@ With the tools below on PATH and the kit under `PDK_ROOT`:
     make test            # everything CI runs
     make crossings       # the shortest benches at the crossings of the ranges, outside CI
     make offset-spread   # the untrimmed offset over 300 mismatch samples, outside CI
+    make test-trim       # the trim procedure's tests on the model
+    make model-params    # the model's typical parameters for the tests, from the model bench at tt
+    make transfer        # light to output over 64 levels on the model
+    make trim-offsets    # the trim procedure on 200 planted offsets on the model
+    make flow            # trim_reg through the OpenROAD flow into build/flow
+    make plots PLOT_PYTHON=... PLOT_RUN=...   # the datasheet's curves from a sign-off run
 
 ## Tools
 
@@ -114,7 +148,10 @@ With the tools below on PATH and the kit under `PDK_ROOT`:
 | Magic 8.3 | draws buf_ota from `layout/buf_ota.tcl` with the kit's device generators |
 | KLayout 0.30 (Python module under `$PYTHON_EXE`) | the layout picture in `doc/`, by `make plot` |
 | IHP SG13G2 PDK | devices, models, xschem symbols and Magic set-up, under `PDK_ROOT` |
-| Tcl 8.6 | the trim procedure and its testbench |
+| Tcl 8.6 | the trim procedure, its back-ends and tests, the model and flow benches |
+| Icarus Verilog 13 | the column model, the trim register's testbenches |
+| OpenROAD-flow-scripts with OpenROAD, Yosys and OpenSTA, under `FLOW_HOME` | trim_reg from RTL to GDS, timed at slow and fast |
+| Python 3 with matplotlib, outside CI | the datasheet's curves, by `make plots` (matplotlib from PyPI, in a virtual environment given as `PLOT_PYTHON`) |
 | GNU make, coreutils | the build and the test command |
 
 ## Layout of the repository
@@ -124,9 +161,12 @@ With the tools below on PATH and the kit under `PDK_ROOT`:
 | `xschem/` | leaf cells: pixel3t, col_load, cds_ota, buf_ota, trim_dac, level_shift, bias_gen |
 | `layout/` | the Magic script that draws buf_ota; `make layout` writes `build/layout/buf_ota.gds` |
 | `spice/` | hand-written levels above the leaf cells: cds_amp, adc_driver, column |
-| `benches/` | ngspice testbenches and the trim testbench |
-| `trim/` | the production trim procedure and its ngspice back-end |
+| `benches/` | ngspice testbenches, the trim, model, logic and flow benches, and the model's block decks in `benches/model/` |
+| `model/` | the real-number column model, its one-row testbench and the records run on it |
+| `rtl/` | the trim register |
+| `flow/` | the OpenROAD flow configuration, constraints and script for trim_reg |
+| `trim/` | the production trim procedure and its ngspice and model back-ends |
 | `signoff/` | the sign-off configurations (column, drawn buffer, buffer device probes), the locked limits and the open items |
 | `crossings/` | the configuration for the crossings of the specification's ranges, run by `make crossings` outside CI |
-| `tests/faults/` | planted faults |
-| `doc/` | design review, crossings, design notes, the layout picture and its script |
+| `tests/` | the trim procedure's and the model bench's own tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, crossings, design notes, the curves and the layout picture with their scripts |

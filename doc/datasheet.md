@@ -1,4 +1,4 @@
-# hinge-column datasheet (draft)
+# hinge-column datasheet
 
 hinge-column is one column of an imaging-sensor readout on IHP SG13G2, built
 on the 3.3 V sg13_hv devices. A 3T pixel drives the column line. A
@@ -75,16 +75,18 @@ so the signal is sampled first.
 
 ## Results
 
-The figures are those of the CI run of 757d5a5 (`bash .ci/run` on a clean
-clone). They will be refreshed from the final run. Each row names its run:
+The figures come from the CI run of fab3cee (`bash .ci/run` on a clean
+clone, 2026-12-25). Each row names its run:
 
 - column: `signoff run signoff/column.toml`, with buf_ota simulated from its
   extracted layout (capacitance only) and every other cell from its
   schematic.
 - probes: `signoff run signoff/probes.toml`, every cell schematic, because
   the bench reads single devices by name.
-- buf_offset: `signoff sim signoff/column.toml buf_offset --corner tt` on
-  ee09cf1, outside CI, netlist as in column.
+- model: the model bench in the column run, which compares model/column.sv
+  with the transistor read at the same corner.
+- RTL: trim_reg in Icarus, and through the OpenROAD flow for the routing
+  and slack rows, in the column run.
 
 Noise is an estimate from .noise in each phase. Offset and trim rows run 20
 fixed-seed mismatch samples at tt. A figure marked open misses its limit and
@@ -106,18 +108,37 @@ stands in signoff/pending.
 | Buffer phase margin into 2 pF (deg) | at least 55 | 67.6 | 64.2 | 61.9 | column |
 | Buffer settling, 2 V step to 0.1 % (us) | at most 2 at slow | | 1.49 | | column |
 | Read noise at the photodiode (uV rms) | at most 450, 300 (stretch) | 223 | 194 | 255 | column |
-| Buffer's own term in the read noise (uV rms) | reported | 103 | 90 | 118 | column |
 | Photodiode reset noise (uV rms) | reported | 592 | 544 | 633 | column |
 | Offset after trim, worst of 20 (mV) | at most 1 | 0.412 | | | column |
 | Offset before trim, mean and three sigma over 20 (mV) | -6.5 to 6.5 | -4.82 to 5.20 | | | column |
-| Buffer offset change over 0.5 to 2.5 V at code 16, worst of 20 (mV) | reported | 1.94 | | | buf_offset |
-| The same change at the trimmed code, worst of 20 (mV) | reported | 1.83 | | | buf_offset |
+| Buffer offset change over 0.5 to 2.5 V at code 16, worst of 20 (mV) | reported | 1.94 | | | column |
+| The same change at the trimmed code, worst of 20 (mV) | reported | 1.83 | | | column |
 | Trim span, smaller side (mV) | at least 10 | 12.58 | 12.35 | 12.67 | column |
 | Bias start-up ratio, 10 us ramp | 0.95 to 1.05 | 0.99993 | 0.99987 | 0.99996 | column |
 | Saturated pixel output, 10 nA to 20 uA, 0.5 and 2 pF lines (V) | at most 0.6 | 0.050 | 0.069 | 0.043 | column |
 | Eclipse clamp current at a normal reset sample (A) | at most 1 nA | 1.3e-19 | 5.9e-17 | 1.8e-21 | column |
+| Model against transistors, mid-scale output (mV) | at most 2 | 0.221 | 0.564 | 0.168 | model |
+| Model against transistors, dark output (mV) | reported | 0.089 | 0.006 | 0.246 | model |
+| Trim register bench, failed checks of 604 | 0 | 0 | | | RTL |
+| Trim register outputs unknown after reset, of 18 samples | 0 | 0 | | | RTL |
+| Trim register route violations | 0 | 0 | | | RTL |
+| Trim register worst slack with a 5 % derate (ns) | at least 0 | | 0.432 | 0.181 | RTL |
 
-No row has been run on the real-number model yet.
+At the fast corner with 3.0 V the CDS OTA gives 89.44 dB with 116.0 mV of
+headroom, a saturated pixel reads 0.045 V, and the buffer's headroom is
+97.7 mV (probes, open). The trim register's worst slack is its hold slack.
+Its setup slack is 79.2 ns at slow and 79.7 ns at fast against the 100 ns
+period of the 10 MHz serial clock.
+
+Records too long for CI run on the model, at tt, on the parameters that the
+model bench writes (tests/cases/column_tt.params):
+
+- `make transfer`: the output falls from 2.4998 V in the dark to 0.5 V at a
+  photodiode discharge of 1.216 V, and the transfer departs from the
+  straight line through its ends by at most 40.1 mV, from the pixel
+  follower's falling slope near the reset level.
+- `make trim-offsets`: 200 planted offsets from -12 to +12 mV all trim to
+  their nearest code, none pegs, and the largest residual is 0.418 mV.
 
 ## Trim procedure
 
@@ -141,31 +162,37 @@ resets to mid code 16.
    and 1.5 V fails, and no code is stored.
 6. A reading that is missing or is not a number stops the search with an
    error, and the part is not trimmed.
-7. Shift the code into trim_reg through sdi on clk, then pulse load, which
-   moves it into the shadow register so the DAC never sees a partial code.
-   The order in which the bits enter sdi is given here once trim_reg is
-   written. sdo passes the chain on to the next column.
+7. Shift the code into trim_reg through sdi, MSB (trim[4]) first, on rising
+   edges of clk at up to 10 MHz, with sdi and load driven on the falling
+   edge. Then hold load high for one rising edge, which copies the code into
+   the shadow register, so the DAC never sees a partial code. Wait 3 us for
+   the output to settle before the next reading. sdo is the MSB of the shift
+   register, so in a chain the code of the last column is sent first and one
+   load updates every column.
 
 A search takes at most six readings. The procedure is trim/trim.tcl. It
 calls one measurement procedure, which the tester provides, and runs
-unchanged against ngspice (trim/backend_ngspice.tcl) and, once it is built,
-the model.
+unchanged against ngspice (trim/backend_ngspice.tcl) and the model
+(trim/backend_model.tcl). `make test-trim` runs its tests on the model:
+planted offsets, offsets 0.9 and 0.1 LSB past a code edge, parts that need
+codes 0 and 31, parts past the range at both ends, and a missing, a garbled
+and a NaN reading, which must stop it.
 
 ## Area
 
 Only the buffer core is drawn. buf_ota measures 146.75 by 205.99 um
-(30,229 um2) in `signoff run signoff/buf_ota.toml` (CI on 757d5a5), which
-passed DRC and LVS. The other cells are not drawn, so the column has no area
-yet.
+(30,229 um2) in `signoff run signoff/buf_ota.toml` (CI on fab3cee), which
+passed DRC and LVS. The trim register is placed and routed by the OpenROAD
+flow on a 160 by 160 um die, with 807 um2 of standard cells. The other cells
+are not drawn, so the column has no area yet.
 
 ![buf_ota layout](buf_ota_layout.png)
 
 ## Curves
 
-The curves are drawn by `make plots` from the run folders of a sign-off run.
-The ones below come from `signoff sim signoff/column.toml BENCH` runs on
-ee09cf1 with buf_ota extracted and every other cell schematic, as each plot
-says under it. They will be redrawn from the final `signoff run`.
+The curves are drawn by `make plots` from the run folders of the CI run of
+fab3cee, with buf_ota extracted and every other cell schematic, as each plot
+says under it. The trim transfer comes from the model.
 
 Buffer input-stage Gm over the input common mode (buf_gm, tt, slow and fast):
 
@@ -192,33 +219,33 @@ search finds at 1.5 V, over 20 mismatch samples (buf_offset, tt):
 
 ![buffer offset](buffer_offset.png)
 
-The trim transfer (output against code) comes from the model at tt. It is
-drawn into trim_transfer.png once the model writes its table, and is not
-shown yet.
+Output against trim code with the pixel held in reset and vref at 1.5 V
+(model, tt, `make trim-offsets`):
+
+![trim transfer](trim_transfer.png)
 
 ## Not yet met
 
 The open items of the project stand in signoff/pending, which CI prints.
 
-- The real-number model, its parameters from block runs and its agreement
-  with transistors on the mid-scale output are not built.
-- The model back-end of the trim procedure and the procedure's own tests
-  come with the model.
-- The trim register, its self-checking bench, its reset test and its pass
-  through the kit's OpenROAD flow with slack at slow and fast are not built.
-- The second circuit fault (which must move a figure of the model) and the
-  logic fault come with the model and the register.
 - The buffer's bottom mirror has 95.3 mV of headroom at slow with 0.3 V in,
   and its A-side NMOS cascode 97.7 mV with fast devices at 70 C and 3.0 V,
-  against 100 mV. The fix is a cascode bias from a replica of the output
-  NMOS, which changes the drawn core.
+  against 100 mV. Three sizings are recorded, and the remaining fix is a
+  cascode bias from a replica of the output NMOS, which changes the drawn
+  core.
 - The buffer's own sampled noise is about 22 times 2kT gamma / Cc against
   an aim of 10. The read noise still meets 300 uV at every corner.
+- The model agrees with the transistors within 0.564 mV at slow, against an
+  aim of 0.5 mV (the row's limit is 2 mV). The CDS OTA input is still
+  settling when phic opens at slow, and the model leaves that out.
+- The trim register's hold slack (0.18 ns at fast) is well below a fifth of
+  the period. Hold slack does not scale with the period, and its setup slack
+  is four fifths of it.
+- The routed trim register has no LVS run, because the flow's own LVS step
+  fails as installed. Its routing and timing are checked.
 - The planted fault in the buffer schematic no longer reaches the column
   rows, because they simulate the extracted buffer. Its twin in the layout
   script is caught.
 - The script of our own that the specification asks for, measuring LU.b and
   the wide-metal spacing, is not written, because the sign-off's DRC runs
   the kit's deck with both rules.
-- This datasheet is a draft and its figures are to be refreshed from the
-  final run.
