@@ -2,7 +2,7 @@
 set unit_n        {4 4}       ;# NMOS bias and tail unit, w l
 set unit_p        {16 4}      ;# PMOS bias and tail unit
 set feed_n        {2 4}       ;# MFC, MFA
-set feed_p        {8 4}       ;# MFN, MFB
+set feed_p        {8 4}       ;# MFB
 set pair_n        {15.9 12}   ;# NMOS main pair and dummy-pair unit
 set pair_p        {28 6}
 set tail_main     4
@@ -24,7 +24,8 @@ set replica_n     {2.4 1 1 1} ;# MRN1 w l, MRN2 w l
 set replica_p     {6 1 2 1}   ;# MRP1 w l, MRP2 w l
 set output_n      {24 1 2}    ;# w l ng
 set output_p      {60 1 6}
-set diode_n2      {0.9 4}     ;# MBN2
+set replica_n2    {15 0.45}   ;# MBN2
+set bias_resistor {0.5 85}    ;# RBN1 and RBN2, w l
 set diode_p2      {1.9 4}     ;# MBP2
 set miller        36          ;# side of CCA and CCB
 set decoupling    25.8        ;# side of CBN and CBP
@@ -100,6 +101,28 @@ proc device {kind w l nf} {
         diffusion_left [expr {[lindex $sd 0] - 0.07}] \
         diffusion_right [expr {[lindex $sd 2] + 0.07}] \
         gate_y [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0}]]
+    load buf_ota
+    return $name
+}
+
+# An rppd of the kit's generator, to be placed turned by 90 degrees. Magic
+# writes no EXTBlock for it, so the cell carries one as a mask hint over its
+# pSD. terminal is the distance from the centre to each Via1.
+proc resistor {w l} {
+    global cells
+    set name [string map {. p} "buf_ota_rppd_w${w}_l${l}"]
+    if {[info exists cells($name)]} {return $name}
+    load $name -silent
+    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $w l $l guard 0 bar 0 doports 0]]
+    select top cell
+    set bbox [box values]
+    lassign $bbox x0 y0 x1 y1
+    property MASKHINTS_EXTBLOCK [format "%.3f %.3f %.3f %.3f" \
+        [expr {$x0 - 0.18}] [expr {$y0 - 0.18}] [expr {$x1 + 0.18}] [expr {$y1 + 0.18}]]
+    select area via1
+    set vias [select bbox]
+    select clear
+    set cells($name) [dict create bbox $bbox terminal [expr {[lindex $vias 3] - 0.095}]]
     load buf_ota
     return $name
 }
@@ -244,10 +267,13 @@ proc draw_row {kind arrays} {
             incr k
         }
         set gate_y [expr {$origin_y + [dict get $geometry gate_y]}]
+        # Short gates get a wider pad, because the generator's contact under a
+        # 0.45 um gate leaves too little Metal1 for M1.d.
+        set pad [expr {[dict get $spec l] < 1 ? 0.21 : 0.15}]
         set k 0
         foreach net [dict get $spec gates] {
             set gx [expr {$column0 + ($k + 0.5) * $pitch}]
-            rect m1 [expr {$gx - 0.15}] [expr {$gate_y - 0.11}] [expr {$gx + 0.15}] [expr {$gate_y + 0.11}]
+            rect m1 [expr {$gx - $pad}] [expr {$gate_y - 0.11}] [expr {$gx + $pad}] [expr {$gate_y + 0.11}]
             via via1 $gx $gate_y
             lappend pins [list $net $gx $gate_y]
             incr k
@@ -326,7 +352,7 @@ set row [list [dummy p $finger $lp vdd]]
 foreach drain [lrange $tails 0 [expr {$middle - 1}]] {
     lappend row [single p $wp $lp 1 $drain biasp vdd vdd]
 }
-lappend row [single p $wf $lf 1 vbn2 biasp vdd vdd] \
+lappend row [single p $wp $lp 1 vbn2 biasp vdd vdd] \
     [single p $wp $lp 1 biasp biasp vdd vdd] \
     [single p $wf $lf 1 vnab biasp vdd vdd]
 foreach drain [lrange $tails $middle end] {
@@ -413,9 +439,37 @@ lappend row [single n $wn $ln 1 biasp ibias vss] \
 foreach drain [lrange $tails $middle end] {
     lappend row [single n $wn $ln 1 $drain ibias vss]
 }
-lassign $diode_n2 w l
-lappend row [single n $w $l 1 vbn2 vbn2 vss] [dummy n $wn $ln vss]
+lassign $replica_n2 w l
+lappend row [single n $w $l 1 vbn2 vbn2 vbr] [dummy n $wn $ln vss]
 draw_row n $row
+
+# CASCODE-BIAS RESISTOR
+# The two halves lie across the cell below the rows, joined on Metal2 at
+# their left ends. The lower half is set 2 um left, so that its stub to
+# vss passes beside the upper half's pad instead of through it.
+lassign $bias_resistor w l
+set name [resistor $w $l]
+set reach [dict get $cells($name) terminal]
+set track_vbr [snap [expr {$cursor - 0.5}]]
+set track_vss [snap [expr {$track_vbr - $track_pitch}]]
+set upper_y [snap [expr {$cursor - 2.5}]]
+set lower_y [snap [expr {$upper_y - 2.0}]]
+set upper_x [snap [expr {$reach + 3.0}]]
+set lower_x [snap [expr {$upper_x - 2.0}]]
+foreach x [list $upper_x $lower_x] y [list $upper_y $lower_y] {
+    box values 0 0 0 0
+    getcell $name 90 child 0 0 parent ${x}um ${y}um
+}
+set joint_x [expr {$lower_x - $reach}]
+rect m2 [expr {$joint_x - 0.1}] [expr {$lower_y - 0.1}] [expr {$joint_x + 0.1}] [expr {$upper_y + 0.1}]
+rect m2 [expr {$joint_x - 0.1}] [expr {$upper_y - 0.1}] [expr {$upper_x - $reach}] [expr {$upper_y + 0.1}]
+foreach net {vbr vss} x [list [expr {$upper_x + $reach}] [expr {$lower_x + $reach}]] \
+        y [list $upper_y $lower_y] track [list $track_vbr $track_vss] {
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$track + 0.15}]
+    via via2 $x $track
+    lappend tracks [list $net $x $track]
+}
+set cursor [expr {$lower_y - [lindex [dict get $cells($name) bbox] 2] - 0.18 - $row_gap}]
 
 # SPINES
 # Each net has one vertical Metal4 spine right of the rows, and each of its
