@@ -3,11 +3,12 @@ buf_ota layout
 
 The buffer core is drawn by layout/buf_ota.tcl with the kit's Magic device
 generators and routed by hand. Devices sit in fourteen rows, PMOS at the top
-and NMOS at the bottom. Every terminal rises on a Metal2 stub to a Metal3
-track of its row, and each net has one Metal4 spine right of the rows. The
-Miller capacitors sit over the top rows, which carry only bias nets and the
-summing-stage sources, and the cascode-bias decoupling capacitors over the
-bottom rows.
+and NMOS at the bottom, and the two rppd halves of the cascode bias (RBN1,
+RBN2) lie across the cell below them. Every terminal rises on a Metal2 stub
+to a Metal3 track of its row, and each net has one Metal4 spine right of the
+rows. The Miller capacitors sit over the top rows, which carry only bias nets
+and the summing-stage sources, and the cascode-bias decoupling capacitors over
+the bottom rows.
 
 Matching
 --------
@@ -22,23 +23,36 @@ Matching
   (40 um) first failed LU.a as two 20 um fingers, because the far end of the
   diffusion lay more than 20 um from the well tie under the row.
 
+Resistor
+--------
+
+The rppd halves come from the kit's generator with guard 0 and bar 0, turned
+by 90 degrees. Magic writes no EXTBlock for them, so each resistor cell
+carries one as a mask hint over its pSD. The halves are joined on Metal2 at
+their left ends, and the lower one is set 2 um left so that its stub to vss
+clears the upper one's pad. The 0.45 um replica MBN2 first failed M1.d,
+because the generator's gate contact under so short a gate leaves too little
+Metal1, and its gate pads are drawn wider.
+
 Figures
 -------
 
-The figures come from `signoff run signoff/buf_ota.toml` on commit 4b6ff58,
-which passed DRC, LVS, pex and the locked gm row at tt, slow and fast. The
-wiring capacitance of a net is the sum of the extracted capacitors on it
-(capacitance only) in build/signoff/buf_ota/netlists/buf_ota.spice.
+The figures come from `signoff run signoff/buf_ota.toml` on commit d3221fa,
+which passed DRC, LVS, pex, the locked gm row at tt, slow and fast (least
+10.85 % at slow) and the planted layout fault. The wiring capacitance of a
+net is the sum of the extracted capacitors on it (capacitance only) in
+build/signoff/buf_ota/netlists/buf_ota.spice.
 
 =====================  ===================
-cell                   146.75 um x 205.99 um, 30,229 um2
-wiring, whole cell     3,270 fF
+cell                   147.35 um x 216.40 um, 31,887 um2
+wiring, whole cell     3,326 fF
 out                    114 fF
 fta, ftb               263 fF, 257 fF
 trima, trimb           197 fF, 198 fF
 xa, xb                 83 fF, 93 fF
 ya, yb                 464 fF, 83 fF
-inp, inn               405 fF, 426 fF
+inp, inn               403 fF, 425 fF
+vbn2, vbr              223 fF, 34 fF
 =====================  ===================
 
 The Miller capacitors join ftb and trimb to out. The largest couplings on
@@ -50,11 +64,16 @@ The extracted buffer meets its rows in the column configuration:
 ==========  =============  ===========  ==============  ==============
 corner      buf_gain (dB)  buf_gm (%)   buf_loop (deg)  buf_settle (us)
 ==========  =============  ===========  ==============  ==============
-tt          114.9          10.8         67.6            1.40
-slow        114.9          10.8         64.2            1.49
-fast        121.5          10.1         61.9            0.96
+tt          114.9          10.8         67.6            1.37
+slow        115.6          10.8         64.3            1.51
+fast        122.1          10.1         62.1            0.95
 ==========  =============  ===========  ==============  ==============
 
 Each value is from `signoff sim signoff/column.toml BENCH --corner CORNER`
-on commit 4b6ff58, with buf_ota extracted and the other cells from their
+on commit d3221fa, with buf_ota extracted and the other cells from their
 schematics.
+
+The drawn dummy-tail fault still shows. With
+tests/faults/dummy_tails_like_main_drawn.patch applied to a copy of commit
+d3221fa and the layout rebuilt, `signoff sim signoff/column.toml buf_gm
+--corner tt` gives 140.6 % against 15 %.
