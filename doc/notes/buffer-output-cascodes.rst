@@ -81,7 +81,12 @@ fast    122.1     10.07     62.1       0.95          12.67
 
 At tt on the extraction the read noise is 223.7 uV and the column supply
 current (``read.supply_ua``) is 159.1 uA. The replica branch adds 2 uA to the
-buffer, whose supply in buf_settle at tt is 113.4 uA.
+buffer, whose supply in buf_settle at tt is 113.4 uA. ``signoff sim
+signoff/column.toml buf_offset --corner tt`` (20 samples, extracted) gives an
+offset sigma of 1.60 mV at 1.5 V and a change over the input range of 0.07
+to 1.55 mV, against 1.36 mV and 0.02 to 1.94 mV on commit fab3cee. The new
+devices move the mismatch draws to other instances, so the two runs are not
+the same samples, and the schematic of commit c048c45 gives 1.35 mV.
 
 Attempts
 --------
