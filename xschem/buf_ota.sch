@@ -8,7 +8,8 @@ T {BIAS} -60 -170 0 0 0.4 0.4 {}
 T {diode for the 4 uA Ib from bias_gen} 0 72 0 0 0.25 0.25 {}
 T {one unit, Ib into the PMOS diode} 0 262 0 0 0.25 0.25 {}
 T {PMOS unit diode at Ib} 0 452 0 0 0.25 0.25 {}
-T {half-width feeds, 2 uA into vbp2 and the vpab replicas} 0 642 0 0 0.25 0.25 {}
+T {4 uA into the vbp2 replica, half width for 2 uA into the vpab
+replicas} 0 642 0 0 0.25 0.25 {}
 T {4 uA into the vbn2 replica, half width for 2 uA into the vnab
 replicas} 0 832 0 0 0.25 0.25 {}
 T {CASCODE BIAS} 510 -170 0 0 0.4 0.4 {}
@@ -17,8 +18,9 @@ the bias current in the bias resistor's type follows the mirror vdsat.
 0.45 um, where the threshold falls about 20 mV more from slow to fast
 than at 1 um, which gives the mirror more room at slow and the
 cascodes more at ff 3.0 V} 570 292 0 0 0.25 0.25 {}
-T {vbp2 diode at 2 uA, caps of about 1 pF decouple both cascode
-biases} 570 632 0 0 0.25 0.25 {}
+T {PMOS cascode replica over rppd in the same way, at the cascodes'
+1 um, where the split holds MTB at slow and MCPB at fast above
+115 mV. Caps of about 1 pF decouple both cascode biases} 570 852 0 0 0.25 0.25 {}
 T {TAILS} 1120 -170 0 0 0.4 0.4 {}
 T {NMOS main tail, 4 Ib in unit copies of MNB} 1180 72 0 0 0.25 0.25 {}
 T {NMOS dummy tail, 3 Ib} 1180 262 0 0 0.25 0.25 {}
@@ -82,13 +84,16 @@ N 810 0 860 0 {}
 N 810 30 810 80 {}
 N 810 140 810 180 {}
 N 810 240 810 260 {}
-N 690 510 690 530 {}
-N 690 590 690 610 {}
-N 810 510 810 560 {}
-N 810 590 810 600 {}
-N 810 600 810 610 {}
-N 770 560 770 600 {}
-N 770 600 810 600 {}
+N 690 710 690 730 {}
+N 690 790 690 810 {}
+N 810 790 810 800 {}
+N 810 800 810 810 {}
+N 770 760 770 800 {}
+N 770 800 810 800 {}
+N 810 760 860 760 {}
+N 810 480 810 500 {}
+N 810 560 810 600 {}
+N 810 660 810 730 {}
 N 1250 -50 1250 -30 {}
 N 1250 0 1250 50 {}
 N 1250 -50 1450 -50 {}
@@ -297,7 +302,7 @@ N 6260 -50 6260 -30 {}
 N 6260 30 6260 50 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNB l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 50 190 0 0 {name=MFP l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 50 570 0 0 {name=MFC l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 50 570 0 0 {name=MFC l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 250 570 0 0 {name=MFA l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MPB l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 50 760 0 0 {name=MFN l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -305,9 +310,11 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 250 760 0 0 {name=MFB l=4u w=8u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_hv_nmos.sym} 790 0 0 0 {name=MBN2 l=0.45u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 810 110 0 0 {name=RBN1 w=0.5u l=85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 810 210 0 0 {name=RBN2 w=0.5u l=85u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 790 560 0 0 {name=MBP2 l=4u w=1.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 790 760 0 0 {name=MBP2 l=1u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 810 530 0 0 {name=RBP1 w=0.5u l=83u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 810 630 0 0 {name=RBP2 w=0.5u l=83u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 690 0 0 0 {name=CBN model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 690 560 0 0 {name=CBP model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 690 760 0 0 {name=CBP model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1230 0 0 0 {name=MTN1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1430 0 0 0 {name=MTN2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1630 0 0 0 {name=MTN3 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -391,10 +398,13 @@ C {lab_pin.sym} 810 160 0 1 {name=l156 lab=vbm}
 C {lab_pin.sym} 810 260 0 1 {name=l157 lab=vss}
 C {lab_pin.sym} 690 50 0 1 {name=l154 lab=vss}
 C {lab_pin.sym} 860 0 0 1 {name=l155 lab=vss}
-C {lab_pin.sym} 690 510 0 1 {name=l20 lab=vbp2}
-C {lab_pin.sym} 690 610 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 810 510 0 1 {name=l22 lab=vdd}
-C {lab_pin.sym} 810 610 0 1 {name=l23 lab=vbp2}
+C {lab_pin.sym} 690 710 0 1 {name=l20 lab=vbp2}
+C {lab_pin.sym} 690 810 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 810 480 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 810 810 0 1 {name=l23 lab=vbp2}
+C {lab_pin.sym} 860 760 0 1 {name=l158 lab=vdd}
+C {lab_pin.sym} 810 580 0 1 {name=l159 lab=vpm}
+C {lab_pin.sym} 810 700 0 1 {name=l160 lab=vpr}
 C {lab_pin.sym} 1210 0 0 0 {name=l24 lab=ibias}
 C {lab_pin.sym} 1410 0 0 0 {name=l25 lab=ibias}
 C {lab_pin.sym} 1610 0 0 0 {name=l26 lab=ibias}
