@@ -1,7 +1,7 @@
 # SIZES AND COUNTS (um), as in the schematic
 set unit_n        {4 4}       ;# NMOS bias and tail unit, w l
 set unit_p        {16 4}      ;# PMOS bias and tail unit
-set feed_n        {2 4}       ;# MFC, MFA
+set feed_n        {2 4}       ;# MFA
 set feed_p        {8 4}       ;# MFB
 set pair_n        {15.9 12}   ;# NMOS main pair and dummy-pair unit
 set pair_p        {28 6}
@@ -25,8 +25,9 @@ set replica_p     {6 1 2 1}   ;# MRP1 w l, MRP2 w l
 set output_n      {24 1 2}    ;# w l ng
 set output_p      {60 1 6}
 set replica_n2    {15 0.45}   ;# MBN2
-set bias_resistor {0.5 85}    ;# RBN1 and RBN2, w l
-set diode_p2      {1.9 4}     ;# MBP2
+set bias_resistor_n {0.5 85}  ;# RBN1 and RBN2, w l
+set replica_p2    {30 1}      ;# MBP2
+set bias_resistor_p {0.5 83}  ;# RBP1 and RBP2, w l
 set miller        36          ;# side of CCA and CCB
 set decoupling    25.8        ;# side of CBN and CBP
 set finger_max    12
@@ -358,8 +359,8 @@ lappend row [single p $wp $lp 1 vbn2 biasp vdd vdd] \
 foreach drain [lrange $tails $middle end] {
     lappend row [single p $wp $lp 1 $drain biasp vdd vdd]
 }
-lassign $diode_p2 w l
-lappend row [single p $w $l 1 vbp2 vbp2 vdd vdd] [dummy p $finger $lp vdd]
+lassign $replica_p2 w l
+lappend row [single p $w $l 1 vbp2 vbp2 vpr vdd] [dummy p $finger $lp vdd]
 draw_row p $row
 
 # SUMMING-STAGE SOURCES
@@ -434,7 +435,7 @@ foreach drain [lrange $tails 0 [expr {$middle - 1}]] {
 }
 lappend row [single n $wn $ln 1 biasp ibias vss] \
     [single n $wn $ln 1 ibias ibias vss] \
-    [single n $wf $lf 1 vbp2 ibias vss] \
+    [single n $wn $ln 1 vbp2 ibias vss] \
     [single n $wf $lf 1 vpab ibias vss]
 foreach drain [lrange $tails $middle end] {
     lappend row [single n $wn $ln 1 $drain ibias vss]
@@ -443,33 +444,39 @@ lassign $replica_n2 w l
 lappend row [single n $w $l 1 vbn2 vbn2 vbr] [dummy n $wn $ln vss]
 draw_row n $row
 
-# CASCODE-BIAS RESISTOR
-# The two halves lie across the cell below the rows, joined on Metal2 at
-# their left ends. The lower half is set 2 um left, so that its stub to
-# vss passes beside the upper half's pad instead of through it.
-lassign $bias_resistor w l
-set name [resistor $w $l]
-set reach [dict get $cells($name) terminal]
-set track_vbr [snap [expr {$cursor - 0.5}]]
-set track_vss [snap [expr {$track_vbr - $track_pitch}]]
-set upper_y [snap [expr {$cursor - 2.5}]]
-set lower_y [snap [expr {$upper_y - 2.0}]]
-set upper_x [snap [expr {$reach + 3.0}]]
-set lower_x [snap [expr {$upper_x - 2.0}]]
-foreach x [list $upper_x $lower_x] y [list $upper_y $lower_y] {
-    box values 0 0 0 0
-    getcell $name 90 child 0 0 parent ${x}um ${y}um
+# CASCODE-BIAS RESISTORS
+# Each pair lies across the cell below the rows, its halves joined on Metal2
+# at their left ends. The lower half is set 2 um left, so that its stub passes
+# beside the upper half's pad instead of through it.
+proc resistor_pair {size upper lower} {
+    global cells cursor tracks track_pitch row_gap
+    lassign $size w l
+    set name [resistor $w $l]
+    set reach [dict get $cells($name) terminal]
+    set upper_track [snap [expr {$cursor - 0.5}]]
+    set lower_track [snap [expr {$upper_track - $track_pitch}]]
+    set upper_y [snap [expr {$cursor - 2.5}]]
+    set lower_y [snap [expr {$upper_y - 2.0}]]
+    set upper_x [snap [expr {$reach + 3.0}]]
+    set lower_x [snap [expr {$upper_x - 2.0}]]
+    foreach x [list $upper_x $lower_x] y [list $upper_y $lower_y] {
+        box values 0 0 0 0
+        getcell $name 90 child 0 0 parent ${x}um ${y}um
+    }
+    set joint_x [expr {$lower_x - $reach}]
+    rect m2 [expr {$joint_x - 0.1}] [expr {$lower_y - 0.1}] [expr {$joint_x + 0.1}] [expr {$upper_y + 0.1}]
+    rect m2 [expr {$joint_x - 0.1}] [expr {$upper_y - 0.1}] [expr {$upper_x - $reach}] [expr {$upper_y + 0.1}]
+    foreach net [list $upper $lower] x [list [expr {$upper_x + $reach}] [expr {$lower_x + $reach}]] \
+            y [list $upper_y $lower_y] track [list $upper_track $lower_track] {
+        rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$track + 0.15}]
+        via via2 $x $track
+        lappend tracks [list $net $x $track]
+    }
+    set cursor [expr {$lower_y - [lindex [dict get $cells($name) bbox] 2] - 0.18 - $row_gap}]
 }
-set joint_x [expr {$lower_x - $reach}]
-rect m2 [expr {$joint_x - 0.1}] [expr {$lower_y - 0.1}] [expr {$joint_x + 0.1}] [expr {$upper_y + 0.1}]
-rect m2 [expr {$joint_x - 0.1}] [expr {$upper_y - 0.1}] [expr {$upper_x - $reach}] [expr {$upper_y + 0.1}]
-foreach net {vbr vss} x [list [expr {$upper_x + $reach}] [expr {$lower_x + $reach}]] \
-        y [list $upper_y $lower_y] track [list $track_vbr $track_vss] {
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$track + 0.15}]
-    via via2 $x $track
-    lappend tracks [list $net $x $track]
-}
-set cursor [expr {$lower_y - [lindex [dict get $cells($name) bbox] 2] - 0.18 - $row_gap}]
+
+resistor_pair $bias_resistor_n vbr vss
+resistor_pair $bias_resistor_p vpr vdd
 
 # SPINES
 # Each net has one vertical Metal4 spine right of the rows, and each of its
