@@ -3,8 +3,8 @@ buf_ota layout
 
 The buffer core is drawn by layout/buf_ota.tcl with the kit's Magic device
 generators and routed by hand. Devices sit in fourteen rows, PMOS at the top
-and NMOS at the bottom, and the two rppd halves of the cascode bias (RBN1,
-RBN2) lie across the cell below them. Every terminal rises on a Metal2 stub
+and NMOS at the bottom, and the rppd halves of the two cascode biases (RBN1,
+RBN2, RBP1, RBP2) lie across the cell below them. Every terminal rises on a Metal2 stub
 to a Metal3 track of its row, and each net has one Metal4 spine right of the
 rows. The Miller capacitors sit over the top rows, which carry only bias nets
 and the summing-stage sources, and the cascode-bias decoupling capacitors over
@@ -28,35 +28,36 @@ Resistor
 
 The rppd halves come from the kit's generator with guard 0 and bar 0, turned
 by 90 degrees. Magic writes no EXTBlock for them, so each resistor cell
-carries one as a mask hint over its pSD. The halves are joined on Metal2 at
-their left ends, and the lower one is set 2 um left so that its stub to vss
-clears the upper one's pad. The 0.45 um replica MBN2 first failed M1.d,
+carries one as a mask hint over its pSD. The halves of a pair are joined on
+Metal2 at their left ends, and the lower one is set 2 um left so that its
+stub to vss or vdd clears the upper one's pad. The 0.45 um replica MBN2 first failed M1.d,
 because the generator's gate contact under so short a gate leaves too little
 Metal1, and its gate pads are drawn wider.
 
 Figures
 -------
 
-The figures come from `signoff run signoff/buf_ota.toml` on commit d3221fa,
-which passed DRC, LVS, pex, the locked gm row at tt, slow and fast (least
+The figures come from `signoff run signoff/buf_ota.toml` on commit b50971a,
+which passed DRC, LVS, pex, the locked gm row at tt, slow and fast (worst
 10.85 % at slow) and the planted layout fault. The wiring capacitance of a
 net is the sum of the extracted capacitors on it (capacitance only) in
 build/signoff/buf_ota/netlists/buf_ota.spice.
 
 =====================  ===================
-cell                   147.35 um x 216.40 um, 31,887 um2
-wiring, whole cell     3,326 fF
-out                    114 fF
-fta, ftb               263 fF, 257 fF
-trima, trimb           197 fF, 198 fF
+cell                   147.95 um x 225.33 um, 33,338 um2
+wiring, whole cell     3,402 fF
+out                    113 fF
+fta, ftb               264 fF, 257 fF
+trima, trimb           198 fF, 199 fF
 xa, xb                 83 fF, 93 fF
-ya, yb                 464 fF, 83 fF
-inp, inn               403 fF, 425 fF
+ya, yb                 465 fF, 83 fF
+inp, inn               403 fF, 424 fF
 vbn2, vbr              223 fF, 34 fF
+vbp2, vpr              192 fF, 66 fF
 =====================  ===================
 
 The Miller capacitors join ftb and trimb to out. The largest couplings on
-the summing nodes are fta to ftb (86 fF) and trima to ya (76 fF), where the
+the summing nodes are fta to ftb (87 fF) and trima to ya (76 fF), where the
 tracks of one row run side by side.
 
 The extracted buffer meets its rows in the column configuration:
@@ -64,16 +65,16 @@ The extracted buffer meets its rows in the column configuration:
 ==========  =============  ===========  ==============  ==============
 corner      buf_gain (dB)  buf_gm (%)   buf_loop (deg)  buf_settle (us)
 ==========  =============  ===========  ==============  ==============
-tt          114.9          10.8         67.6            1.37
-slow        115.6          10.8         64.3            1.51
-fast        122.1          10.1         62.1            0.95
+tt          114.9          10.8         67.7            1.37
+slow        115.7          10.8         64.4            1.51
+fast        122.0          10.1         62.1            0.97
 ==========  =============  ===========  ==============  ==============
 
 Each value is from `signoff sim signoff/column.toml BENCH --corner CORNER`
-on commit d3221fa, with buf_ota extracted and the other cells from their
+on commit b50971a, with buf_ota extracted and the other cells from their
 schematics.
 
 The drawn dummy-tail fault still shows. With
 tests/faults/dummy_tails_like_main_drawn.patch applied to a copy of commit
-d3221fa and the layout rebuilt, `signoff sim signoff/column.toml buf_gm
+b50971a and the layout rebuilt, `signoff sim signoff/column.toml buf_gm
 --corner tt` gives 140.6 % against 15 %.
