@@ -165,9 +165,13 @@ the buffer's headroom at ff_hot_low.
      - 0.99994
      - 0.99998
 
-The buffer's least vds - vdsat at ff_hot_low is 97.7 mV on the A-side NMOS
-cascode at a 2.7 V input, against the 100 mV target. Its cause and the three
-attempts are in the design note Buffer stack headroom, and it stays open.
+The buffer's least vds - vdsat at ff_hot_low was 97.7 mV on the A-side NMOS
+cascode at a 2.7 V input, against the 100 mV target. With the cascode biases
+taken from replicas over rppd (design note Buffer stack headroom, attempt 4),
+``signoff sim crossings/crossings.toml buf_gain`` on 585e99d (schematic)
+gives 109.9 mV at ff_hot_low with 110.0 dB of gain, and 110.5 to 129.9 mV at
+the other four crossings, so the row is met. The other benches of the table
+were not run again at the crossings after that change.
 
 Before the repairs
 ------------------
@@ -270,9 +274,9 @@ Cases mended
   rows cds_ota_headroom (every corner) and cds_ota_headroom_low_supply and
   cds_ota_gain_low_supply (fast corner at 3.0 V) keep them in the column.
 - The buffer's headroom at ff_hot_wcs rose from 67.9 to 115.2 mV with the
-  revised buf_ota. At ff_hot_low it rose from 17.2 to 97.7 mV and is still
-  short. It is kept as the row buffer_ota_headroom_low_supply in the probes
-  configuration, which CI runs, and it is listed as open.
+  revised buf_ota. At ff_hot_low it rose from 17.2 to 97.7 mV, and to
+  109.9 mV with the replica cascode biases. It is kept as the row
+  buffer_ota_headroom_low_supply in the probes configuration, which CI runs.
 - A first run of the merged design found a failure that the first cut did not
   show at these crossings. The first row after idle starts with the CDS output
   at the supply rail, and the output did not slew to vcm within phi1 at

@@ -20,11 +20,11 @@ module column_model (
     real vcm           = 1.2;       // CDS virtual ground
     real cap_ratio     = 2.0;       // cds_amp netlist: Cin / Cf
     real cap_parasitic = 0.7546;    // CDS OTA run and cds_amp netlist: vg wiring and OTA gate over Cf
-    real ota_gain      = 74457.0;   // CDS OTA run: open-loop DC gain at 1.5 V out
-    real step_phi1e    = 1.622e-3;  // CDS run: output step from the phi1e charge (V)
-    real step_freeze   = -3.428e-3; // CDS run: output step when phic opens (V)
-    real slew          = 2.420;     // buffer step run: slew rate (V/us)
-    real tau           = 0.1557;    // buffer step run: settling time constant (us)
+    real ota_gain      = 74456.9;   // CDS OTA run: open-loop DC gain at 1.5 V out
+    real step_phi1e    = 1.606e-3;  // CDS run: output step from the phi1e charge (V)
+    real step_freeze   = -3.426e-3; // CDS run: output step when phic opens (V)
+    real slew          = 2.419;     // buffer step run: slew rate (V/us)
+    real tau           = 0.1394;    // buffer step run: settling time constant (us)
     real mismatch      = 0.0;       // part's own output offset (V), zero for the nominal part
 
     // follower run: col against pd from 1.5 V below the supply to 0.1 V above it

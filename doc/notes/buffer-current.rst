@@ -26,3 +26,9 @@ Both figures are the current into the adc_driver's vdd pin in a follower at
 schematic (first cut a0b9004, frozen 35d0333). The 4 uA bias input and the
 1 uA trim reference come from bias_gen and are counted there. The column's
 ``read.supply_ua`` at tt is 161.8 uA against 250 uA.
+
+The replica cascode biases of the design note Buffer stack headroom (attempt
+4) run their two branches at 4 uA again, because a replica must carry the
+cascode's own current density. The buffer then draws 115.5 uA in buf_settle
+(supply_ua, tt, extracted, b50971a), 4 uA more than before, and the column's
+``read.supply_ua`` at tt is 161.2 uA on the same commit.

@@ -51,20 +51,20 @@ the two sampling edges, which are the model's inputs.
 Agreement
 ---------
 
-``signoff sim signoff/column.toml model --corner C`` on the trees of 587f950
-to 1ace604, whose netlists are the same, buf_ota extracted, other cells
-schematic:
+``signoff sim signoff/column.toml model --corner C`` on d013b77, with the
+replica cascode biases in buf_ota, buf_ota extracted, other cells schematic:
 
 ====== ================ ================ =========== ============
 corner mid-scale, tr.   mid-scale, model error (mV)  dark (mV)
 ====== ================ ================ =========== ============
-tt     1.5079 V         1.5081 V         0.221       0.089
-slow   1.5288 V         1.5294 V         0.564       0.006
-fast   1.4957 V         1.4959 V         0.168       0.246
+tt     1.5088 V         1.5090 V         0.183       0.101
+slow   1.5300 V         1.5305 V         0.539       0.027
+fast   1.4945 V         1.4947 V         0.194       0.267
 ====== ================ ================ =========== ============
 
 The row's limit of 2 mV is met at every corner. The aim of 0.5 mV is missed
-at slow by 0.06 mV. The CDS OTA input in the transistor read is still 0.27 mV
+at slow by 0.04 mV. On the buffer before that change (CI on fab3cee) the
+errors were 0.221, 0.564 and 0.168 mV. The CDS OTA input in the transistor read is still 0.27 mV
 below its final value when phic opens at slow, after the slow rise of the
 column during the pixel reset. That deficit is frozen with the output, and the
 model's CDS stage, which settles instantly, leaves it out. The block run that
@@ -74,7 +74,8 @@ We tried three block runs at slow against the read's CDS output just before
 the freeze (1.528514 V, read with v(xcolumn.cds_out) at 15.65 us):
 
 1. The column driven through 1 kOhm at the follower's dark level with a
-   0.5 V swing, as built. The model is 0.564 mV high.
+   0.5 V swing, as built. The model is 0.564 mV high (0.539 mV after the
+   buffer's replica cascode biases).
 2. The same run at the read's own column levels (1.8654 V at the source,
    0.4858 V swing). The CDS output before the freeze is 1.529632 V, so the
    1.1 mV gap stays and the gain does not depend on the level.
@@ -106,9 +107,9 @@ which ``make model-params`` writes from the model bench at tt.
 
 ``make transfer`` (tclsh model/transfer.tcl) reads 64 light levels from dark
 to the photodiode discharge that brings the output to 0.5 V, and writes
-build/model/transfer.csv. On the working tree of 1ace604, model:
+build/model/transfer.csv. On the working tree of d013b77, model:
 
-- full-scale discharge 1.2159 V, output at dark 2.49979 V
+- full-scale discharge 1.2159 V, output at dark 2.49978 V
 - gain from the photodiode to the output -1.6448 over the end points
 - largest deviation from the end-point line 40.1 mV, set by the follower's
   slope near the reset level
@@ -118,6 +119,6 @@ the model back-end for 200 planted offsets, evenly from -12 to +12 mV with
 seed 7, and writes build/model/trim_offsets.csv and the trim transfer
 build/model/trim_transfer.csv. On the same tree, model:
 
-- trim step 0.8382 mV a code
+- trim step 0.8383 mV a code
 - no part pegged, and every stored code is the nearest one
-- largest residual -0.418 mV, against 1 mV
+- largest residual -0.419 mV, against 1 mV
