@@ -46,7 +46,7 @@ changed a fix of an earlier row, the FC row says so.
        trim_dac: span_mv meets 10 mV at every corner (least 10.7 mV,
        slow). ``make test-trim`` runs the procedure on the model back-end:
        offsets 0.9 and 0.1 LSB past a code edge give the nearer code,
-       and parts that need codes 0 and 31 get them (CI on fab3cee).
+       and parts that need codes 0 and 31 get them (CI on e14175e).
    * - DR3
      - serious
      - The noise budget counted the buffer as kT/(2 pF) and the frozen
@@ -134,7 +134,7 @@ changed a fix of an earlier row, the FC row says so.
      - trim: offset_after_mv at most 0.401 mV at tt. The model back-end
        (trim/backend_model.tcl) runs the same row with phic opening at
        3.7 us and reads at 8.0 us, and ``make test-trim`` passes on it
-       (CI on fab3cee).
+       (CI on e14175e).
    * - FC1
      - serious
      - The eclipse row passed by the column line's slew. With a 0.5 pF line
@@ -204,13 +204,16 @@ changed a fix of an earlier row, the FC row says so.
        90 dB stretch row.
      - cds_ota runs its sinks and cascodes in weak inversion, with replica
        cascode bias that holds the fold node near 0.25 V over the corners.
-       buf_ota has wide cascodes and a recentred vbn2 diode.
+       buf_ota has wide cascodes, and its NMOS and PMOS cascode gates are
+       biased from replicas of the cascodes over rppd, so they follow the
+       output devices' thresholds.
      - cds_gain: headroom 122.2, 123.0 and 118.4 mV at tt, slow and fast and
        116.0 mV at fast with 3.0 V, 110.8 to 130.5 mV at the crossings; gain
        90.63 dB at tt (stretch met), 89.44 dB at the least. buf_headroom
-       (probes): 115.7, 95.3 and 107.1 mV, and 97.7 mV at fast with 3.0 V,
-       so the buffer misses 100 mV at slow and at that crossing after three
-       recorded attempts (design note Buffer stack headroom), listed as open.
+       (probes, CI on e14175e): 119.4, 112.8 and 119.6 mV, and 109.9 mV at
+       fast with 3.0 V. The three diode sizings before the replica biases
+       reached only 95.3 and 97.7 mV (design note Buffer stack headroom,
+       attempt 4).
        The CDS OTA's output capacitor grew from R2's 0.3 pF to 2.2 pF, and
        fold-node clamps let the first row after idle slew from the rail in
        phi1 (design note CDS OTA headroom and gain).

@@ -37,7 +37,7 @@ it.
 
 ## Results
 
-Every figure below comes from CI (`bash .ci/run` on a clean clone of fab3cee,
+Every figure below comes from CI (`bash .ci/run` on a clean clone of e14175e,
 2026-12-25, `signoff run signoff/column.toml`) unless the row names another
 run. In the column configuration buf_ota is simulated from its drawn and
 extracted layout (capacitance only) and every other cell from its schematic.
@@ -50,29 +50,29 @@ mismatch samples at tt. The full datasheet is doc/datasheet.md.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Read error, dark and mid-scale rows (mV) | at most 10 | 0.571 | 0.685 | 1.54 |
-| Read error at slow with 3.6 V (mV) | at most 10 | | 0.706 | |
-| Mid-scale output (V) | near 1.5 | 1.508 | 1.529 | 1.496 |
-| Supply current (uA) | at most 250 at tt | 157.0 | | |
+| Read error, dark and mid-scale rows (mV) | at most 10 | 0.569 | 0.656 | 1.55 |
+| Read error at slow with 3.6 V (mV) | at most 10 | | 0.787 | |
+| Mid-scale output (V) | near 1.5 | 1.509 | 1.530 | 1.494 |
+| Supply current (uA) | at most 250 at tt | 161.2 | | |
 | CDS OTA gain, 0.5 to 2.5 V (dB) | at least 70, 90 at tt (stretch) | 90.63 | 90.52 | 89.75 |
 | CDS OTA least vds - vdsat (mV) | at least 100 | 122.2 | 123.0 | 118.4 |
-| Buffer OTA gain, 0.3 to 2.7 V (dB) | at least 70 | 114.9 | 114.9 | 121.5 |
-| Buffer OTA least vds - vdsat, probes (mV) | at least 100 | 115.7 | 95.3 (open) | 107.1 |
+| Buffer OTA gain, 0.3 to 2.7 V (dB) | at least 70 | 114.9 | 115.6 | 122.0 |
+| Buffer OTA least vds - vdsat, probes (mV) | at least 100 | 119.4 | 112.8 | 119.6 |
 | Buffer Gm deviation from its mean (%) | at most 15 | 10.8 | 10.8 | 10.1 |
 | CDS phase margin, least of three states (deg) | at least 55 | 61.2 | 62.8 | 58.9 |
-| CDS phase margin with phic open (deg) | at least 55 | 64.3 | 65.7 | 61.5 |
-| Buffer phase margin into 2 pF (deg) | at least 55 | 67.6 | 64.2 | 61.9 |
-| Buffer settling, 2 V step to 0.1 % (us) | at most 2 at slow | | 1.49 | |
-| Read noise at the photodiode (uV rms) | at most 450, 300 (stretch) | 223 | 194 | 255 |
+| CDS phase margin with phic open (deg) | at least 55 | 64.4 | 65.7 | 61.6 |
+| Buffer phase margin into 2 pF (deg) | at least 55 | 67.7 | 64.4 | 62.1 |
+| Buffer settling, 2 V step to 0.1 % (us) | at most 2 at slow | | 1.51 | |
+| Read noise at the photodiode (uV rms) | at most 450, 300 (stretch) | 224 | 194 | 256 |
 | Photodiode reset noise (uV rms) | reported | 592 | 544 | 633 |
-| Offset after trim, worst of 20 (mV) | at most 1 | 0.412 | | |
-| Offset before trim, mean and three sigma over 20 (mV) | -6.5 to 6.5 | -4.82 to 5.20 | | |
-| Buffer offset change, 0.5 to 2.5 V, worst of 20, code 16 and trimmed (mV) | reported | 1.94 and 1.83 | | |
+| Offset after trim, worst of 20 (mV) | at most 1 | 0.426 | | |
+| Offset before trim, mean and three sigma over 20 (mV) | -6.5 to 6.5 | -3.77 to 3.65 | | |
+| Buffer offset change, 0.5 to 2.5 V, worst of 20, code 16 and trimmed (mV) | reported | 1.39 and 1.34 | | |
 | Trim span, smaller side (mV) | at least 10 | 12.58 | 12.35 | 12.67 |
 | Bias start-up ratio, 10 us ramp | 0.95 to 1.05 | 0.99993 | 0.99987 | 0.99996 |
 | Saturated pixel output, 10 nA to 20 uA, 0.5 and 2 pF lines (V) | at most 0.6 | 0.050 | 0.069 | 0.043 |
-| Eclipse clamp current at a normal reset sample (A) | at most 1 nA | 1.3e-19 | 5.9e-17 | 1.8e-21 |
-| Model against transistors, mid-scale output (mV), model | at most 2 | 0.221 | 0.564 | 0.168 |
+| Eclipse clamp current at a normal reset sample (A) | at most 1 nA | 1.2e-19 | 6.0e-17 | 1.9e-21 |
+| Model against transistors, mid-scale output (mV), model | at most 2 | 0.183 | 0.539 | 0.194 |
 | Trim register bench, failed checks of 604, RTL | 0 | 0 | | |
 | Trim register outputs unknown after reset, RTL | 0 | 0 | | |
 | Trim register route violations, RTL | 0 | 0 | | |
@@ -80,7 +80,7 @@ mismatch samples at tt. The full datasheet is doc/datasheet.md.
 
 At the fast corner with 3.0 V the CDS OTA gives 89.44 dB with 116.0 mV of
 headroom, a saturated pixel reads 0.045 V, and the buffer's headroom is
-97.7 mV (probes, open). The untrimmed offset over 300 samples at tt, outside
+109.9 mV (probes). The untrimmed offset over 300 samples at tt, outside
 CI, has a mean of -0.14 mV and a sigma of 1.43 mV (design note Untrimmed
 offset over 300 samples). The crossings of the specification's ranges are
 recorded in doc/crossings.rst.
@@ -113,12 +113,15 @@ setup slack is 79.2 ns at slow and 79.7 ns at fast against the 100 ns period
 ![buf_ota layout](doc/buf_ota_layout.png)
 
 buf_ota is drawn by `layout/buf_ota.tcl`. In `signoff run signoff/buf_ota.toml`
-(CI on fab3cee, SIGNOFF PASS) the cell has no DRC error, matches its schematic
+(CI on e14175e, SIGNOFF PASS) the cell has no DRC error, matches its schematic
 in LVS, and its input-stage gm deviates at most 10.85 % from its mean on the
-extraction (limit 15 %). The cell measures 146.75 by 205.99 um (30,229 um2),
-and its extracted wiring capacitance is 3,270 fF in all. Of that, the output
-carries 114 fF, the summing nodes fta and ftb 263 and 257 fF, and trima and
-trimb 197 and 198 fF (design note buf_ota layout).
+extraction (limit 15 %). The cell measures 147.95 by 225.33 um (33,338 um2),
+and its extracted wiring capacitance is 3,402 fF in all. Of that, the output
+carries 113 fF, the summing nodes fta and ftb 264 and 257 fF, and trima and
+trimb 198 and 199 fF (design note buf_ota layout). The NMOS and PMOS cascode
+gates are biased from replicas of the cascodes over rppd, so their levels
+follow the output devices' thresholds over the corners (design note Buffer
+stack headroom).
 
 Every figure that is not met stands in `signoff/pending`, which CI prints.
 

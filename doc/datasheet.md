@@ -75,7 +75,7 @@ so the signal is sampled first.
 
 ## Results
 
-The figures come from the CI run of fab3cee (`bash .ci/run` on a clean
+The figures come from the CI run of e14175e (`bash .ci/run` on a clean
 clone, 2026-12-25). Each row names its run:
 
 - column: `signoff run signoff/column.toml`, with buf_ota simulated from its
@@ -89,36 +89,35 @@ clone, 2026-12-25). Each row names its run:
   and slack rows, in the column run.
 
 Noise is an estimate from .noise in each phase. Offset and trim rows run 20
-fixed-seed mismatch samples at tt. A figure marked open misses its limit and
-stands in signoff/pending.
+fixed-seed mismatch samples at tt. Every limit in the table is met.
 
 | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| Read error, dark and mid-scale rows (mV) | at most 10 | 0.571 | 0.685 | 1.54 | column |
-| Read error at slow with 3.6 V (mV) | at most 10 | | 0.706 | | column |
-| Mid-scale output (V) | near 1.5 | 1.508 | 1.529 | 1.496 | column |
-| Supply current (uA) | at most 250 at tt | 157.0 | | | column |
+| Read error, dark and mid-scale rows (mV) | at most 10 | 0.569 | 0.656 | 1.55 | column |
+| Read error at slow with 3.6 V (mV) | at most 10 | | 0.787 | | column |
+| Mid-scale output (V) | near 1.5 | 1.509 | 1.530 | 1.494 | column |
+| Supply current (uA) | at most 250 at tt | 161.2 | | | column |
 | CDS OTA gain, 0.5 to 2.5 V (dB) | at least 70, 90 at tt (stretch) | 90.63 | 90.52 | 89.75 | column |
 | CDS OTA least vds - vdsat (mV) | at least 100 | 122.2 | 123.0 | 118.4 | column |
-| Buffer OTA gain, 0.3 to 2.7 V (dB) | at least 70 | 114.9 | 114.9 | 121.5 | column |
-| Buffer OTA least vds - vdsat (mV) | at least 100 | 115.7 | 95.3 (open) | 107.1 | probes |
+| Buffer OTA gain, 0.3 to 2.7 V (dB) | at least 70 | 114.9 | 115.6 | 122.0 | column |
+| Buffer OTA least vds - vdsat (mV) | at least 100 | 119.4 | 112.8 | 119.6 | probes |
 | Buffer Gm deviation from its mean (%) | at most 15 | 10.8 | 10.8 | 10.1 | column |
 | CDS phase margin, least of three states (deg) | at least 55 | 61.2 | 62.8 | 58.9 | column |
-| CDS phase margin with phic open (deg) | at least 55 | 64.3 | 65.7 | 61.5 | column |
-| Buffer phase margin into 2 pF (deg) | at least 55 | 67.6 | 64.2 | 61.9 | column |
-| Buffer settling, 2 V step to 0.1 % (us) | at most 2 at slow | | 1.49 | | column |
-| Read noise at the photodiode (uV rms) | at most 450, 300 (stretch) | 223 | 194 | 255 | column |
+| CDS phase margin with phic open (deg) | at least 55 | 64.4 | 65.7 | 61.6 | column |
+| Buffer phase margin into 2 pF (deg) | at least 55 | 67.7 | 64.4 | 62.1 | column |
+| Buffer settling, 2 V step to 0.1 % (us) | at most 2 at slow | | 1.51 | | column |
+| Read noise at the photodiode (uV rms) | at most 450, 300 (stretch) | 224 | 194 | 256 | column |
 | Photodiode reset noise (uV rms) | reported | 592 | 544 | 633 | column |
-| Offset after trim, worst of 20 (mV) | at most 1 | 0.412 | | | column |
-| Offset before trim, mean and three sigma over 20 (mV) | -6.5 to 6.5 | -4.82 to 5.20 | | | column |
-| Buffer offset change over 0.5 to 2.5 V at code 16, worst of 20 (mV) | reported | 1.94 | | | column |
-| The same change at the trimmed code, worst of 20 (mV) | reported | 1.83 | | | column |
+| Offset after trim, worst of 20 (mV) | at most 1 | 0.426 | | | column |
+| Offset before trim, mean and three sigma over 20 (mV) | -6.5 to 6.5 | -3.77 to 3.65 | | | column |
+| Buffer offset change over 0.5 to 2.5 V at code 16, worst of 20 (mV) | reported | 1.39 | | | column |
+| The same change at the trimmed code, worst of 20 (mV) | reported | 1.34 | | | column |
 | Trim span, smaller side (mV) | at least 10 | 12.58 | 12.35 | 12.67 | column |
 | Bias start-up ratio, 10 us ramp | 0.95 to 1.05 | 0.99993 | 0.99987 | 0.99996 | column |
 | Saturated pixel output, 10 nA to 20 uA, 0.5 and 2 pF lines (V) | at most 0.6 | 0.050 | 0.069 | 0.043 | column |
-| Eclipse clamp current at a normal reset sample (A) | at most 1 nA | 1.3e-19 | 5.9e-17 | 1.8e-21 | column |
-| Model against transistors, mid-scale output (mV) | at most 2 | 0.221 | 0.564 | 0.168 | model |
-| Model against transistors, dark output (mV) | reported | 0.089 | 0.006 | 0.246 | model |
+| Eclipse clamp current at a normal reset sample (A) | at most 1 nA | 1.2e-19 | 6.0e-17 | 1.9e-21 | column |
+| Model against transistors, mid-scale output (mV) | at most 2 | 0.183 | 0.539 | 0.194 | model |
+| Model against transistors, dark output (mV) | reported | 0.101 | 0.027 | 0.267 | model |
 | Trim register bench, failed checks of 604 | 0 | 0 | | | RTL |
 | Trim register outputs unknown after reset, of 18 samples | 0 | 0 | | | RTL |
 | Trim register route violations | 0 | 0 | | | RTL |
@@ -126,7 +125,7 @@ stands in signoff/pending.
 
 At the fast corner with 3.0 V the CDS OTA gives 89.44 dB with 116.0 mV of
 headroom, a saturated pixel reads 0.045 V, and the buffer's headroom is
-97.7 mV (probes, open). The trim register's worst slack is its hold slack.
+109.9 mV (probes). The trim register's worst slack is its hold slack.
 Its setup slack is 79.2 ns at slow and 79.7 ns at fast against the 100 ns
 period of the 10 MHz serial clock.
 
@@ -138,7 +137,7 @@ model bench writes (tests/cases/column_tt.params):
   straight line through its ends by at most 40.1 mV, from the pixel
   follower's falling slope near the reset level.
 - `make trim-offsets`: 200 planted offsets from -12 to +12 mV all trim to
-  their nearest code, none pegs, and the largest residual is 0.418 mV.
+  their nearest code, none pegs, and the largest residual is 0.419 mV.
 
 ## Trim procedure
 
@@ -180,8 +179,8 @@ and a NaN reading, which must stop it.
 
 ## Area
 
-Only the buffer core is drawn. buf_ota measures 146.75 by 205.99 um
-(30,229 um2) in `signoff run signoff/buf_ota.toml` (CI on fab3cee), which
+Only the buffer core is drawn. buf_ota measures 147.95 by 225.33 um
+(33,338 um2) in `signoff run signoff/buf_ota.toml` (CI on e14175e), which
 passed DRC and LVS. The trim register is placed and routed by the OpenROAD
 flow on a 160 by 160 um die, with 807 um2 of standard cells. The other cells
 are not drawn, so the column has no area yet.
@@ -191,7 +190,7 @@ are not drawn, so the column has no area yet.
 ## Curves
 
 The curves are drawn by `make plots` from the run folders of the CI run of
-fab3cee, with buf_ota extracted and every other cell schematic, as each plot
+e14175e, with buf_ota extracted and every other cell schematic, as each plot
 says under it. The trim transfer comes from the model.
 
 Buffer input-stage Gm over the input common mode (buf_gm, tt, slow and fast):
@@ -228,14 +227,9 @@ Output against trim code with the pixel held in reset and vref at 1.5 V
 
 The open items of the project stand in signoff/pending, which CI prints.
 
-- The buffer's bottom mirror has 95.3 mV of headroom at slow with 0.3 V in,
-  and its A-side NMOS cascode 97.7 mV with fast devices at 70 C and 3.0 V,
-  against 100 mV. Three sizings are recorded, and the remaining fix is a
-  cascode bias from a replica of the output NMOS, which changes the drawn
-  core.
 - The buffer's own sampled noise is about 22 times 2kT gamma / Cc against
   an aim of 10. The read noise still meets 300 uV at every corner.
-- The model agrees with the transistors within 0.564 mV at slow, against an
+- The model agrees with the transistors within 0.539 mV at slow, against an
   aim of 0.5 mV (the row's limit is 2 mV). The CDS OTA input is still
   settling when phic opens at slow, and the model leaves that out.
 - The trim register's hold slack (0.18 ns at fast) is well below a fifth of
