@@ -11,7 +11,11 @@ named. A review of that first cut found six more cases (FC1 to FC6). Their
 figures come from the CI run (`bash .ci/run` on a clean clone) of 757d5a5
 on 2026-12-25, with buf_ota extracted from its layout and the other cells
 from their schematics, unless another run is named. Where an FC repair
-changed a fix of an earlier row, the FC row says so.
+changed a fix of an earlier row, the FC row says so. The model, the trim
+register and the buffer's replica cascode biases came later. Rows that cite
+them name the CI run of e14175e, and `signoff run --release` on 3183c53 gave
+SIGNOFF PASS for buf_ota and probes and SIGNOFF FAIL for column on its one
+listed fault miss (README, Release runs).
 
 .. list-table::
    :header-rows: 1

@@ -125,6 +125,17 @@ stack headroom).
 
 Every figure that is not met stands in `signoff/pending`, which CI prints.
 
+### Release runs
+
+`signoff run --release` ran on each configuration on 3183c53 (2026-12-25,
+outside CI), whose circuits, benches and configurations are those of
+e14175e. buf_ota and probes gave SIGNOFF PASS. column gave SIGNOFF FAIL on
+one item alone: the planted fault dummy_tails_like_main, which patches the
+buffer's sheet, cannot reach the column rows because they simulate the drawn
+buffer's extraction. It stays in as a listed miss, and the same patch is
+caught by LVS in signoff/buf_ota.toml. Every row of the column, the model
+and the logic passed in that run.
+
 ## Setting up
 
 With the tools below on PATH and the kit under `PDK_ROOT`:
