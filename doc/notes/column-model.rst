@@ -89,6 +89,17 @@ value at 3.3 us, 0.26 mV below it at 3.6 us and back within 0.01 mV at
 the block runs would have to reproduce with the pixel's reset, could close
 the rest.
 
+Planted fault
+-------------
+
+The fault cin_three_units (tests/faults/cin_three_units.patch) draws Cin
+with three unit capacitors. In a scratch copy of the 587f950 tree with the
+patch applied, ``signoff sim signoff/column.toml read --corner tt`` gave an
+error of 494.3 mV (mid-scale output 1.0181 V), so column_read_tt fails, and
+the model bench at tt printed cap_ratio 3 and cds_gain 2.9998 with the model
+and the transistors both at 1.0181 V (error_mv 0.014). The row moves with
+the slip, and the model follows the circuit.
+
 Design failure: follower sweep at fast
 --------------------------------------
 
