@@ -2,6 +2,7 @@ set root [pwd]
 set dir $::env(SIGNOFF_DIR)
 source [file join $root benches spiceinit.tcl]
 source [file join $root benches model_runs.tcl]
+source [file join $root model row.tcl]
 write_spiceinit $dir $root
 cd $dir
 
@@ -69,15 +70,12 @@ puts $params "shift_table 32 $shifts"
 close $params
 
 # MODEL
-if {[catch {exec iverilog -g2012 -o row.vvp [file join $root model column.sv] \
-        [file join $root model row_tb.sv] >& iverilog.log}]} {
-    error "model: iverilog failed (see iverilog.log)"
-}
+set program [row::build $root $dir]
 proc model_read {pd_signal pd_reset} {
-    set output [exec vvp -n row.vvp +params=params.txt +vref=2.5 \
+    set value [row::read $::program params.txt +vref=2.5 \
         +pd_signal=$pd_signal +pd_reset=$pd_reset]
-    if {![regexp {out_v = ([-+0-9.eE]+)} $output -> value]} {
-        error "model: the model printed no output: $output"
+    if {![regexp {^[-+0-9.eE]+$} $value]} {
+        error "model: the model printed '$value' as its output"
     }
     return $value
 }

@@ -5,29 +5,19 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set params [file normalize [lindex [concat $argv [file join $root tests cases column_tt.params]] 0]]
+source [file join $root model row.tcl]
 set folder [file join $root build model]
 file mkdir $folder
-exec iverilog -g2012 -o [file join $folder row.vvp] [file join $root model column.sv] \
-    [file join $root model row_tb.sv]
+set program [row::build $root $folder]
 
 proc read_row {light} {
-    global folder params
-    set output [exec vvp -n [file join $folder row.vvp] +params=$params +vref=2.5 \
-        +pd_signal=[expr {$::reset - $light}] +pd_reset=$::reset]
-    if {![regexp {out_v = (\S+)} $output -> value]} {
-        error "model printed no output: $output"
-    }
-    return $value
+    global program params reset
+    return [row::read $program $params +vref=2.5 \
+        +pd_signal=[expr {$reset - $light}] +pd_reset=$reset]
 }
 
 # RESET LEVEL
-set source [open $params]
-while {[gets $source line] >= 0} {
-    if {[lindex $line 0] eq "vdd"} {
-        set reset [lindex $line 1]
-    }
-}
-close $source
+set reset [row::parameter $params vdd]
 
 # FULL SCALE
 # bisection for the discharge that gives 0.5 V out

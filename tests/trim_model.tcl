@@ -14,14 +14,7 @@ trim::model::open_model $root $folder $cases
 set listed_misses {}
 
 # MODEL TABLES
-set shift {}
-set source [open $cases]
-while {[gets $source line] >= 0} {
-    if {[lindex $line 0] eq "shift_table"} {
-        set shift [lrange $line 2 end]
-    }
-}
-close $source
+set shift [lrange [row::parameter $cases shift_table] 1 end]
 if {[llength $shift] != 32} {
     error "no trim shift table in $cases"
 }

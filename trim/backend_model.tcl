@@ -2,6 +2,8 @@
 # in reset and vref at 1.5 V. phic opens at 3.7 us in that row, and the
 # output is read at 8.0 us, 4.3 us later, as in the ngspice back-end.
 
+source [file join [file dirname [info script]] .. model row.tcl]
+
 namespace eval trim::model {
     variable program {}
     variable params {}
@@ -21,9 +23,7 @@ proc trim::model::open_model {root folder params} {
     if {![file readable $params]} {
         error "trim: no model parameters in $params"
     }
-    set program [file join $folder row.vvp]
-    exec iverilog -g2012 -o $program [file join $root model column.sv] \
-        [file join $root model row_tb.sv]
+    set program [row::build $root $folder]
     set trim::model::params $params
 }
 
@@ -42,11 +42,8 @@ proc trim::measure {code} {
     variable model::program
     variable model::params
     variable model::sample_us
-    if {[catch {exec vvp -n $program +params=$params +held_in_reset \
-            +vref=1.5 +code=$code +sample_us=$sample_us} output]} {
-        return {}
-    }
-    if {![regexp {out_v = (\S+)} $output -> value]} {
+    if {[catch {row::read $program $params +held_in_reset +vref=1.5 \
+            +code=$code +sample_us=$sample_us} value]} {
         return {}
     }
     return $value
