@@ -17,18 +17,19 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >/dev/null
 	@test -s $@
 
-layout: build/layout/buf_ota.gds
+layout: build/layout/buf_ota.gds build/layout/cds_ota.gds
 
 # magic leaves its exit status at 0 when the script stops, so the GDS is removed first
-build/layout/buf_ota.gds: layout/buf_ota.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/buf_ota.log 2>&1 </dev/null
-	@test -s $@ || { tail -n 20 $(@D)/buf_ota.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/$*.log 2>&1 </dev/null
+	@test -s $@ || { tail -n 20 $(@D)/$*.log; exit 1; }
 
-# the committed picture of the drawn cell, from the GDS
+# the committed pictures of the drawn cells, from their GDS
 plot: layout
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/buf_ota.gds doc/buf_ota_layout.png
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/cds_ota.gds doc/cds_ota_layout.png
 
 # the datasheet's curves from a sign-off run's folders; matplotlib is needed here only
 PLOT_PYTHON ?= python3

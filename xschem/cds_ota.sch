@@ -30,7 +30,7 @@ T {short for the mirror pole} 3950 72 0 0 0.25 0.25 {}
 T {weak inversion at the fold current} 3950 422 0 0 0.25 0.25 {}
 T {low fold current keeps impact ionisation small at 2.5 V out} 3950 612 0 0 0.25 0.25 {}
 T {COMPENSATION} 4500 -170 0 0 0.4 0.4 {}
-T {2.2 pF keeps 58 deg in phi1 at fast} 4560 72 0 0 0.25 0.25 {}
+T {2.2 pF keeps 58 deg in phi1 at fast, four units as drawn} 4560 72 0 0 0.25 0.25 {}
 N 20 -40 20 -30 {}
 N 20 -50 20 -40 {}
 N -20 -40 -20 0 {}
@@ -232,6 +232,12 @@ N 4200 570 4200 590 {}
 N 4200 540 4250 540 {}
 N 4860 -50 4860 -30 {}
 N 4860 30 4860 50 {}
+N 4960 -50 4960 -30 {}
+N 4960 30 4960 50 {}
+N 5060 -50 5060 -30 {}
+N 5060 30 5060 50 {}
+N 5160 -50 5160 -30 {}
+N 5160 30 5160 50 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MR1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 0 0 0 {name=MR2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 50 190 0 0 {name=MBP1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -287,7 +293,10 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 4010 0 0 0 {name=MUL1 l=0.5u w=12u ng=1 m=1 model
 C {sg13g2_pr/sg13_hv_pmos.sym} 4220 0 0 0 {name=MUL2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4010 190 0 0 {name=MUR1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4220 190 0 0 {name=MUR2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4860 0 0 0 {name=CC1 model=cap_cmim w=38u l=38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4860 0 0 0 {name=CC1 model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4960 0 0 0 {name=CC2 model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5060 0 0 0 {name=CC3 model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5160 0 0 0 {name=CC4 model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 C {lab_pin.sym} 170 -50 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} 170 50 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 30 190 0 0 {name=l3 lab=ibias}
@@ -394,6 +403,12 @@ C {lab_pin.sym} 4200 490 0 1 {name=l103 lab=out}
 C {lab_pin.sym} 4200 590 0 1 {name=l104 lab=fold_right}
 C {lab_pin.sym} 4860 -50 0 1 {name=l105 lab=out}
 C {lab_pin.sym} 4860 50 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 4960 -50 0 1 {name=l107 lab=out}
+C {lab_pin.sym} 4960 50 0 1 {name=l108 lab=vss}
+C {lab_pin.sym} 5060 -50 0 1 {name=l109 lab=out}
+C {lab_pin.sym} 5060 50 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 5160 -50 0 1 {name=l111 lab=out}
+C {lab_pin.sym} 5160 50 0 1 {name=l112 lab=vss}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=inp}
