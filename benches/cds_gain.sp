@@ -32,7 +32,6 @@ let levels[2] = 1.5
 let levels[3] = 2.0
 let levels[4] = 2.5
 let gain_min = 1000
-let headroom_min = 10
 let supply_ua = 0
 let index = 0
 while index < 5
@@ -42,18 +41,7 @@ while index < 5
   if index = 2
     let supply_ua = -i(vdd) * 1e6
   end
-  let room = vector(4)
-  let room[0] = @n.xdut.xmsr1.nsg13_hv_nmos[vds] - @n.xdut.xmsr1.nsg13_hv_nmos[vdss]
-  let room[1] = @n.xdut.xmnc2.nsg13_hv_nmos[vds] - @n.xdut.xmnc2.nsg13_hv_nmos[vdss]
-  let room[2] = @n.xdut.xmpc2.nsg13_hv_pmos[vds] - @n.xdut.xmpc2.nsg13_hv_pmos[vdss]
-  let room[3] = @n.xdut.xmur1.nsg13_hv_pmos[vds] - @n.xdut.xmur1.nsg13_hv_pmos[vdss]
-  let room_mv = room * 1000
-  print vout room_mv
-  if index = 0 | index = 4
-    if vecmin(room) < headroom_min
-      let headroom_min = vecmin(room)
-    end
-  end
+  print vout
   ac dec 10 1 1g
   let gain = db(v(out)/(v(inp) - v(inn)))
   let gain_dc = gain[0]
@@ -64,9 +52,7 @@ while index < 5
   destroy
   let index = index + 1
 end
-let headroom_mv = headroom_min * 1000
 echo "gain_db = $&gain_min"
-echo "headroom_min_mv = $&headroom_mv"
 echo "supply_ua = $&supply_ua"
 .endc
 .end

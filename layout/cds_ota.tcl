@@ -1,10 +1,10 @@
 # SIZES AND COUNTS (um), as in the schematic
-set sink_unit    {40 2}      ;# folding sinks and the ibias mirror
+set sink_unit    {40 2}      ;# folding sinks and the ibias mirror units
 set sinks        5           ;# MSL and MSR units a side
 set sink_rows    2
 set pair         {160 1}     ;# MP1 and MP2
 set pair_rows    2
-set tail_unit    {5 1}       ;# MT1 to MT18, MD1 to MD4, MB3
+set tail_unit    {5 1}       ;# MT1 to MT18, MD1 to MD6, MB3
 set tails        18
 set cascode_n    {80 3}      ;# MNC1 and MNC2
 set cascode_p    {20 1}      ;# MPC1 and MPC2
@@ -303,12 +303,13 @@ load cds_ota -silent
 box values 0 0 0 0
 
 # PMOS BIAS, MIRROR AND CASCODES
-# MD1 to MD4 and MB3 share one array, so MB3 copies pbias from the diodes
-# beside it. The mirror is A B B A between its cascodes.
+# MD1 to MD4, MD5, MD6 and MB3 share one array, MB3 beside its own diodes.
+# The mirror is A B B A between its cascodes.
 lassign $tail_unit wt lt
 lassign $cascode_p w l
 set row [list [dummy p $wt $lt vdd] \
-    [array_spec p $wt $lt {vdd pbias vdd pbias vdd vcn} [lrepeat 5 pbias] vdd]]
+    [array_spec p $wt $lt {vdd pbias vdd pbias vdd pbias2 vdd vcn} \
+        [concat [lrepeat 4 pbias] [lrepeat 3 pbias2]] vdd]]
 lappend row [single p $w $l 2 mirror vcp top_left vdd]
 lassign $mirror_p wm lm
 lappend row [matched p $wm $lm [interdigitate 2] {A {top_left mirror} B {top_right mirror}} vdd vdd]
@@ -374,11 +375,11 @@ lassign $sink_unit w l
 folded n $w $l $sinks $sink_rows {A {fold_left ibias} B {fold_right ibias}} vss
 
 # IBIAS MIRROR
-# MR1 and MR2 (ibias), MBP1 and MBP2 (pbias_low) and MB4 (vcp) in one array
-# of the sink unit's fingers, placed symmetrically about its centre.
+# MR1 and MR2 (ibias), MBP1 and MBP2 (pbias_low), MBP3 (pbias2) and MB4
+# (vcp) in one array of the sink unit's fingers, symmetric about its centre.
 set split [fingers $w 1]
 set finger [expr {double($w) / $split}]
-set drains {ibias pbias_low ibias pbias_low vcp ibias vcp pbias_low ibias pbias_low ibias}
+set drains {ibias pbias_low ibias pbias2 pbias_low vcp ibias vcp pbias_low pbias2 ibias pbias_low ibias}
 set columns {}
 foreach drain $drains {
     lappend columns $drain vss

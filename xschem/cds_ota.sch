@@ -7,6 +7,8 @@ E {}
 T {BIAS} -60 -170 0 0 0.4 0.4 {}
 T {5 uA in, two units, W/L 20 for a low vdsat} 0 72 0 0 0.25 0.25 {}
 T {copy the 5 uA into the PMOS diodes} 0 262 0 0 0.25 0.25 {}
+T {feeds MB3 apart from the cascoded pbias, so vcn has no zero-current state} 400 262 0 0 0.25 0.25 {}
+T {MB3 gate, 2.5 uA in two units} 0 852 0 0 0.25 0.25 {}
 T {holds MBP at the sink vds, so the tail tracks the sinks} 0 452 0 0 0.25 0.25 {}
 T {four units, so the tail steps by 1.25 uA} 0 642 0 0 0.25 0.25 {}
 T {CASCODE BIAS} 640 -170 0 0 0.4 0.4 {}
@@ -293,6 +295,21 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 4010 0 0 0 {name=MUL1 l=0.5u w=12u ng=1 m=1 model
 C {sg13g2_pr/sg13_hv_pmos.sym} 4220 0 0 0 {name=MUL2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4010 190 0 0 {name=MUR1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4220 190 0 0 {name=MUR2 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 190 0 0 {name=MBP3 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MD5 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 150 780 0 0 {name=MD6 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 160 0 1 {name=l113 lab=pbias2}
+C {lab_pin.sym} 430 190 0 0 {name=l114 lab=ibias}
+C {lab_pin.sym} 470 220 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 470 190 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 20 750 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 20 780 0 1 {name=l118 lab=vdd}
+C {lab_pin.sym} 20 810 0 1 {name=l119 lab=pbias2}
+C {lab_pin.sym} -20 780 0 0 {name=l120 lab=pbias2}
+C {lab_pin.sym} 170 750 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 170 780 0 1 {name=l122 lab=vdd}
+C {lab_pin.sym} 170 810 0 1 {name=l123 lab=pbias2}
+C {lab_pin.sym} 130 780 0 0 {name=l124 lab=pbias2}
 C {sg13g2_pr/cap_cmim.sym} 4860 0 0 0 {name=CC1 model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 4960 0 0 0 {name=CC2 model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 5060 0 0 0 {name=CC3 model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
@@ -309,7 +326,7 @@ C {lab_pin.sym} 60 330 0 1 {name=l9 lab=pbias}
 C {lab_pin.sym} 60 430 0 1 {name=l10 lab=pbias_low}
 C {lab_pin.sym} 470 520 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 470 620 0 1 {name=l12 lab=pbias}
-C {lab_pin.sym} 730 0 0 0 {name=l13 lab=pbias}
+C {lab_pin.sym} 730 0 0 0 {name=l13 lab=pbias2}
 C {lab_pin.sym} 770 -50 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 770 50 0 1 {name=l15 lab=vcn}
 C {lab_pin.sym} 770 150 0 1 {name=l16 lab=vcn_low}
