@@ -4,7 +4,8 @@ set sinks        5           ;# MSL and MSR units a side
 set sink_rows    2
 set pair         {160 1}     ;# MP1 and MP2
 set pair_rows    2
-set tail_unit    {5 1}       ;# MT1 to MT18, MD1 to MD6, MB3
+set tail_unit    {5 1}       ;# MT1 to MT18, MD1 to MD6
+set feed_p       {4.2 1}     ;# MB3
 set tails        18
 set cascode_n    {80 3}      ;# MNC1 and MNC2
 set cascode_p    {20 1}      ;# MPC1 and MPC2
@@ -303,13 +304,15 @@ load cds_ota -silent
 box values 0 0 0 0
 
 # PMOS BIAS, MIRROR AND CASCODES
-# MD1 to MD4, MD5, MD6 and MB3 share one array, MB3 beside its own diodes.
+# MD1 to MD6 share one array, with MB3 beside its own diodes MD5 and MD6.
 # The mirror is A B B A between its cascodes.
 lassign $tail_unit wt lt
 lassign $cascode_p w l
+lassign $feed_p wf lf
 set row [list [dummy p $wt $lt vdd] \
-    [array_spec p $wt $lt {vdd pbias vdd pbias vdd pbias2 vdd vcn} \
-        [concat [lrepeat 4 pbias] [lrepeat 3 pbias2]] vdd]]
+    [array_spec p $wt $lt {vdd pbias vdd pbias vdd pbias2 vdd} \
+        [concat [lrepeat 4 pbias] [lrepeat 2 pbias2]] vdd] \
+    [single p $wf $lf 1 vcn pbias2 vdd vdd]]
 lappend row [single p $w $l 2 mirror vcp top_left vdd]
 lassign $mirror_p wm lm
 lappend row [matched p $wm $lm [interdigitate 2] {A {top_left mirror} B {top_right mirror}} vdd vdd]
