@@ -182,6 +182,22 @@ proc draw_row {kind arrays} {
             if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
         }
     }
+
+    # The fold nodes take the lowest tracks with the row's supply between
+    # them, because their coupling to each other and to the inputs costs
+    # phase margin.
+    set supply [expr {$kind eq "n" ? "vss" : "vdd"}]
+    set low {}
+    foreach net [list fold_left $supply fold_right] {
+        if {[lsearch -exact $nets $net] >= 0} {lappend low $net}
+    }
+    if {[llength $low] > 1} {
+        foreach net $low {
+            set nets [lsearch -all -inline -not -exact $nets $net]
+        }
+        set nets [concat $low $nets]
+    }
+
     set first_track 0.6
     set height [expr {max($height, $first_track + [llength $nets] * $track_pitch)}]
     set baseline [snap [expr {$cursor - $height}]]
@@ -398,7 +414,8 @@ draw_row n [list [dummy n $finger $l vss] \
 select top cell
 set right [lindex [box values] 2]
 set spine_x0 [expr {$right + 2.5}]
-set order {}
+# The fold spines come first, with vss between them.
+set order {fold_left vss fold_right}
 foreach track $tracks {
     set net [lindex $track 0]
     if {[lsearch -exact $order $net] < 0} {lappend order $net}
