@@ -1,0 +1,110 @@
+cds_ota layout
+==============
+
+The CDS OTA is drawn by layout/cds_ota.tcl with the kit's Magic device
+generators and routed by hand, in the same row scheme as the buffer core.
+Devices sit in eight rows, three PMOS rows at the top and five NMOS rows
+below. Every terminal rises on a Metal2 stub to a Metal3 track of its row,
+each net has one Metal4 spine right of the rows, and the ports are labelled
+on their spines. The compensation capacitor lies over the three lowest rows.
+
+=====  ====================================================================
+row    contents
+=====  ====================================================================
+1      MD1 to MD6 in one array, MB3, MPC1, the mirror MUL and MUR, MPC2,
+       MTP, and MCN in a well of its own on vcn
+2, 3   input pair MP1 and MP2, tail units MT1 to MT18 at both ends
+4      NMOS cascodes MNC1 and MNC2 (A B B A), MBC, MTN
+5      NMOS cascodes (B A A B), MKL, MCP, MKR
+6, 7   folding sinks MSL1 to MSL5 and MSR1 to MSR5
+8      ibias mirror MR1, MR2, MBP1 to MBP3, MB4
+=====  ====================================================================
+
+Matching
+--------
+
+- Each input device is 14 fingers of 11.43 um. The pair is folded into two
+  rows of A B B A, the first row starting with A and the second with B, so
+  the centroids meet across and along the rows. Each row has an end dummy
+  on each side and tail units beyond them, five and four in one row and four
+  and five in the other.
+- The folding sinks are units of four 10 um fingers, 20 fingers a row in
+  A B B A, with the second row starting with B.
+- Each NMOS cascode unit is two fingers around its drain with its own fold
+  node as source, since MNC1 and MNC2 share no terminal. The units follow
+  A B B A in one row and B A A B in the next.
+- The ibias mirror is one array of 24 fingers. Its drain columns
+  (ibias, pbias_low, pbias2 and vcp) are placed symmetrically about the
+  centre.
+- The PMOS mirror is A B B A, between the cascodes MPC1 and MPC2.
+
+Compensation capacitor
+----------------------
+
+XCC1 is four 19 um cap_cmim units (CC1 to CC4) in the schematic and in the
+layout, 2.178 pF against 2.172 pF for the single 38 um plate it replaces.
+LVS compares a capacitor by its w and l, so the units must be the same in
+both. They sit in two by two over the sink and mirror rows. The Metal5 bottom
+plates are on vss and face the devices, and they are joined on Metal5 across
+the 2 um gaps. The top plates are joined on TopMetal1, and both plates leave
+on the right to their spines.
+
+Fold-node wiring
+----------------
+
+In the first routing the tracks of a row were stacked in the order in which
+their nets first met a device, which put fold_left and fold_right on
+neighbouring tracks in six rows and on neighbouring spines. The extracted
+cell had 205 fF on each fold node, 61 fF of it from one to the other, and
+the CDS phase margin at fast fell from 58.9 degrees on the schematic to
+55.25 degrees (cds_loop, commit b1da0c4, extracted cds_ota). The same run
+with every wiring capacitor of the fold nodes taken out of the netlist gave
+62.9 degrees, so these two nodes were the whole loss.
+
+The fold nodes now take the lowest tracks of their rows with the row's
+supply between them, and their spines are the first and the third, with
+vss between them. The coupling fell to 4.5 fF, fold_left to 134 fF and
+fold_right to 193 fF, and the margin at fast rose to 56.64 degrees.
+fold_right keeps more because its stubs cross the two tracks below it.
+
+Figures
+-------
+
+The figures come from `signoff run signoff/cds_ota.toml` on commit 34e06e3,
+which passed DRC with no error, LVS with a unique match, pex, the locked
+gain row at tt, slow and fast, and the planted layout fault. The wiring
+capacitance of a net is the sum of the extracted capacitors on it
+(capacitance only) in the run's netlist of cds_ota.
+
+=====================  ====================================
+cell                   82.63 um x 118.72 um, 9,810 um2
+wiring, whole cell     1,196 fF
+out                    101 fF, besides the 2.178 pF
+fold_left, fold_right  134 fF, 193 fF
+mirror                 92 fF
+inp, inn               78 fF, 78 fF
+tail                   94 fF
+vcn, vcp               188 fF, 105 fF
+pbias, pbias2          132 fF, 67 fF
+ibias                  271 fF
+=====================  ====================================
+
+Most of ibias (199 fF) is to vss, from the gate tracks over the sink and
+mirror rows. Besides the fold nodes, the largest coupling on a node of the
+signal path is mirror to vcn (46 fF).
+
+The open-loop gain of the extracted cell (cds_gain) is 90.53 dB at tt,
+90.43 dB at slow and 89.22 dB at fast, against 90.63, 90.52 and 89.75 dB
+on the schematic (CI run of e14175e).
+
+DRC
+---
+
+The first drawing passed the kit's deck, latch-up rules included, with no
+error. The row scheme, the tie stripes under every row, the 12 um finger
+limit and the wider gate pads under short gates were taken over from the
+buffer core, where they had been found (see the note buf_ota layout).
+
+The drawing did show a fault of the circuit. Its operating point at slow
+and tt fell into a zero-current state of the cascode bias, which is
+described in the note Zero-current state of the CDS OTA bias.
