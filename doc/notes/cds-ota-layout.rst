@@ -97,6 +97,34 @@ The open-loop gain of the extracted cell (cds_gain) is 90.53 dB at tt,
 90.43 dB at slow and 89.22 dB at fast, against 90.63, 90.52 and 89.75 dB
 on the schematic (CI run of e14175e).
 
+Column rows on the extraction
+-----------------------------
+
+With its layout key in the column configuration, cds_ota runs from its
+extraction in every bench there. Each figure below is from
+`signoff sim signoff/column.toml BENCH --corner C` on commit 34e06e3 with
+cds_ota and buf_ota extracted, and each figure in parentheses is the
+schematic's in the CI run of e14175e.
+
+======================================  ===============  ===============  ===============
+figure                                  tt               slow             fast
+======================================  ===============  ===============  ===============
+cds_gain, least gain (dB)               90.53 (90.63)    90.43 (90.52)    89.22 (89.75)
+cds_loop, least margin (deg)            59.02 (61.2)     60.82 (62.8)     56.64 (58.9)
+cds_loop, margin with phic open (deg)   62.25 (64.4)     63.73 (65.7)     59.40 (61.6)
+noise, read noise (uV rms)              222.2 (224)      192.8 (194)      253.5 (256)
+read, error (mV)                        0.374 (0.569)    0.783 (0.656)    1.565 (1.55)
+read, supply current (uA)               164.0 (161.2)
+eclipse, saturated pixel (V)            0.049 (0.050)
+model, against transistors (mV)         0.127 (0.183)
+======================================  ===============  ===============  ===============
+
+The read at slow with 3.6 V gives 0.679 mV (0.787 mV). The supply current
+is 2.8 uA higher because of the new bias branch (see the note Zero-current
+state of the CDS OTA bias). The phase margin lost 2.2 to 2.3 degrees to the
+wiring, and fast keeps 1.64 degrees above its row. The crossings of the
+specification's ranges were not rerun on the extraction.
+
 DRC
 ---
 
