@@ -179,13 +179,17 @@ and a NaN reading, which must stop it.
 
 ## Area
 
-Only the buffer core is drawn. buf_ota measures 147.95 by 225.33 um
-(33,338 um2) in `signoff run signoff/buf_ota.toml` (CI on e14175e), which
-passed DRC and LVS. The trim register is placed and routed by the OpenROAD
+The buffer core and the CDS OTA are drawn. buf_ota measures 147.95 by
+225.33 um (33,338 um2) in `signoff run signoff/buf_ota.toml` (CI on
+e14175e), and cds_ota measures 82.63 by 118.72 um (9,810 um2) in
+`signoff run signoff/cds_ota.toml` (34e06e3, outside CI). Both passed DRC
+and LVS. The trim register is placed and routed by the OpenROAD
 flow on a 160 by 160 um die, with 807 um2 of standard cells. The other cells
 are not drawn, so the column has no area yet.
 
 ![buf_ota layout](buf_ota_layout.png)
+
+![cds_ota layout](cds_ota_layout.png)
 
 ## Curves
 
