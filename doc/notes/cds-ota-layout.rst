@@ -41,8 +41,9 @@ Matching
 Compensation capacitor
 ----------------------
 
-XCC1 is four 19 um cap_cmim units (CC1 to CC4) in the schematic and in the
-layout, 2.178 pF against 2.172 pF for the single 38 um plate it replaces.
+The 2.2 pF capacitor is four 19 um cap_cmim units (CC1 to CC4) in the
+schematic and in the layout, 2.178 pF at typical against 2.172 pF for the
+single 38 um plate it replaces.
 LVS compares a capacitor by its w and l, so the units must be the same in
 both. They sit in two by two over the sink and mirror rows. The Metal5 bottom
 plates are on vss and face the devices, and they are joined on Metal5 across
