@@ -142,19 +142,6 @@ proc matched {kind w l pattern groups source {well ""}} {
     return [array_spec $kind $w $l $columns $gates $well]
 }
 
-# Two lists merged one by one, the longer one starting.
-proc interleave {first second} {
-    if {[llength $second] > [llength $first]} {
-        lassign [list $second $first] first second
-    }
-    set merged {}
-    foreach a $first b $second {
-        lappend merged $a
-        if {$b ne ""} {lappend merged $b}
-    }
-    return $merged
-}
-
 # ROWS
 # Each row is placed below the last one. Its arrays sit on one diffusion
 # baseline and a tie stripe runs under each well group. Every terminal is
