@@ -123,8 +123,13 @@ model, against transistors (mV)         0.127 (0.183)
 The read at slow with 3.6 V gives 0.679 mV (0.787 mV). The supply current
 is 2.8 uA higher because of the new bias branch (see the note Zero-current
 state of the CDS OTA bias). The phase margin lost 2.2 to 2.3 degrees to the
-wiring, and fast keeps 1.64 degrees above its row. The crossings of the
-specification's ranges were not rerun on the extraction.
+wiring, and fast keeps 1.64 degrees above its row. At the two crossings
+where the schematic's margin was least, the extracted cell gives 56.12
+degrees at ff_hot_low and 56.19 degrees at ss_cold_bcs, against 58.2 and
+58.1 on the schematic (note CDS OTA headroom and gain). These come from
+`signoff sim` of cds_loop on a copy of the crossings configuration that
+gives cds_ota its layout key, with the layout of 34e06e3. The other rows of
+the crossings were not rerun on the extraction.
 
 DRC
 ---
