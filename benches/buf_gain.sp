@@ -2,10 +2,10 @@ buf_gain: buf_ota open-loop DC gain across the input common mode
 
 * The inductor closes the loop at DC only, so the output sits at the input
 * level while the gain is read at 1 Hz from the actual differential input.
-xdut vdd vss inp inn out ib trima trimb buf_ota
+xdut vdd vss inp inn out ib trima trimb vdd buf_ota
 vdd vdd 0 {vdd}
 vss vss 0 0
-xbias vdd vss ib_load ib_cds ib ib_trim bias_gen
+xbias vdd vss ib_load ib_cds ib ib_trim vss vdd bias_gen
 xsink_load ib_load ib_load vss vss sg13_hv_nmos w=10u l=5u ng=1 m=1
 xsink_cds ib_cds ib_cds vss vss sg13_hv_nmos w=20u l=5u ng=1 m=1
 xsink_trim ib_trim ib_trim vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1

@@ -3,10 +3,10 @@ buf_gm: input-stage Gm of buf_ota across the input common mode
 * The OTA runs as a follower, so its own loop holds the output on the input.
 * A small current into the output-side summing node then moves the output
 * by exactly i/Gm at low frequency, which is the Gm that the summing stage sees.
-xdut vdd vss inp out out ib trima trimb buf_ota
+xdut vdd vss inp out out ib trima trimb vdd buf_ota
 vdd vdd 0 {vdd}
 vss vss 0 0
-xbias vdd vss ib_load ib_cds ib ib_trim bias_gen
+xbias vdd vss ib_load ib_cds ib ib_trim vss vdd bias_gen
 xsink_load ib_load ib_load vss vss sg13_hv_nmos w=10u l=5u ng=1 m=1
 xsink_cds ib_cds ib_cds vss vss sg13_hv_nmos w=20u l=5u ng=1 m=1
 xsink_trim ib_trim ib_trim vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1

@@ -3,10 +3,10 @@ buf_loop: buf_ota phase margin as a follower driving the ADC input
 * The loop is broken at inn. The inductor carries the DC feedback, so the
 * operating point is that of the follower, and the capacitor injects the test
 * signal, so the loop gain is -v(out)/v(inn).
-xdut vdd vss inp inn out ib trima trimb buf_ota
+xdut vdd vss inp inn out ib trima trimb vdd buf_ota
 vdd vdd 0 {vdd}
 vss vss 0 0
-xbias vdd vss ib_load ib_cds ib ib_trim bias_gen
+xbias vdd vss ib_load ib_cds ib ib_trim vss vdd bias_gen
 xsink_load ib_load ib_load vss vss sg13_hv_nmos w=10u l=5u ng=1 m=1
 xsink_cds ib_cds ib_cds vss vss sg13_hv_nmos w=20u l=5u ng=1 m=1
 xsink_trim ib_trim ib_trim vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1

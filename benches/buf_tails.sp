@@ -5,11 +5,11 @@ buf_tails: buf_ota main tail currents halfway through a full-scale step
 
 .include spice/adc_driver.sp
 
-xdut vdd vss vddd in out vcm ib ibt t0 t1 t2 t3 t4 adc_driver
+xdut vdd vss vddd in out vcm ib ibt t0 t1 t2 t3 t4 vss vdd adc_driver
 vdd vdd 0 {vdd}
 vss vss 0 0
 vddd vddd 0 {vddd}
-xbias vdd vss ib_load ib_cds ib ibt bias_gen
+xbias vdd vss ib_load ib_cds ib ibt vss vdd bias_gen
 xsink_load ib_load ib_load vss vss sg13_hv_nmos w=10u l=5u ng=1 m=1
 xsink_cds ib_cds ib_cds vss vss sg13_hv_nmos w=20u l=5u ng=1 m=1
 vvcm vcm_src 0 1.2

@@ -4,7 +4,7 @@ cds_ota open-loop gain over the output range
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vcm vcm 0 1.2
-xbias vdd 0 ib_load ib ib_buf ib_trim bias_gen
+xbias vdd 0 ib_load ib ib_buf ib_trim 0 vdd bias_gen
 xsink_load ib_load ib_load 0 0 sg13_hv_nmos w=10u l=5u ng=1 m=1
 xsink_buf ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 xsink_trim ib_trim ib_trim 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1

@@ -6,7 +6,7 @@ cds_amp loop gain in phi1, phi2 and phi2 with the column switch open
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
-xbias vdd 0 ib_load ib_ota ib_buf ib_trim bias_gen
+xbias vdd 0 ib_load ib_ota ib_buf ib_trim 0 vdd bias_gen
 
 * REFERENCES
 vcm_source vcm_s 0 1.2
@@ -45,7 +45,7 @@ vinject inject 0 dc 0 ac 1
 * Its own bias_gen keeps the real one's load unchanged.
 xdummy vdd 0 vcm vg dummy_out ib_dummy cds_ota
 cdummy dummy_out 0 0.2p
-xbias_dummy vdd 0 dummy_ib_load ib_dummy dummy_ib_buf dummy_ib_trim bias_gen
+xbias_dummy vdd 0 dummy_ib_load ib_dummy dummy_ib_buf dummy_ib_trim 0 vdd bias_gen
 xsink_load dummy_ib_load dummy_ib_load 0 0 sg13_hv_nmos w=10u l=5u ng=1 m=1
 xsink_buf dummy_ib_buf dummy_ib_buf 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 xsink_trim dummy_ib_trim dummy_ib_trim 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
@@ -57,7 +57,7 @@ eservo servo vcm out target 1
 rservo servo vg 1g
 
 * ADC DRIVER AT MID CODE AS THE LOAD
-xdriver vdd 0 vddd out adc_in vcm ib_buf ib_trim 0 0 0 0 vddd adc_driver
+xdriver vdd 0 vddd out adc_in vcm ib_buf ib_trim 0 0 0 0 vddd 0 vdd adc_driver
 cadc adc_in 0 2p
 
 .control

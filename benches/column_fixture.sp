@@ -40,7 +40,12 @@ rtrim3 trim3_drive trim3 1k
 vtrim4 trim4_drive 0 {vddd*(floor(code/16)-2*floor(code/32))}
 rtrim4 trim4_drive trim4 1k
 
+* SLEEP
+* Held low. The pulse is flat so that the standby bench can move it with alter.
+vsleep sleep_drive 0 pulse(0 0 1 {edge} {edge} 1 2)
+rsleep sleep_drive sleep 1k
+
 * COLUMN AND LOADS
-xcolumn vdd 0 vddd col vcm vref phi1 phi1e phi2 phic trim0 trim1 trim2 trim3 trim4 out column
+xcolumn vdd 0 vddd col vcm vref phi1 phi1e phi2 phic trim0 trim1 trim2 trim3 trim4 sleep out column
 ccolumn col 0 {cline}
 cadc out 0 2p

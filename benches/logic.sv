@@ -39,7 +39,7 @@ module trim_reg_tb;
     );
 
     column_model model (
-        .pd, .vref, .phi1, .phi1e, .phi2, .phic, .trim, .out
+        .pd, .vref, .phi1, .phi1e, .phi2, .phic, .trim, .sleep(1'b0), .out
     );
 
     function automatic real expected_shift(input logic [4:0] from_code, input logic [4:0] to_code);

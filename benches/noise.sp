@@ -38,16 +38,16 @@ vsel sel_drive 0 {vdd}
 rsel sel_drive sel 1k
 vrst rst_drive 0 {vdd}
 rrst rst_drive rst_n 1k
-xcolumn vdd 0 vddd col vcm vref phi1 phi1e phi2 phic 0 0 0 0 vddd out column
+xcolumn vdd 0 vddd col vcm vref phi1 phi1e phi2 phic 0 0 0 0 vddd 0 out column
 ccolumn col 0 2p
 cadc out 0 2p
 
 * BUFFER ALONE
 * A second adc_driver with its own bias_gen, fed from a quiet source at the
 * phi2 output level, separates the buffer's own sampled noise.
-xbuffer vdd 0 vddd buffer_in buffer_out vcm buffer_bias buffer_trim 0 0 0 0 vddd adc_driver
+xbuffer vdd 0 vddd buffer_in buffer_out vcm buffer_bias buffer_trim 0 0 0 0 vddd 0 vdd adc_driver
 vbuffer_in buffer_in 0 1.2 ac 1
-xbuffer_bias vdd 0 buffer_ib_load buffer_ib_cds buffer_bias buffer_trim bias_gen
+xbuffer_bias vdd 0 buffer_ib_load buffer_ib_cds buffer_bias buffer_trim 0 vdd bias_gen
 xbuffer_sink_load buffer_ib_load buffer_ib_load 0 0 sg13_hv_nmos w=10u l=5u ng=1 m=1
 xbuffer_sink_cds buffer_ib_cds buffer_ib_cds 0 0 sg13_hv_nmos w=20u l=5u ng=1 m=1
 cbuffer_load buffer_out 0 2p

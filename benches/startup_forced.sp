@@ -4,7 +4,7 @@ bias start-up from the forced zero-current state
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 100
 
-x1 vdd 0 ib_load ib_cds ib_buf ib_trim bias_gen
+x1 vdd 0 ib_load ib_cds ib_buf ib_trim 0 vdd bias_gen
 
 * BLOCK INPUT DIODES
 xload ib_load ib_load 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1

@@ -4,7 +4,7 @@ trim DAC transfer and unit current
 vsup vdd 0 {vdd}
 vvcm vcm_src 0 dc 1.2 pulse(1.2 1.212 2u 5n 5n 1 2)
 rvcm vcm_src vcm 1k
-xbias vdd 0 ib_load ib_cds ib_buf ibtrim bias_gen
+xbias vdd 0 ib_load ib_cds ib_buf ibtrim 0 vdd bias_gen
 xsink_load ib_load ib_load 0 0 sg13_hv_nmos w=10u l=5u ng=1 m=1
 xsink_cds ib_cds ib_cds 0 0 sg13_hv_nmos w=20u l=5u ng=1 m=1
 xsink_buf ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
@@ -25,7 +25,7 @@ vb2n b2n 0 {vdd}
 vb3n b3n 0 {vdd}
 vb4n b4n 0 {vdd}
 
-x1 vdd 0 vcm ibtrim b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n outa outb trim_dac
+x1 vdd 0 vcm ibtrim b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n outa outb 0 trim_dac
 
 .control
 op

@@ -9,6 +9,7 @@ module column_model (
     input  logic       phi2,
     input  logic       phic,
     input  logic [4:0] trim,
+    input  logic       sleep,       // standby, out held at vss
     output real        out          // ADC input (V)
 );
 
@@ -171,10 +172,14 @@ module column_model (
     initial out = 0.0;
     real change;
     always #1 begin
-        change = (target - out) * (1.0 - $exp(-DT / tau));
-        if (change > slew * DT) change = slew * DT;
-        if (change < -slew * DT) change = -slew * DT;
-        out = out + change;
+        if (sleep) begin
+            out = 0.0;
+        end else begin
+            change = (target - out) * (1.0 - $exp(-DT / tau));
+            if (change > slew * DT) change = slew * DT;
+            if (change < -slew * DT) change = -slew * DT;
+            out = out + change;
+        end
     end
 
 endmodule

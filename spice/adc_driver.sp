@@ -1,10 +1,10 @@
 * adc driver: rail-to-rail follower with offset trim
 
-.subckt adc_driver vdd vss vddd in out vcm ibias ibtrim trim0 trim1 trim2 trim3 trim4
-xbuf vdd vss in out out ibias trima trimb buf_ota
+.subckt adc_driver vdd vss vddd in out vcm ibias ibtrim trim0 trim1 trim2 trim3 trim4 sleep sleep_n
+xbuf vdd vss in out out ibias trima trimb sleep_n buf_ota
 
 * TRIM
-xdac vdd vss vcm ibtrim b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n trima trimb trim_dac
+xdac vdd vss vcm ibtrim b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n trima trimb sleep trim_dac
 xshift0 vdd vss vddd trim0 b0 b0n level_shift
 xshift1 vdd vss vddd trim1 b1 b1n level_shift
 xshift2 vdd vss vddd trim2 b2 b2n level_shift

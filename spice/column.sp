@@ -1,10 +1,13 @@
 * column readout: load, CDS stage, ADC driver and bias
 
-.subckt column vdd vss vddd col vcm vref phi1 phi1e phi2 phic trim0 trim1 trim2 trim3 trim4 out
-xbias vdd vss ib_load ib_cds ib_buf ib_trim bias_gen
+.subckt column vdd vss vddd col vcm vref phi1 phi1e phi2 phic trim0 trim1 trim2 trim3 trim4 sleep out
+xbias vdd vss ib_load ib_cds ib_buf ib_trim sleep_hv sleep_hv_n bias_gen
 xload vss col ib_load vdd vcm phi2 col_load
 xcds vdd vss col vcm vref phi1 phi1e phi2 phic ib_cds cds_out cds_amp
-xdriver vdd vss vddd cds_out out vcm ib_buf ib_trim trim0 trim1 trim2 trim3 trim4 adc_driver
+xdriver vdd vss vddd cds_out out vcm ib_buf ib_trim trim0 trim1 trim2 trim3 trim4 sleep_hv sleep_hv_n adc_driver
+
+* SLEEP
+xshift_sleep vdd vss vddd sleep sleep_hv sleep_hv_n level_shift
 
 * WIRE ESTIMATES
 * bias lines run the length of the macro, about 150 um at 0.1 fF/um
@@ -13,4 +16,6 @@ cwire_ib_cds ib_cds vss 15f
 cwire_ib_buf ib_buf vss 15f
 cwire_ib_trim ib_trim vss 15f
 cwire_cds_out cds_out vss 20f
+cwire_sleep_hv sleep_hv vss 15f
+cwire_sleep_hv_n sleep_hv_n vss 15f
 .ends column

@@ -85,5 +85,20 @@ proc settle_case {name slew tau} {
 settle_case settle_fast 2.0 0.2
 settle_case settle_slow 1.0 0.1
 
+# MODEL IN SLEEP
+# A mid-scale row, 10 us of sleep, and the same row 10 us after wake: out
+# must sit at vss in sleep and the row after wake must read as the first.
+source [file join $root model row.tcl]
+set program [row::build $root $folder]
+set params [file join $root tests cases column_tt.params]
+set output [exec vvp -n $program +params=$params +sleep_us=10 +pd_signal=2.8]
+if {[regexp -line {^before_v = (\S+)} $output -> before] && [regexp -line {^sleep_out_v = (\S+)} $output -> asleep]
+        && [regexp -line {^out_v = (\S+)} $output -> after]} {
+    verdict model_sleep_out [expr {$before > 1.0 && abs($asleep) < 0.01}] "$before V before sleep, $asleep V in sleep"
+    verdict model_wake_read [expr {abs($after - $before) < 1e-6}] "$after V after wake against $before V"
+} else {
+    verdict model_sleep_printed 0 $output
+}
+
 puts "model bench tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -18,6 +18,11 @@ T {ib_load, five units of the 1 uA core, 5 uA} 1500 72 0 0 0.25 0.25 {}
 T {ib_cds, five units, 5 uA} 1500 262 0 0 0.25 0.25 {}
 T {ib_buf, four units, 4 uA} 1500 452 0 0 0.25 0.25 {}
 T {ib_trim, one unit, 1 uA} 1500 642 0 0 0.25 0.25 {}
+T {SLEEP} 300 -170 0 0 0.4 0.4 {}
+T {opens the start-up stack} 370 -12 0 0 0.25 0.25 {}
+T {holds start low, so the kick stays off} 370 182 0 0 0.25 0.25 {}
+T {holds ng at vss} 370 372 0 0 0.25 0.25 {}
+T {holds pg at vdd} 370 562 0 0 0.25 0.25 {}
 N 60 -50 60 0 {}
 N 60 30 60 70 {}
 N 60 130 60 170 {}
@@ -156,7 +161,7 @@ C {lab_pin.sym} 110 200 0 1 {name=l8 lab=vdd}
 C {lab_pin.sym} 60 250 0 1 {name=l9 lab=st3}
 C {lab_pin.sym} 20 300 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 110 300 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 60 350 0 1 {name=l12 lab=start}
+C {lab_pin.sym} 60 350 0 1 {name=l12 lab=st4}
 C {lab_pin.sym} 10 460 0 0 {name=l13 lab=ng}
 C {lab_pin.sym} 50 410 0 1 {name=l14 lab=start}
 C {lab_pin.sym} 50 510 0 1 {name=l15 lab=vss}
@@ -211,3 +216,25 @@ C {opin.sym} -400 80 0 0 {name=p3 lab=ib_load}
 C {opin.sym} -400 120 0 0 {name=p4 lab=ib_cds}
 C {opin.sym} -400 160 0 0 {name=p5 lab=ib_buf}
 C {opin.sym} -400 200 0 0 {name=p6 lab=ib_trim}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 0 0 0 {name=MSLS l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 -30 0 1 {name=l200 lab=st4}
+C {lab_pin.sym} 300 0 0 0 {name=l201 lab=sleep}
+C {lab_pin.sym} 340 30 0 1 {name=l202 lab=start}
+C {lab_pin.sym} 340 0 0 1 {name=l203 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 190 0 0 {name=MSLK l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 160 0 1 {name=l210 lab=start}
+C {lab_pin.sym} 300 190 0 0 {name=l211 lab=sleep}
+C {lab_pin.sym} 340 220 0 1 {name=l212 lab=vss}
+C {lab_pin.sym} 340 190 0 1 {name=l213 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 380 0 0 {name=MSLN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 350 0 1 {name=l220 lab=ng}
+C {lab_pin.sym} 300 380 0 0 {name=l221 lab=sleep}
+C {lab_pin.sym} 340 410 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 340 380 0 1 {name=l223 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 570 0 0 {name=MSLP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 540 0 1 {name=l230 lab=vdd}
+C {lab_pin.sym} 300 570 0 0 {name=l231 lab=sleep_n}
+C {lab_pin.sym} 340 600 0 1 {name=l232 lab=pg}
+C {lab_pin.sym} 340 570 0 1 {name=l233 lab=vdd}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=sleep}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=sleep_n}

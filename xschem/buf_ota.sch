@@ -51,6 +51,8 @@ T {wide so that out reaches 0.3 V from either rail} 5410 -12 0 0 0.25 0.25 {}
 T {COMPENSATION} 5860 -170 0 0 0.4 0.4 {}
 T {cascoded Miller, about 2 pF each, sets the sampled noise} 5920 72 0 0 0.25 0.25 {}
 T {Current sourced into trima raises out, current sourced into trimb lowers it.} -60 -260 0 0 0.3 0.3 {}
+T {SLEEP} 6600 -170 0 0 0.4 0.4 {}
+T {both output gates to vdd, the PMOS off and the NMOS holding out at vss} 6670 72 0 0 0.25 0.25 {}
 N 20 -40 20 -30 {}
 N 20 -50 20 -40 {}
 N -20 -40 -20 0 {}
@@ -543,3 +545,14 @@ C {opin.sym} -400 160 0 0 {name=p5 lab=out}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=ibias}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=trima}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=trimb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6620 0 0 0 {name=MSLA l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6640 -30 0 1 {name=l950 lab=vdd}
+C {lab_pin.sym} 6600 0 0 0 {name=l951 lab=sleep_n}
+C {lab_pin.sym} 6640 30 0 1 {name=l952 lab=xb}
+C {lab_pin.sym} 6640 0 0 1 {name=l953 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6620 190 0 0 {name=MSLB l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6640 160 0 1 {name=l960 lab=vdd}
+C {lab_pin.sym} 6600 190 0 0 {name=l961 lab=sleep_n}
+C {lab_pin.sym} 6640 220 0 1 {name=l962 lab=yb}
+C {lab_pin.sym} 6640 190 0 1 {name=l963 lab=vdd}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=sleep_n}

@@ -26,6 +26,8 @@ T {1u/1u switches steer each bit to outa or outb} 3070 262 0 0 0.25 0.25 {}
 T {matches the switch drop of the steered units} 3070 1372 0 0 0.25 0.25 {}
 T {the same for MU33 and MU34} 3070 1562 0 0 0.25 0.25 {}
 T {Code 16 leaves four units more in outa than in outb, about +1.6 mV at the output, to centre the range on the CDS switch-charge offset.} -60 -260 0 0 0.3 0.3 {}
+T {SLEEP} 3500 -170 0 0 0.4 0.4 {}
+T {pulls the loop output low, so no current flows in the string} 3570 72 0 0 0.25 0.25 {}
 N 20 -40 20 -30 {}
 N 20 -50 20 -40 {}
 N -20 -40 -20 0 {}
@@ -433,3 +435,9 @@ C {ipin.sym} -400 480 0 0 {name=p13 lab=b3n}
 C {ipin.sym} -400 520 0 0 {name=p14 lab=b4n}
 C {opin.sym} -400 560 0 0 {name=p15 lab=outa}
 C {opin.sym} -400 600 0 0 {name=p16 lab=outb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3520 0 0 0 {name=MSL l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3540 -30 0 1 {name=l900 lab=gate}
+C {lab_pin.sym} 3500 0 0 0 {name=l901 lab=sleep}
+C {lab_pin.sym} 3540 30 0 1 {name=l902 lab=vss}
+C {lab_pin.sym} 3540 0 0 1 {name=l903 lab=vss}
+C {ipin.sym} -400 640 0 0 {name=p17 lab=sleep}

@@ -2,7 +2,7 @@
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-xbias vdd 0 ib_load ib_cds ib_buf ib_trim bias_gen
+xbias vdd 0 ib_load ib_cds ib_buf ib_trim 0 vdd bias_gen
 xsink_cds ib_cds ib_cds 0 0 sg13_hv_nmos w=20u l=5u ng=1 m=1
 xsink_buf ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 xsink_trim ib_trim ib_trim 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
