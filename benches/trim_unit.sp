@@ -25,7 +25,7 @@ vb2n b2n 0 {vdd}
 vb3n b3n 0 {vdd}
 vb4n b4n 0 {vdd}
 
-x1 vdd 0 vcm ibtrim b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n outa outb 0 trim_dac
+x1 vdd 0 vcm ibtrim b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n outa outb 0 vdd trim_dac
 
 .control
 op

@@ -24,7 +24,7 @@ set replica_n     {2.4 1 1 1} ;# MRN1 w l, MRN2 w l
 set replica_p     {6 1 2 1}   ;# MRP1 w l, MRP2 w l
 set output_n      {24 1 2}    ;# w l ng
 set output_p      {60 1 6}
-set sleep_p       {2 1}       ;# MSLA and MSLB
+set sleep_p       {2 1}       ;# MSLA, MSLB and MSLC
 set replica_n2    {15 0.45}   ;# MBN2
 set bias_resistor_n {0.5 85}  ;# RBN1 and RBN2, w l
 set replica_p2    {30 1}      ;# MBP2
@@ -388,7 +388,9 @@ lappend row [single p $w1 $l1 1 rp rp vdd vdd] [single p $w2 $l2 1 vpab vpab rp 
 lassign $output_p w l ng
 lappend row [single p $w $l $ng out xb vdd vdd]
 lassign $sleep_p w l
-lappend row [single p $w $l 1 xb sleep_n vdd vdd] [single p $w $l 1 yb sleep_n vdd vdd]
+foreach net {xb yb biasp} {
+    lappend row [single p $w $l 1 $net sleep_n vdd vdd]
+}
 draw_row p $row
 
 # NMOS CASCODES, OUTPUT AND MAIN PAIR

@@ -4,7 +4,7 @@
 xbuf vdd vss in out out ibias trima trimb sleep_n buf_ota
 
 * TRIM
-xdac vdd vss vcm ibtrim b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n trima trimb sleep trim_dac
+xdac vdd vss vcm ibtrim b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n trima trimb sleep sleep_n trim_dac
 xshift0 vdd vss vddd trim0 b0 b0n level_shift
 xshift1 vdd vss vddd trim1 b1 b1n level_shift
 xshift2 vdd vss vddd trim2 b2 b2n level_shift

@@ -23,6 +23,7 @@ T {opens the start-up stack} 370 -12 0 0 0.25 0.25 {}
 T {holds start low, so the kick stays off} 370 182 0 0 0.25 0.25 {}
 T {holds ng at vss} 370 372 0 0 0.25 0.25 {}
 T {holds pg at vdd} 370 562 0 0 0.25 0.25 {}
+T {hold the block inputs at vss, so that no mirror gate decays slowly} 1500 722 0 0 0.25 0.25 {}
 N 60 -50 60 0 {}
 N 60 30 60 70 {}
 N 60 130 60 170 {}
@@ -238,3 +239,23 @@ C {lab_pin.sym} 340 600 0 1 {name=l232 lab=pg}
 C {lab_pin.sym} 340 570 0 1 {name=l233 lab=vdd}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=sleep}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=sleep_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 800 0 0 {name=MSLL l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 770 0 1 {name=l240 lab=ib_load}
+C {lab_pin.sym} 1500 800 0 0 {name=l241 lab=sleep}
+C {lab_pin.sym} 1540 830 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 1540 800 0 1 {name=l243 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 800 0 0 {name=MSLC l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 770 0 1 {name=l250 lab=ib_cds}
+C {lab_pin.sym} 1680 800 0 0 {name=l251 lab=sleep}
+C {lab_pin.sym} 1720 830 0 1 {name=l252 lab=vss}
+C {lab_pin.sym} 1720 800 0 1 {name=l253 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 800 0 0 {name=MSLB l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 770 0 1 {name=l260 lab=ib_buf}
+C {lab_pin.sym} 1860 800 0 0 {name=l261 lab=sleep}
+C {lab_pin.sym} 1900 830 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 1900 800 0 1 {name=l263 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2060 800 0 0 {name=MSLT l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 770 0 1 {name=l270 lab=ib_trim}
+C {lab_pin.sym} 2040 800 0 0 {name=l271 lab=sleep}
+C {lab_pin.sym} 2080 830 0 1 {name=l272 lab=vss}
+C {lab_pin.sym} 2080 800 0 1 {name=l273 lab=vss}

@@ -53,6 +53,7 @@ T {cascoded Miller, about 2 pF each, sets the sampled noise} 5920 72 0 0 0.25 0.
 T {Current sourced into trima raises out, current sourced into trimb lowers it.} -60 -260 0 0 0.3 0.3 {}
 T {SLEEP} 6600 -170 0 0 0.4 0.4 {}
 T {both output gates to vdd, the PMOS off and the NMOS holding out at vss} 6670 72 0 0 0.25 0.25 {}
+T {holds biasp at vdd, so the PMOS sources stop at once instead of decaying with it} 6670 262 0 0 0.25 0.25 {}
 N 20 -40 20 -30 {}
 N 20 -50 20 -40 {}
 N -20 -40 -20 0 {}
@@ -555,4 +556,9 @@ C {lab_pin.sym} 6640 160 0 1 {name=l960 lab=vdd}
 C {lab_pin.sym} 6600 190 0 0 {name=l961 lab=sleep_n}
 C {lab_pin.sym} 6640 220 0 1 {name=l962 lab=yb}
 C {lab_pin.sym} 6640 190 0 1 {name=l963 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6620 380 0 0 {name=MSLC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6640 350 0 1 {name=l970 lab=vdd}
+C {lab_pin.sym} 6600 380 0 0 {name=l971 lab=sleep_n}
+C {lab_pin.sym} 6640 410 0 1 {name=l972 lab=biasp}
+C {lab_pin.sym} 6640 380 0 1 {name=l973 lab=vdd}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=sleep_n}

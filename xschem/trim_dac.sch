@@ -28,6 +28,7 @@ T {the same for MU33 and MU34} 3070 1562 0 0 0.25 0.25 {}
 T {Code 16 leaves four units more in outa than in outb, about +1.6 mV at the output, to centre the range on the CDS switch-charge offset.} -60 -260 0 0 0.3 0.3 {}
 T {SLEEP} 3500 -170 0 0 0.4 0.4 {}
 T {pulls the loop output low, so no current flows in the string} 3570 72 0 0 0.25 0.25 {}
+T {holds the unit gate at vdd, so the units stop at once} 3570 262 0 0 0.25 0.25 {}
 N 20 -40 20 -30 {}
 N 20 -50 20 -40 {}
 N -20 -40 -20 0 {}
@@ -440,4 +441,10 @@ C {lab_pin.sym} 3540 -30 0 1 {name=l900 lab=gate}
 C {lab_pin.sym} 3500 0 0 0 {name=l901 lab=sleep}
 C {lab_pin.sym} 3540 30 0 1 {name=l902 lab=vss}
 C {lab_pin.sym} 3540 0 0 1 {name=l903 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3520 190 0 0 {name=MSLR l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3540 160 0 1 {name=l910 lab=vdd}
+C {lab_pin.sym} 3500 190 0 0 {name=l911 lab=sleep_n}
+C {lab_pin.sym} 3540 220 0 1 {name=l912 lab=ref}
+C {lab_pin.sym} 3540 190 0 1 {name=l913 lab=vdd}
 C {ipin.sym} -400 640 0 0 {name=p17 lab=sleep}
+C {ipin.sym} -400 680 0 0 {name=p18 lab=sleep_n}
