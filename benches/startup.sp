@@ -31,8 +31,11 @@ let ratio = iref_end / op1.iref_op
 echo "iref_ratio = $&ratio"
 
 * 10 MS RAMP
+* The multiplier snaps into its running state within microseconds near 0.93 V.
+* With 2 us steps the tt run stopped there on a timestep too small, so the
+* step is held to 1 us.
 alter @vramp[pwl] = [ 0 0 10m $&op1.supply ]
-tran 1u 10.01m 0 2u
+tran 1u 10.01m 0 1u
 let iref = abs(@n.x1.xr1.nr1[ibody])
 meas tran iref_slow find iref at=10.01m
 meas tran vdd_mid find v(vdd) at=5m
