@@ -37,6 +37,7 @@ reset level by the eclipse clamp in col_load and reads full scale.
 | vref | input | 2.5 V read, 1.5 V trim | CDS dark level |
 | phi1, phi1e, phi2, phic | input | 0 or vdd | CDS phases, 5 ns edges |
 | trim[4:0] | input | 0 or vddd | trim code from the trim register |
+| sleep | input | 0 or vddd | standby, every bias off and out held at vss while high |
 | out | output | 0.5 to 2.5 V | to the ADC, 2 pF |
 
 The pixel (pixel3t) has vdd, rst_n, sel, pd and col. The trim register
@@ -176,6 +177,39 @@ unchanged against ngspice (trim/backend_ngspice.tcl) and the model
 planted offsets, offsets 0.9 and 0.1 LSB past a code edge, parts that need
 codes 0 and 31, parts past the range at both ends, and a missing, a garbled
 and a NaN reading, which must stop it.
+
+## Standby
+
+A column that is not read can sleep, in a window readout, between frames or
+when the chip leaves it unused. While sleep is high the bias generator, every
+mirror, the trim DAC's reference and the buffer are held at zero current, and
+the buffer's output NMOS holds out at vss. The trim code stays in trim_reg,
+which does not sleep. sleep may change only between rows, and a row that is
+being read when it rises is lost. The row clocks may keep running while a
+column sleeps.
+
+When sleep falls the start-up restarts the bias from the zero-current state,
+as at power-up. out is not driven for the first 5.6 us after sleep falls, and
+the first row must start at least 10 us after it (its sample then comes
+18 us after sleep falls).
+
+| figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| Supply current in sleep, vdd and vddd (uA) | at most 1 | 0.160 | 0.121 | 0.209 |
+| out in sleep, distance from vss (mV) | at most 10 | 0.061 | 0.058 | 0.059 |
+| First read after wake, sleep begun idle (mV) | at most 10 | 0.545 | 0.533 | 1.661 |
+| First read after wake, sleep begun mid-row (mV) | at most 10 | 0.541 | 0.631 | 1.598 |
+| Bias current within 1 % of its final value after wake (us) | reported | 5.85 | 6.27 | 5.50 |
+| out within 10 mV of its input after wake (us) | reported | 4.44 | 5.62 | 3.37 |
+
+The figures come from `signoff sim signoff/column.toml standby -j 2` on
+2735088, with buf_ota from its extracted layout and every other cell from its
+schematic, and are not yet from a CI run. The current is the mean over the
+last 3 us of a sleep, with the clocks running, and is the larger of a sleep
+begun idle and one begun 5 us into a row. The read error is the worse of a
+dark and a mid-scale row against vref - 2 (col_reset - col_signal), the first
+row starting 10 us after sleep falls. The wake times are the later of the two
+cases.
 
 ## Area
 
