@@ -34,30 +34,44 @@ stub to vss or vdd clears the upper one's pad. The 0.45 um replica MBN2 first fa
 because the generator's gate contact under so short a gate leaves too little
 Metal1, and its gate pads are drawn wider.
 
+Sleep holds
+-----------
+
+The three sleep holds (MSLA on xb, MSLB on yb and MSLC on biasp, 2/1 um
+PMOS with their gates on sleep_n) sit at the right end of the PMOS main-pair
+row, beside the output PMOS, where xb already has a track. sleep_n is the
+ninth port, labelled on its Metal4 spine like the others. The holds widen
+the cell by 2.92 um.
+
 Figures
 -------
 
-The figures come from `signoff run signoff/buf_ota.toml` on commit b50971a,
-which passed DRC, LVS, pex, the locked gm row at tt, slow and fast (worst
-10.85 % at slow) and the planted layout fault. The wiring capacitance of a
-net is the sum of the extracted capacitors on it (capacitance only) in
-build/signoff/buf_ota/netlists/buf_ota.spice.
+The figures come from `signoff run signoff/buf_ota.toml -j 2` on commit
+2735088, which passed DRC, LVS, pex, the locked gm row at tt, slow and fast
+(worst 10.85 %) and both planted faults. The wiring capacitance of a net is
+the sum of the extracted capacitors on it (capacitance only) in the run's
+netlists/buf_ota.spice.
 
 =====================  ===================
-cell                   147.95 um x 225.33 um, 33,338 um2
-wiring, whole cell     3,402 fF
-out                    113 fF
-fta, ftb               264 fF, 257 fF
-trima, trimb           198 fF, 199 fF
-xa, xb                 83 fF, 93 fF
-ya, yb                 465 fF, 83 fF
-inp, inn               403 fF, 424 fF
-vbn2, vbr              223 fF, 34 fF
-vbp2, vpr              192 fF, 66 fF
+cell                   150.87 um x 225.33 um, 33,996 um2
+wiring, whole cell     3,452 fF
+out                    118 fF
+fta, ftb               269 fF, 262 fF
+trima, trimb           201 fF, 202 fF
+xa, xb                 85 fF, 96 fF
+ya, yb                 468 fF, 86 fF
+inp, inn               408 fF, 429 fF
+vbn2, vbr              226 fF, 35 fF
+vbp2, vpr              194 fF, 67 fF
+biasp                  812 fF
+sleep_n                12 fF
 =====================  ===================
+
+Before the holds the cell measured 147.95 um x 225.33 um (33,338 um2) with
+3,402 fF of wiring, on commit b50971a.
 
 The Miller capacitors join ftb and trimb to out. The largest couplings on
-the summing nodes are fta to ftb (87 fF) and trima to ya (76 fF), where the
+the summing nodes are fta to ftb (89 fF) and trima to ya (77 fF), where the
 tracks of one row run side by side.
 
 The extracted buffer meets its rows in the column configuration:
@@ -72,7 +86,9 @@ fast        122.0          10.1         62.1            0.97
 
 Each value is from `signoff sim signoff/column.toml BENCH --corner CORNER`
 on commit b50971a, with buf_ota extracted and the other cells from their
-schematics.
+schematics. With the sleep holds (2735088, and buf_gain on d8bb570, which
+changes only the start-up bench) the same benches gave 114.94 dB,
+10.82 % and 67.71 deg at tt, and 1.508 us at slow.
 
 The drawn dummy-tail fault still shows. With
 tests/faults/dummy_tails_like_main_drawn.patch applied to a copy of commit

@@ -115,10 +115,11 @@ setup slack is 79.2 ns at slow and 79.7 ns at fast against the 100 ns period
 buf_ota is drawn by `layout/buf_ota.tcl`. In `signoff run signoff/buf_ota.toml`
 (CI on e14175e, SIGNOFF PASS) the cell has no DRC error, matches its schematic
 in LVS, and its input-stage gm deviates at most 10.85 % from its mean on the
-extraction (limit 15 %). The cell measures 147.95 by 225.33 um (33,338 um2),
-and its extracted wiring capacitance is 3,402 fF in all. Of that, the output
-carries 113 fF, the summing nodes fta and ftb 264 and 257 fF, and trima and
-trimb 198 and 199 fF (design note buf_ota layout). The NMOS and PMOS cascode
+extraction (limit 15 %). With the three sleep holds drawn (2735088, the same
+command outside CI, SIGNOFF PASS) the cell measures 150.87 by 225.33 um
+(33,996 um2), and its extracted wiring capacitance is 3,452 fF in all. Of
+that, the output carries 118 fF, the summing nodes fta and ftb 269 and
+262 fF, and trima and trimb 201 and 202 fF (design note buf_ota layout). The NMOS and PMOS cascode
 gates are biased from replicas of the cascodes over rppd, so their levels
 follow the output devices' thresholds over the corners (design note Buffer
 stack headroom).

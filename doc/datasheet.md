@@ -213,9 +213,9 @@ cases.
 
 ## Area
 
-Only the buffer core is drawn. buf_ota measures 147.95 by 225.33 um
-(33,338 um2) in `signoff run signoff/buf_ota.toml` (CI on e14175e), which
-passed DRC and LVS. The trim register is placed and routed by the OpenROAD
+Only the buffer core is drawn. With its three sleep holds buf_ota measures
+150.87 by 225.33 um (33,996 um2) in `signoff run signoff/buf_ota.toml -j 2` on
+2735088 (outside CI), which passed DRC and LVS. The trim register is placed and routed by the OpenROAD
 flow on a 160 by 160 um die, with 807 um2 of standard cells. The other cells
 are not drawn, so the column has no area yet.
 
