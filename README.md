@@ -70,6 +70,8 @@ mismatch samples at tt. The full datasheet is doc/datasheet.md.
 | Buffer offset change, 0.5 to 2.5 V, worst of 20, code 16 and trimmed (mV) | reported | 1.39 and 1.34 | | |
 | Trim span, smaller side (mV) | at least 10 | 12.58 | 12.35 | 12.67 |
 | Bias start-up ratio, 10 us ramp | 0.95 to 1.05 | 0.99993 | 0.99987 | 0.99996 |
+| Supply current in sleep (uA), standby bench on 2735088 outside CI | at most 1 | 0.160 | 0.121 | 0.209 |
+| First read after wake, worse of idle and mid-row sleep (mV), same run | at most 10 | 0.545 | 0.631 | 1.661 |
 | Saturated pixel output, 10 nA to 20 uA, 0.5 and 2 pF lines (V) | at most 0.6 | 0.050 | 0.069 | 0.043 |
 | Eclipse clamp current at a normal reset sample (A) | at most 1 nA | 1.2e-19 | 6.0e-17 | 1.9e-21 |
 | Model against transistors, mid-scale output (mV), model | at most 2 | 0.183 | 0.539 | 0.194 |
