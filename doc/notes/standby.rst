@@ -93,3 +93,14 @@ out within 10 mV of its input (us)       4.44        5.62        3.37
 The last two rows give the later of the two cases. The awake read gives
 0.577 mV at tt and 1.593 mV at fast in the same tree, so the first rows after
 wake read as well as any other.
+
+Planted fault
+-------------
+
+tests/faults/startup_held_with_multiplier.patch takes the gate of the start
+hold MSLK from pg instead of sleep. pg is high in sleep, and it stays high in
+the zero-current state after sleep falls, so the kick never comes. On a
+copy of 78e3991 with the patch applied and `make netlists layout`,
+`signoff run signoff/column.toml --only =spec --items=standby_wake_read_idle`
+gives 2543.5, 2561.6 and 2530.5 mV at tt, slow and fast against 10 mV, since
+out stays at vss.
