@@ -18,6 +18,12 @@ T {ib_load, five units of the 1 uA core, 5 uA} 1500 72 0 0 0.25 0.25 {}
 T {ib_cds, five units, 5 uA} 1500 262 0 0 0.25 0.25 {}
 T {ib_buf, four units, 4 uA} 1500 452 0 0 0.25 0.25 {}
 T {ib_trim, one unit, 1 uA} 1500 642 0 0 0.25 0.25 {}
+T {SLEEP} 300 -170 0 0 0.4 0.4 {}
+T {opens the start-up stack} 370 -12 0 0 0.25 0.25 {}
+T {holds start low, so the kick stays off} 370 182 0 0 0.25 0.25 {}
+T {holds ng at vss} 370 372 0 0 0.25 0.25 {}
+T {holds pg at vdd} 370 562 0 0 0.25 0.25 {}
+T {hold the block inputs at vss, so that no mirror gate decays slowly} 1500 722 0 0 0.25 0.25 {}
 N 60 -50 60 0 {}
 N 60 30 60 70 {}
 N 60 130 60 170 {}
@@ -156,7 +162,7 @@ C {lab_pin.sym} 110 200 0 1 {name=l8 lab=vdd}
 C {lab_pin.sym} 60 250 0 1 {name=l9 lab=st3}
 C {lab_pin.sym} 20 300 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 110 300 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 60 350 0 1 {name=l12 lab=start}
+C {lab_pin.sym} 60 350 0 1 {name=l12 lab=st4}
 C {lab_pin.sym} 10 460 0 0 {name=l13 lab=ng}
 C {lab_pin.sym} 50 410 0 1 {name=l14 lab=start}
 C {lab_pin.sym} 50 510 0 1 {name=l15 lab=vss}
@@ -211,3 +217,45 @@ C {opin.sym} -400 80 0 0 {name=p3 lab=ib_load}
 C {opin.sym} -400 120 0 0 {name=p4 lab=ib_cds}
 C {opin.sym} -400 160 0 0 {name=p5 lab=ib_buf}
 C {opin.sym} -400 200 0 0 {name=p6 lab=ib_trim}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 0 0 0 {name=MSLS l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 -30 0 1 {name=l200 lab=st4}
+C {lab_pin.sym} 300 0 0 0 {name=l201 lab=sleep}
+C {lab_pin.sym} 340 30 0 1 {name=l202 lab=start}
+C {lab_pin.sym} 340 0 0 1 {name=l203 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 190 0 0 {name=MSLK l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 160 0 1 {name=l210 lab=start}
+C {lab_pin.sym} 300 190 0 0 {name=l211 lab=sleep}
+C {lab_pin.sym} 340 220 0 1 {name=l212 lab=vss}
+C {lab_pin.sym} 340 190 0 1 {name=l213 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 380 0 0 {name=MSLN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 350 0 1 {name=l220 lab=ng}
+C {lab_pin.sym} 300 380 0 0 {name=l221 lab=sleep}
+C {lab_pin.sym} 340 410 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 340 380 0 1 {name=l223 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 570 0 0 {name=MSLP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 540 0 1 {name=l230 lab=vdd}
+C {lab_pin.sym} 300 570 0 0 {name=l231 lab=sleep_n}
+C {lab_pin.sym} 340 600 0 1 {name=l232 lab=pg}
+C {lab_pin.sym} 340 570 0 1 {name=l233 lab=vdd}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=sleep}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=sleep_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 800 0 0 {name=MSLL l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 770 0 1 {name=l240 lab=ib_load}
+C {lab_pin.sym} 1500 800 0 0 {name=l241 lab=sleep}
+C {lab_pin.sym} 1540 830 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 1540 800 0 1 {name=l243 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 800 0 0 {name=MSLC l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 770 0 1 {name=l250 lab=ib_cds}
+C {lab_pin.sym} 1680 800 0 0 {name=l251 lab=sleep}
+C {lab_pin.sym} 1720 830 0 1 {name=l252 lab=vss}
+C {lab_pin.sym} 1720 800 0 1 {name=l253 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 800 0 0 {name=MSLB l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 770 0 1 {name=l260 lab=ib_buf}
+C {lab_pin.sym} 1860 800 0 0 {name=l261 lab=sleep}
+C {lab_pin.sym} 1900 830 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 1900 800 0 1 {name=l263 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2060 800 0 0 {name=MSLT l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 770 0 1 {name=l270 lab=ib_trim}
+C {lab_pin.sym} 2040 800 0 0 {name=l271 lab=sleep}
+C {lab_pin.sym} 2080 830 0 1 {name=l272 lab=vss}
+C {lab_pin.sym} 2080 800 0 1 {name=l273 lab=vss}

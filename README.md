@@ -70,6 +70,8 @@ mismatch samples at tt. The full datasheet is doc/datasheet.md.
 | Buffer offset change, 0.5 to 2.5 V, worst of 20, code 16 and trimmed (mV) | reported | 1.39 and 1.34 | | |
 | Trim span, smaller side (mV) | at least 10 | 12.58 | 12.35 | 12.67 |
 | Bias start-up ratio, 10 us ramp | 0.95 to 1.05 | 0.99993 | 0.99987 | 0.99996 |
+| Supply current in sleep (uA), standby bench on 2735088 outside CI | at most 1 | 0.160 | 0.121 | 0.209 |
+| First read after wake, worse of idle and mid-row sleep (mV), same run | at most 10 | 0.545 | 0.631 | 1.661 |
 | Saturated pixel output, 10 nA to 20 uA, 0.5 and 2 pF lines (V) | at most 0.6 | 0.050 | 0.069 | 0.043 |
 | Eclipse clamp current at a normal reset sample (A) | at most 1 nA | 1.2e-19 | 6.0e-17 | 1.9e-21 |
 | Model against transistors, mid-scale output (mV), model | at most 2 | 0.183 | 0.539 | 0.194 |
@@ -115,10 +117,11 @@ setup slack is 79.2 ns at slow and 79.7 ns at fast against the 100 ns period
 buf_ota is drawn by `layout/buf_ota.tcl`. In `signoff run signoff/buf_ota.toml`
 (CI on e14175e, SIGNOFF PASS) the cell has no DRC error, matches its schematic
 in LVS, and its input-stage gm deviates at most 10.85 % from its mean on the
-extraction (limit 15 %). The cell measures 147.95 by 225.33 um (33,338 um2),
-and its extracted wiring capacitance is 3,402 fF in all. Of that, the output
-carries 113 fF, the summing nodes fta and ftb 264 and 257 fF, and trima and
-trimb 198 and 199 fF (design note buf_ota layout). The NMOS and PMOS cascode
+extraction (limit 15 %). With the three sleep holds drawn (2735088, the same
+command outside CI, SIGNOFF PASS) the cell measures 150.87 by 225.33 um
+(33,996 um2), and its extracted wiring capacitance is 3,452 fF in all. Of
+that, the output carries 118 fF, the summing nodes fta and ftb 269 and
+262 fF, and trima and trimb 201 and 202 fF (design note buf_ota layout). The NMOS and PMOS cascode
 gates are biased from replicas of the cascodes over rppd, so their levels
 follow the output devices' thresholds over the corners (design note Buffer
 stack headroom).
