@@ -69,5 +69,6 @@ echo "rise_us = $&rise_us"
 echo "fall_us = $&fall_us"
 echo "settle_us = $&settle_us"
 echo "supply_ua = $&supply_ua"
+echo "offset_high_mv = $&offset_high_mv"
 .endc
 .end

@@ -8,6 +8,12 @@
 * 1 TOhm shunt on each node gives the operating point one.
 .option rshunt=1e12
 
+* vg then sits wherever the shunt and the switch leakage balance, and the open
+* CDS OTA multiplies that by its gain. At fast with mismatch no operating point
+* was found for some samples, so vg starts from a held charge 0.1 V below vcm,
+* which puts the CDS output at the top rail as after a long idle.
+.ic v(xcolumn.xcds.vg)={vcm_level-0.1}
+
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vsupplyd vddd 0 {vddd}
