@@ -8,11 +8,13 @@
 * 1 TOhm shunt on each node gives the operating point one.
 .option rshunt=1e12
 
-* vg then sits wherever the shunt and the switch leakage balance, and the open
-* CDS OTA multiplies that by its gain. At fast with mismatch no operating point
-* was found for some samples, so vg starts from a held charge 0.1 V below vcm,
-* which puts the CDS output at the top rail as after a long idle.
+* Those nodes then sit wherever the shunt and the switch leakage balance, and
+* the open CDS OTA multiplies vg by its gain. At fast with mismatch some
+* samples found no operating point, so the three nodes start from a held
+* charge instead. vg sits 0.1 V below vcm, which puts the CDS output at the
+* top rail as after a long idle, and both outer plates sit at vref.
 .ic v(xcolumn.xcds.vg)={vcm_level-0.1}
+.ic v(xcolumn.xcds.xnetwork.x)={vref_level} v(xcolumn.xcds.xnetwork.y)={vref_level}
 
 * SUPPLIES
 vsupply vdd 0 {vdd}

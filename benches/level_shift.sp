@@ -49,11 +49,24 @@ meas tran outb_together find v(outb3) at=20u
 let static = (max(abs(idd_high), abs(idd_low)) + abs(iddd_high)) * 1e9
 let rise_ns = t_rise * 1e9
 let fall_ns = t_fall * 1e9
+
+* SWING
+* the output farthest from its rail, high and low on both outputs
+let supply = v(vdd1)[0]
+let gaps = vector(4)
+let gaps[0] = supply - out_high
+let gaps[1] = out_low
+let gaps[2] = supply - outb_high
+let gaps[3] = outb_low
+let rail_gap = vecmax(gaps)
+let rail_gap_mv = rail_gap * 1000
+
 echo "out_high_v = $&out_high"
 echo "out_low_v = $&out_low"
 echo "outb_high_v = $&outb_high"
 echo "outb_low_v = $&outb_low"
 echo "static_na = $&static"
+echo "rail_gap_mv = $&rail_gap_mv"
 echo "delay_rise_ns = $&rise_ns"
 echo "delay_fall_ns = $&fall_ns"
 echo "powerup_vddd_absent_out_v = $&out_absent"

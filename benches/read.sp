@@ -5,6 +5,11 @@ read: a dark row and a mid-scale row through the whole column
 .param vref_level=2.5 rowstart=2u
 .include benches/column_fixture.sp
 
+* The default charge tolerance of 10 fC is a third of a photodiode's charge,
+* so the step control never looked at it and the reset feedthrough moved by
+* mV with unrelated stimulus. 1 aC leaves the step to reltol.
+.option chgtol=1e-18
+
 * PIXELS
 * Both photodiodes are reset before the first row, so each starts from its own
 * reset level with the reset feedthrough. The mid-scale one is then discharged

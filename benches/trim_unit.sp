@@ -81,15 +81,13 @@ end
 * LSB FROM THE END POINTS
 let lsb = (diff[31] - diff[0]) / 31
 let unit = lsb / 2
-let dnl_max = 0
+let steps = vector(31)
 let code = 1
 while code < 32
-  let dnl = abs((diff[code] - diff[code - 1]) / lsb - 1)
-  if dnl > dnl_max
-    let dnl_max = dnl
-  end
+  let steps[code - 1] = diff[code] - diff[code - 1]
   let code = code + 1
 end
+let step_error_max = vecmax(abs(steps / lsb - 1))
 let code0 = diff[0]
 let code15 = diff[15]
 let code16 = diff[16]
@@ -102,7 +100,7 @@ echo "diff_code15_na = $&code15"
 echo "diff_code16_na = $&code16"
 echo "diff_code17_na = $&code17"
 echo "diff_code31_na = $&code31"
-echo "dnl_max_lsb = $&dnl_max"
+echo "step_error_max_lsb = $&step_error_max"
 echo "sum_code16_na = $&sum16"
 
 * VCM LOOP STEP, 1 PERCENT
