@@ -129,6 +129,14 @@ headroom, a saturated pixel reads 0.045 V, and the buffer's headroom is
 Its setup slack is 79.2 ns at slow and 79.7 ns at fast against the 100 ns
 period of the 10 MHz serial clock.
 
+A dark pixel reads a few mV below vref, from the coupling of its select and
+reset edges. In a rolling readout, where its previous reset is the in-row
+reset of its last read, a dark pixel (1 pA, a frame time of one row) reads
+5.7 mV below vref at tt, 3.8 mV at slow and 12.9 mV at fast (dark_frame,
+`signoff sim signoff/column.toml dark_frame` on 95c8236, buf_ota extracted
+and every other cell schematic). The read's dark row, whose pixel is first
+reset with sel low, reads 42 mV below vref at tt.
+
 Records too long for CI run on the model, at tt, on the parameters that the
 model bench writes (tests/cases/column_tt.params):
 
