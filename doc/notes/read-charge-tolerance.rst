@@ -18,9 +18,9 @@ integrate   pd_sig_dark (V)    pd_rst_dark (V)    out_dark (V)
 
 The signal level agrees to the last digit, so the spread arises at the dark
 pixel's in-row reset. When rst_n rises the reset PMOS turns off and its
-channel charge and overlap capacitance kick the photodiode up by a few tens
-of mV, and part of that charge flows back to vdd while the device is still
-conducting. How much is left depends on how finely the edge is integrated.
+channel charge and overlap capacitance kick the photodiode about 28 mV above
+vdd at tt, and part of that charge flows back to vdd while the device is
+still conducting. How much is left depends on how finely the edge is integrated.
 
 ngspice judges the local truncation error of a charge against reltol times
 the charge plus chgtol, and chgtol defaults to 1e-14 C. The photodiode holds
