@@ -53,7 +53,7 @@ offset-spread: netlists
 model-params: netlists layout
 	signoff sim $(CONFIG) model --corner tt --out build/signoff/model-params
 	{ echo "# Written by benches/model.tcl at tt (make model-params), from the column with the"; \
-	  echo "# extracted buffer; the trim tests and the logic bench read it."; \
+	  echo "# extracted OTAs; the trim tests and the logic bench read it."; \
 	  cat build/signoff/model-params/spec/model/tt/params.txt; } > tests/cases/column_tt.params
 
 # records on the model, outside CI
