@@ -31,7 +31,31 @@ The smaller trim half-span at tt is 12.57 mV (trim_dac), and 12.35 mV at slow,
 so mean plus and minus 4.5 sigma fits with about 6 mV to spare. The CDS output
 varies by only 0.04 mV sigma, so nearly the whole spread comes from the driver.
 The project's three-sigma row on the trim bench's 20 samples gave -5.37 to
-+5.24 mV at tt. The spread at slow and fast was not run over many samples. Their systematic
-parts are +0.82 and -1.25 mV (buffer-offset.rst). With the tt sigma, fast
-would span -7.7 to +5.2 mV at 4.5 sigma, inside its shifts of -13.50 and
-+12.66 mV at codes 0 and 31.
++5.24 mV at tt.
+
+Slow and fast
+-------------
+
+The same bench over 300 samples at slow and fast, on 95c8236 (``signoff sim
+signoff/column.toml offset --corner slow --samples 300`` and the same with
+``--corner fast``), schematic cells with the extracted buffer. Every sample
+ran and found its operating point by dynamic gmin stepping. On 61f8838, 5 of the 300 samples at fast had stopped before the
+transient (design note Operating point of mismatch samples at fast).
+
+=========================== ============ ============
+figure                      slow         fast
+=========================== ============ ============
+samples run                 300 of 300   300 of 300
+mean (mV)                   +0.91        -1.34
+sigma (mV)                  1.41         1.46
+least (mV)                  -3.44        -5.69
+greatest (mV)               +5.45        +3.21
+mean - 4.5 sigma (mV)       -5.43        -7.88
+mean + 4.5 sigma (mV)       +7.25        +5.21
+CDS output, mean (mV)       -0.61        -2.93
+driver share, mean (mV)     +1.52        +1.60
+=========================== ============ ============
+
+The systematic part follows the buffer's offset at each corner. Mean plus
+and minus 4.5 sigma lies inside the smaller trim half-spans recorded in the
+design note Buffer offset (12.35 mV at slow and 12.66 mV at fast).
