@@ -39,8 +39,9 @@ Slow and fast
 The same bench over 300 samples at slow and fast, on 95c8236 (``signoff sim
 signoff/column.toml offset --corner slow --samples 300`` and the same with
 ``--corner fast``), schematic cells with the extracted buffer. Every sample
-ran and found its operating point by dynamic gmin stepping. On 61f8838, 5 of the 300 samples at fast had stopped before the
-transient (design note Operating point of mismatch samples at fast).
+ran and found its operating point by dynamic gmin stepping. On 61f8838, 5 of
+the 300 samples at fast had stopped before the transient (design note
+Operating point of mismatch samples at fast).
 
 =========================== ============ ============
 figure                      slow         fast
