@@ -17,6 +17,12 @@ them name the CI run of e14175e, and `signoff run --release` on 3183c53 gave
 SIGNOFF PASS for buf_ota and probes and SIGNOFF FAIL for column on its one
 listed fault miss (README, Release runs).
 
+A review of the built column (61f8838) found five more cases (RV1 to RV5),
+and a review of the plan's additions, cds_ota drawn and the standby mode,
+found six (SB1 to SB6). Their figures come from the CI run of e6fd20d
+(2026-12-25), with buf_ota and cds_ota extracted from their layouts and the
+other cells from their schematics, unless another run is named.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 10 28 28 28
@@ -108,6 +114,17 @@ listed fault miss (README, Release runs).
        signoff/buf_ota.toml` took about 61 s, the column's spec check 396 s
        and its two planted faults 64 s, and the probes configuration 1 s.
        The whole run took 8 minutes 36 seconds.
+       In the CI run of e6fd20d on 2026-12-25 (`bash .ci/run` on a clean
+       clone, green), with both OTAs drawn and extracted and the standby
+       mode in place, the whole run took 31 minutes 9 seconds on 8 cores,
+       against an aim of 20 minutes, which is missed. The column's spec
+       check took 1,167 s and its five planted faults 555 s,
+       signoff/buf_ota.toml's spec check 114 s, and the rest under a
+       minute. The spec check is bound by the 8 cores, with about 160
+       minutes of processor time in the whole run. The read now takes about
+       140 s a corner with the tighter charge tolerance of RV2 (36 s
+       before), the model bench runs it again, and the standby bench
+       (about 180 s a corner) and its fault are new.
    * - R1
      - serious
      - A 10 us supply ramp couples enough charge into the beta multiplier
@@ -231,3 +248,113 @@ listed fault miss (README, Release runs).
        -199.5 degrees at 4.76 MHz, and the bench printed -19.5 degrees and
        failed both rows (cds_loop at tt on the schematic, recorded in the
        design note CDS loop phase taken without wrapping).
+   * - RV1
+     - serious
+     - 5 of 300 mismatch samples of the offset bench at fast (36, 117, 179,
+       210, 254) found no operating point ("Transient op failed, timestep
+       too small"), while all 300 ran at slow.
+     - The samples share no second state of the circuit. With every clock
+       low, vg and the outer plates of Cin and Cf are set only by the 1 TOhm
+       shunt and the switches' leakage, and the open CDS OTA multiplies vg by
+       its 90 dB. The column fixture now starts those three nodes from a held
+       charge (vg 0.1 V below vcm, both plates at vref), which the transient
+       releases (design note Operating point of mismatch samples at fast).
+     - ``signoff sim signoff/column.toml offset --samples 300`` on 95c8236,
+       outside CI: 300 of 300 samples at slow (mean 0.91 mV, sigma 1.41 mV,
+       -3.44 to 5.45 mV) and 300 of 300 at fast (mean -1.34 mV, sigma
+       1.46 mV, -5.69 to 3.21 mV), every one by dynamic gmin stepping. In CI
+       the signed untrimmed offset is -5.03 to 5.31 mV as mean plus and minus
+       three sigma over 20 samples at tt (row offset_untrimmed_spread).
+   * - RV2
+     - moderate
+     - Read runs that changed only the other pixel's light gave dark outputs
+       from 2.45516 to 2.45848 V at tt.
+     - ngspice's default charge tolerance of 10 fC is a third of the
+       photodiode's charge, so the step control ignored that node at the
+       reset edge and the feedthrough left on it followed unrelated steps.
+       The read and dark frame benches set chgtol to 1e-18 (design note
+       Charge tolerance in the read).
+     - read at tt on 95c8236 with integrate at 1n, 7n and 13.5n: dark outputs
+       2.45684, 2.45681 and 2.45684 V, within 0.03 mV. In CI the read error
+       is 0.375, 0.746 and 1.559 mV at tt, slow and fast.
+   * - RV3
+     - moderate
+     - The dark row reads 42 mV below vref at tt because its pixel is first
+       reset with sel low, which a rolling readout never does.
+     - The dark_frame bench reads a dark pixel in its second frame, after
+       the in-row reset of its first read.
+     - dark_frame in CI: -5.6, -3.7 and -12.9 mV against vref at tt, slow and
+       fast (stretch row dark_level_steady), given in the datasheet.
+   * - RV4
+     - moderate
+     - level_shift and trim_unit ran with no row, so a shifter short of a
+       rail or a non-monotonic DAC step would pass.
+     - level_shift prints the farthest settled output from its rail, and
+       trim_unit the largest step error between neighbouring codes. Rows of
+       the project's own hold them at 50 mV and 0.5 LSB.
+     - In CI: level_shift_swing at most 0.003 mV (fast), also with 3.6 V and
+       vddd at 1.08 V. trim_dac_step_error at most 0.157 LSB over 20 samples
+       at tt.
+   * - RV5
+     - minor
+     - buf_settle computed offset_high_mv and never printed it.
+     - It is printed.
+     - buf_settle at slow in CI: 1.48 mV, settling 1.51 us.
+   * - SB1
+     - serious
+     - A hold NMOS on out fights the buffer's output PMOS, whose gate nothing
+       drives in sleep: 1004.8 uA at tt, out at 3.09 V.
+     - MSLA and MSLB in buf_ota pull xb and yb to vdd from sleep_n, so the
+       output NMOS holds out at vss with nothing added on out. A third hold,
+       MSLC, takes biasp to vdd, and bias_gen holds its four outputs at vss,
+       because a released diode gate decays only as C n Vt / t and its
+       mirrors copied 4.64 uA at tt without them (design note Standby mode).
+       The holds are drawn, and buf_ota grew to 33,996 um2.
+     - standby in CI: 0.167, 0.127 and 0.213 uA in sleep at tt, slow and
+       fast, out 0.044, 0.037 and 0.054 mV from vss. signoff/buf_ota.toml
+       gives SIGNOFF PASS in the same run.
+   * - SB2
+     - serious
+     - The trim DAC's reference loop keeps vcm on its string in sleep, about
+       1.02 uA.
+     - MSL pulls the loop amplifier's output to vss and MSLR holds the unit
+       gate ref at vdd.
+     - The same sleep figures. First read after wake at slow: 0.657 mV after
+       a sleep begun idle and 0.755 mV after one begun mid-row.
+   * - SB3
+     - serious
+     - Four 19 um cap_cmim units drawn against one 38 um plate in the
+       schematic fail LVS.
+     - cds_ota's compensation is CC1 to CC4, four 19 um units, in the
+       schematic and in layout/cds_ota.tcl.
+     - signoff/cds_ota.toml in CI: LVS match, no DRC error, 9,810 um2,
+       SIGNOFF PASS. The planted fault diode_well_open is caught by LVS.
+   * - SB4
+     - serious
+     - cds_gain read its headroom through device probes, which fail on the
+       extraction, and the locked gain rows with them.
+     - cds_gain keeps the gain. benches/cds_headroom.sp holds the probes and
+       both headroom rows, in signoff/probes.toml.
+     - In CI, cds_gain on the extraction: 90.53, 90.43 and 89.22 dB in the
+       column run and the same in signoff/cds_ota.toml. cds_headroom in the
+       probes run: 122.2, 123.4 and 118.5 mV, 116.1 mV at fast with 3.0 V.
+   * - SB5
+     - moderate
+     - The start-up's PMOS stack always conducts, about 0.23 uA in sleep at
+       tt.
+     - MSLS in series at the bottom of the stack opens it in sleep, and MSLK
+       holds start at vss.
+     - standby at fast (3.6 V) in CI: 0.213 uA. bias_startup,
+       bias_startup_forced and bias_startup_slow_ramp are met at every
+       corner.
+   * - SB6
+     - moderate
+     - The plan estimated the wake time from the wrong nodes.
+     - The standby bench prints when the bias current comes within 1 % of
+       its final value and when out first follows its input again. The
+       datasheet states that out is not driven until then, and the first
+       row starts 10 us after sleep falls.
+     - standby in CI: the bias settles 5.85, 6.27 and 5.50 us after sleep
+       falls at tt, slow and fast, and out follows 4.31, 5.65 and 3.11 us
+       after it (sleep begun mid-row). The planted fault
+       startup_held_with_multiplier fails standby_wake_read_idle.

@@ -76,12 +76,12 @@ so the signal is sampled first.
 
 ## Results
 
-The figures come from the CI run of e14175e (`bash .ci/run` on a clean
+The figures come from the CI run of e6fd20d (`bash .ci/run` on a clean
 clone, 2026-12-25). Each row names its run:
 
-- column: `signoff run signoff/column.toml`, with buf_ota simulated from its
-  extracted layout (capacitance only) and every other cell from its
-  schematic.
+- column: `signoff run signoff/column.toml`, with buf_ota and cds_ota
+  simulated from their extracted layouts (capacitance only) and every other
+  cell from its schematic.
 - probes: `signoff run signoff/probes.toml`, every cell schematic, because
   the bench reads single devices by name.
 - model: the model bench in the column run, which compares model/column.sv
@@ -89,53 +89,57 @@ clone, 2026-12-25). Each row names its run:
 - RTL: trim_reg in Icarus, and through the OpenROAD flow for the routing
   and slack rows, in the column run.
 
-Noise is an estimate from .noise in each phase. Offset and trim rows run 20
-fixed-seed mismatch samples at tt. Every limit in the table is met.
+Noise is an estimate from .noise in each phase. Offset, trim and trim DAC
+step rows run 20 fixed-seed mismatch samples at tt. Every limit in the table
+is met.
 
 | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| Read error, dark and mid-scale rows (mV) | at most 10 | 0.569 | 0.656 | 1.55 | column |
-| Read error at slow with 3.6 V (mV) | at most 10 | | 0.787 | | column |
-| Mid-scale output (V) | near 1.5 | 1.509 | 1.530 | 1.494 | column |
-| Supply current (uA) | at most 250 at tt | 161.2 | | | column |
-| CDS OTA gain, 0.5 to 2.5 V (dB) | at least 70, 90 at tt (stretch) | 90.63 | 90.52 | 89.75 | column |
-| CDS OTA least vds - vdsat (mV) | at least 100 | 122.2 | 123.0 | 118.4 | column |
+| Read error, dark and mid-scale rows (mV) | at most 10 | 0.375 | 0.746 | 1.559 | column |
+| Read error at slow with 3.6 V (mV) | at most 10 | | 0.871 | | column |
+| Mid-scale output (V) | near 1.5 | 1.509 | 1.526 | 1.501 | column |
+| Dark level in a rolling readout, against vref (mV) | reported | -5.6 | -3.7 | -12.9 | column |
+| Supply current (uA) | at most 250 at tt | 164.0 | | | column |
+| CDS OTA gain, 0.5 to 2.5 V, extracted (dB) | at least 70, 90 at tt (stretch) | 90.53 | 90.43 | 89.22 | column |
+| CDS OTA least vds - vdsat (mV) | at least 100 | 122.2 | 123.4 | 118.5 | probes |
 | Buffer OTA gain, 0.3 to 2.7 V (dB) | at least 70 | 114.9 | 115.6 | 122.0 | column |
 | Buffer OTA least vds - vdsat (mV) | at least 100 | 119.4 | 112.8 | 119.6 | probes |
 | Buffer Gm deviation from its mean (%) | at most 15 | 10.8 | 10.8 | 10.1 | column |
-| CDS phase margin, least of three states (deg) | at least 55 | 61.2 | 62.8 | 58.9 | column |
-| CDS phase margin with phic open (deg) | at least 55 | 64.4 | 65.7 | 61.6 | column |
+| CDS phase margin, least of three states (deg) | at least 55 | 59.0 | 60.8 | 56.7 | column |
+| CDS phase margin with phic open (deg) | at least 55 | 62.2 | 63.7 | 59.4 | column |
 | Buffer phase margin into 2 pF (deg) | at least 55 | 67.7 | 64.4 | 62.1 | column |
 | Buffer settling, 2 V step to 0.1 % (us) | at most 2 at slow | | 1.51 | | column |
-| Read noise at the photodiode (uV rms) | at most 450, 300 (stretch) | 224 | 194 | 256 | column |
+| Read noise at the photodiode (uV rms) | at most 450, 300 (stretch) | 222 | 193 | 253 | column |
 | Photodiode reset noise (uV rms) | reported | 592 | 544 | 633 | column |
-| Offset after trim, worst of 20 (mV) | at most 1 | 0.426 | | | column |
-| Offset before trim, mean and three sigma over 20 (mV) | -6.5 to 6.5 | -3.77 to 3.65 | | | column |
-| Buffer offset change over 0.5 to 2.5 V at code 16, worst of 20 (mV) | reported | 1.39 | | | column |
-| The same change at the trimmed code, worst of 20 (mV) | reported | 1.34 | | | column |
+| Offset after trim, worst of 20 (mV) | at most 1 | 0.420 | | | column |
+| Offset before trim, mean and three sigma over 20 (mV) | -6.5 to 6.5 | -5.03 to 5.31 | | | column |
+| Buffer offset change over 0.5 to 2.5 V at code 16, worst of 20 (mV) | reported | 1.95 | | | column |
+| The same change at the trimmed code, worst of 20 (mV) | reported | 2.01 | | | column |
 | Trim span, smaller side (mV) | at least 10 | 12.58 | 12.35 | 12.67 | column |
-| Bias start-up ratio, 10 us ramp | 0.95 to 1.05 | 0.99993 | 0.99987 | 0.99996 | column |
-| Saturated pixel output, 10 nA to 20 uA, 0.5 and 2 pF lines (V) | at most 0.6 | 0.050 | 0.069 | 0.043 | column |
-| Eclipse clamp current at a normal reset sample (A) | at most 1 nA | 1.2e-19 | 6.0e-17 | 1.9e-21 | column |
-| Model against transistors, mid-scale output (mV) | at most 2 | 0.183 | 0.539 | 0.194 | model |
-| Model against transistors, dark output (mV) | reported | 0.101 | 0.027 | 0.267 | model |
+| Trim DAC step error against the mean step, worst of 20 (LSB) | at most 0.5 | 0.157 | | | column |
+| Level shifter, farthest settled output from its rail (mV) | at most 50 | 0.000 | 0.000 | 0.003 | column |
+| The same at 3.6 V with vddd at 1.08 V (mV) | at most 50 | 0.000 | 0.000 | 0.003 | column |
+| Bias start-up ratio, 10 us ramp | 0.95 to 1.05 | 0.99992 | 0.99987 | 0.99996 | column |
+| Saturated pixel output, 10 nA to 20 uA, 0.5 and 2 pF lines (V) | at most 0.6 | 0.049 | 0.068 | 0.042 | column |
+| Eclipse clamp current at a normal reset sample (A) | at most 1 nA | 1.3e-19 | 6.2e-17 | 1.9e-21 | column |
+| Model against transistors, mid-scale output (mV) | at most 2 | 0.149 | 0.527 | 0.097 | model |
+| Model against transistors, dark output (mV) | reported | 0.071 | 0.069 | 0.301 | model |
 | Trim register bench, failed checks of 604 | 0 | 0 | | | RTL |
 | Trim register outputs unknown after reset, of 18 samples | 0 | 0 | | | RTL |
 | Trim register route violations | 0 | 0 | | | RTL |
 | Trim register worst slack with a 5 % derate (ns) | at least 0 | | 0.432 | 0.181 | RTL |
 
-At the fast corner with 3.0 V the CDS OTA gives 89.44 dB with 116.0 mV of
-headroom, a saturated pixel reads 0.045 V, and the buffer's headroom is
-109.9 mV (probes). The trim register's worst slack is its hold slack.
+At the fast corner with 3.0 V the CDS OTA gives 89.25 dB on its extraction
+with 116.1 mV of headroom (probes), a saturated pixel reads 0.044 V, and the
+buffer's headroom is 109.9 mV (probes). The trim register's worst slack is its hold slack.
 Its setup slack is 79.2 ns at slow and 79.7 ns at fast against the 100 ns
 period of the 10 MHz serial clock.
 
 A dark pixel reads a few mV below vref, from the coupling of its select and
 reset edges. In a rolling readout, where its previous reset is the in-row
 reset of its last read, a dark pixel (1 pA, a frame time of one row) reads
-5.7 mV below vref at tt, 3.8 mV at slow and 12.9 mV at fast (dark_frame,
-`signoff sim signoff/column.toml dark_frame` on 95c8236, buf_ota extracted
-and every other cell schematic). The read's dark row, whose pixel is first
+5.6 mV below vref at tt, 3.7 mV at slow and 12.9 mV at fast (dark_frame in
+the column run above). The read's dark row, whose pixel is first
 reset with sel low, reads 42 mV below vref at tt.
 
 Records too long for CI run on the model, at tt, on the parameters that the
@@ -197,22 +201,22 @@ being read when it rises is lost. The row clocks may keep running while a
 column sleeps.
 
 When sleep falls the start-up restarts the bias from the zero-current state,
-as at power-up. out is not driven for the first 5.6 us after sleep falls, and
+as at power-up. out is not driven for the first 5.7 us after sleep falls, and
 the first row must start at least 10 us after it (its sample then comes
 18 us after sleep falls).
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| Supply current in sleep, vdd and vddd (uA) | at most 1 | 0.160 | 0.121 | 0.209 |
-| out in sleep, distance from vss (mV) | at most 10 | 0.061 | 0.058 | 0.059 |
-| First read after wake, sleep begun idle (mV) | at most 10 | 0.545 | 0.533 | 1.661 |
-| First read after wake, sleep begun mid-row (mV) | at most 10 | 0.541 | 0.631 | 1.598 |
+| Supply current in sleep, vdd and vddd (uA) | at most 1 | 0.167 | 0.127 | 0.213 |
+| out in sleep, distance from vss (mV) | at most 10 | 0.044 | 0.037 | 0.054 |
+| First read after wake, sleep begun idle (mV) | at most 10 | 0.508 | 0.657 | 1.690 |
+| First read after wake, sleep begun mid-row (mV) | at most 10 | 0.373 | 0.755 | 1.691 |
 | Bias current within 1 % of its final value after wake (us) | reported | 5.85 | 6.27 | 5.50 |
-| out within 10 mV of its input after wake (us) | reported | 4.44 | 5.62 | 3.37 |
+| out within 10 mV of its input after wake (us) | reported | 4.31 | 5.65 | 3.11 |
 
-The figures come from `signoff sim signoff/column.toml standby -j 2` on
-2735088, with buf_ota from its extracted layout and every other cell from its
-schematic, and are not yet from a CI run. The current is the mean over the
+The figures come from the standby bench in the CI run of e6fd20d, with
+buf_ota and cds_ota from their extracted layouts and every other cell from
+its schematic. The current is the mean over the
 last 3 us of a sleep, with the clocks running, and is the larger of a sleep
 begun idle and one begun 5 us into a row. The read error is the worse of a
 dark and a mid-scale row against vref - 2 (col_reset - col_signal), the first
@@ -223,9 +227,9 @@ cases.
 
 The buffer core and the CDS OTA are drawn. With its three sleep holds
 buf_ota measures 150.87 by 225.33 um (33,996 um2) in `signoff run
-signoff/buf_ota.toml` (2735088, outside CI), and cds_ota measures 82.63 by
-118.72 um (9,810 um2) in `signoff run signoff/cds_ota.toml` (34e06e3,
-outside CI). Both passed DRC and LVS. The trim register is placed and routed by the OpenROAD
+signoff/buf_ota.toml`, and cds_ota measures 82.63 by 118.72 um (9,810 um2)
+in `signoff run signoff/cds_ota.toml`, both in the CI run of e6fd20d, where
+both passed DRC and LVS. The trim register is placed and routed by the OpenROAD
 flow on a 160 by 160 um die, with 807 um2 of standard cells. The other cells
 are not drawn, so the column has no area yet.
 
@@ -275,7 +279,7 @@ The open items of the project stand in signoff/pending, which CI prints.
 
 - The buffer's own sampled noise is about 22 times 2kT gamma / Cc against
   an aim of 10. The read noise still meets 300 uV at every corner.
-- The model agrees with the transistors within 0.539 mV at slow, against an
+- The model agrees with the transistors within 0.527 mV at slow, against an
   aim of 0.5 mV (the row's limit is 2 mV). The CDS OTA input is still
   settling when phic opens at slow, and the model leaves that out.
 - The trim register's hold slack (0.18 ns at fast) is well below a fifth of
@@ -289,3 +293,10 @@ The open items of the project stand in signoff/pending, which CI prints.
 - The script of our own that the specification asks for, measuring LU.b and
   the wide-metal spacing, is not written, because the sign-off's DRC runs
   the kit's deck with both rules.
+- cds_ota has no sleep hold of its own, so its tails still draw about 40 nA
+  some microseconds into a sleep, inside the 1 uA row. A hold would need a
+  sleep port on the drawn cell.
+- A column powered with vdd up and vddd absent has not been simulated. The
+  sleep shifter then leaves its output near 1 V, which half turns on the
+  sleep holds in bias_gen.
+- CI took 31 minutes against an aim of 20.
