@@ -20,7 +20,7 @@ build/netlist/%.spice: xschem/%.sch
 layout: build/layout/buf_ota.gds build/layout/cds_ota.gds
 
 # magic leaves its exit status at 0 when the script stops, so the GDS is removed first
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/$*.log 2>&1 </dev/null

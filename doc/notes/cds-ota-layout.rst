@@ -3,6 +3,8 @@ cds_ota layout
 
 The CDS OTA is drawn by layout/cds_ota.tcl with the kit's Magic device
 generators and routed by hand, in the same row scheme as the buffer core.
+Both scripts take their device cells, row placement, spines and ports from
+layout/rows.tcl.
 Devices sit in eight rows, three PMOS rows at the top and five NMOS rows
 below. Every terminal rises on a Metal2 stub to a Metal3 track of its row,
 each net has one Metal4 spine right of the rows, and the ports are labelled

@@ -207,7 +207,7 @@ With the tools below on PATH and the kit under `PDK_ROOT`:
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: pixel3t, col_load, cds_ota, buf_ota, trim_dac, level_shift, bias_gen |
-| `layout/` | the Magic scripts that draw buf_ota and cds_ota; `make layout` writes their GDS into `build/layout/` |
+| `layout/` | the Magic scripts that draw buf_ota and cds_ota, and the row placement they share (`rows.tcl`); `make layout` writes their GDS into `build/layout/` |
 | `spice/` | hand-written levels above the leaf cells: cds_amp, adc_driver, column |
 | `benches/` | ngspice testbenches, the trim, model, logic and flow benches, and the model's block decks in `benches/model/` |
 | `model/` | the real-number column model, its one-row testbench and the records run on it |
