@@ -125,6 +125,9 @@ other cells from their schematics, unless another run is named.
        140 s a corner with the tighter charge tolerance of RV2 (36 s
        before), the model bench runs it again, and the standby bench
        (about 180 s a corner) and its fault are new.
+       The CI run of 9977bdd, whose layout scripts share their row placement
+       and draw the same GDS, gave the same figures in 28 minutes 44
+       seconds.
    * - R1
      - serious
      - A 10 us supply ramp couples enough charge into the beta multiplier
