@@ -1,27 +1,7 @@
 cds_ota headroom of its stacked devices at both ends of the output range
 .param vdd=3.3
 
-* SUPPLY AND BIAS
-vdd vdd 0 {vdd}
-vcm vcm 0 1.2
-xbias vdd 0 ib_load ib ib_buf ib_trim 0 vdd bias_gen
-xsink_load ib_load ib_load 0 0 sg13_hv_nmos w=10u l=5u ng=1 m=1
-xsink_buf ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
-xsink_trim ib_trim ib_trim 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-
-* DEVICE UNDER TEST
-xdut vdd 0 inp inn out ib cds_ota
-vin inp vcm dc 0
-
-* DC SERVO
-vtarget target 0 0.5
-eservo servo vcm out target 1
-rservo servo inn 1g
-cservo inn vcm 1
-
-* LOAD
-cseries out 0 0.33p
-cbuffer out 0 0.2p
+.include benches/cds_ota_fixture.sp
 
 * The folding sink and NMOS cascode run out of room at 0.5 V out, the PMOS
 * cascode and mirror at 2.5 V.

@@ -1,0 +1,25 @@
+* shared testbench fixture of the CDS OTA benches: bias, servo and load
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vcm vcm 0 1.2
+xbias vdd 0 ib_load ib ib_buf ib_trim 0 vdd bias_gen
+xsink_load ib_load ib_load 0 0 sg13_hv_nmos w=10u l=5u ng=1 m=1
+xsink_buf ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
+xsink_trim ib_trim ib_trim 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+
+* DEVICE UNDER TEST
+xdut vdd 0 inp inn out ib cds_ota
+vin inp vcm dc 0 ac 1
+
+* DC SERVO
+* The servo holds out at the target, which the benches alter, and leaves inn
+* at AC ground from well below 1 Hz.
+vtarget target 0 1.2
+eservo servo vcm out target 1
+rservo servo inn 1g
+cservo inn vcm 1
+
+* LOAD
+cseries out 0 0.33p
+cbuffer out 0 0.2p
