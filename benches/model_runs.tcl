@@ -74,7 +74,7 @@ proc capacitor_ratio {path} {
     set wire 0.0
     set netlist [open $path]
     while {[gets $netlist line] >= 0} {
-        if {[regexp {^x\S+\s+vg\s+([xy])\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> plate w l]} {
+        if {[regexp -nocase {^x\S+\s+vg\s+([xy])\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> plate w l]} {
             set area($plate) [expr {$area($plate) + $w * $l}]
         }
         regexp {^cwire_vg\s+vg\s+\S+\s+([0-9.]+)f} $line -> wire
