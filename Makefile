@@ -17,7 +17,7 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >/dev/null
 	@test -s $@
 
-layout: build/layout/buf_ota.gds build/layout/cds_ota.gds
+layout: build/layout/buf_ota.gds build/layout/cds_ota.gds build/layout/cds_network.gds
 
 # magic leaves its exit status at 0 when the script stops, so the GDS is removed first
 build/layout/%.gds: layout/%.tcl layout/rows.tcl
@@ -30,6 +30,7 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl
 plot: layout
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/buf_ota.gds doc/buf_ota_layout.png
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/cds_ota.gds doc/cds_ota_layout.png
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/cds_network.gds doc/cds_network_layout.png
 
 # the datasheet's curves from a sign-off run's folders; matplotlib is needed here only
 PLOT_PYTHON ?= python3

@@ -57,11 +57,11 @@ set right [lindex [box values] 2]
 draw_spines [expr {$right + 2.5}] {vg vss out x y vdd}
 
 # CAPACITOR ARRAY
-# Six columns by five rows of units, the outer ring dummies. Bottom plates
-# are Metal5. Each inner unit drops a Metal5 tab into the channel below its
-# row, onto a Metal4 track of x or y, and the tracks leave on the right under
-# the dummy ring. vg joins the top plates on TopMetal1 and leaves upwards
-# through the widened middle gap of the top dummy row.
+# The pattern sits inside a ring of dummies. Each inner unit drops a Metal5
+# tab from its bottom plate into the channel above or below its row, onto a
+# Metal4 track of x or y, and the tracks leave on the right under the ring.
+# vg joins the top plates on TopMetal1 and leaves upwards through the
+# widened middle gap of the top dummy row.
 load cds_network_cmim -silent
 sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
     [list w $unit l $unit doports 0]]
@@ -69,8 +69,8 @@ load cds_network
 set plate [expr {$unit / 2.0 + 0.6}]
 set top_plate [expr {$unit / 2.0 - 0.2}]
 set pitch [expr {2 * $plate + $plate_gap}]
-set columns 6
-set rows 5
+set columns [expr {[llength [lindex $pattern 0]] + 2}]
+set rows [expr {[llength $pattern] + 2}]
 set array_top [expr {$cursor - 1.0}]
 set vg_y [expr {$cursor + 0.6}]
 set left [expr {$right - $columns * $pitch + $plate_gap - $vg_gap}]

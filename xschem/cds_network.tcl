@@ -8,7 +8,6 @@ set feedbacks 4
 set dummies  18
 
 set sheet {}
-set labels 0
 
 proc text {x y size body} {
     lappend ::sheet "T {$body} $x $y 0 0 $size $size {}"
@@ -19,11 +18,10 @@ proc wire {x0 y0 x1 y1} {
 }
 
 # lab_pin at the end of a short wire from a symbol pin
-proc pin {x y dx dy net} {
-    incr ::labels
+proc pin {name x y dx dy net} {
     wire $x $y [expr {$x + $dx}] [expr {$y + $dy}]
     set flip [expr {$dx < 0 ? 0 : 1}]
-    lappend ::sheet "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l$::labels lab=$net}"
+    lappend ::sheet "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l_$name lab=$net}"
 }
 
 proc mos {kind name x y size drain gate source bulk} {
@@ -31,16 +29,16 @@ proc mos {kind name x y size drain gate source bulk} {
     lappend ::sheet "C {sg13g2_pr/sg13_hv_${kind}mos.sym} $x $y 0 0 {name=$name l=$l w=$w ng=1 m=1 model=sg13_hv_${kind}mos spiceprefix=X}"
     set top [expr {$kind eq "n" ? $drain : $source}]
     set bottom [expr {$kind eq "n" ? $source : $drain}]
-    pin [expr {$x + 20}] [expr {$y - 30}] 0 -20 $top
-    pin [expr {$x + 20}] [expr {$y + 30}] 0 20 $bottom
-    pin [expr {$x - 20}] $y -20 0 $gate
-    pin [expr {$x + 20}] $y 30 0 $bulk
+    pin ${name}_top [expr {$x + 20}] [expr {$y - 30}] 0 -20 $top
+    pin ${name}_bottom [expr {$x + 20}] [expr {$y + 30}] 0 20 $bottom
+    pin ${name}_gate [expr {$x - 20}] $y -20 0 $gate
+    pin ${name}_bulk [expr {$x + 20}] $y 30 0 $bulk
 }
 
 proc cap {name x y top bottom} {
     lappend ::sheet "C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=$name model=cap_cmim w=$::unit l=$::unit m=1 spiceprefix=X}"
-    pin $x [expr {$y - 30}] 0 -20 $top
-    pin $x [expr {$y + 30}] 0 20 $bottom
+    pin ${name}_top $x [expr {$y - 30}] 0 -20 $top
+    pin ${name}_bottom $x [expr {$y + 30}] 0 20 $bottom
 }
 
 # SHEET
