@@ -54,7 +54,9 @@ draw_row n $row
 
 select top cell
 set right [lindex [box values] 2]
-draw_spines [expr {$right + 2.5}] {vg vss out x y vdd}
+# The out spine stands last, away from vg. Any capacitance from vg to out
+# adds to Cf and lowers the gain.
+draw_spines [expr {$right + 2.5}] {vg vss vdd x y out}
 
 # CAPACITOR ARRAY
 # The pattern sits inside a ring of dummies. Each inner unit drops a Metal5

@@ -1,0 +1,99 @@
+cds_network layout
+==================
+
+The CDS switches, their clock inverters and the capacitors are one leaf,
+cds_network, drawn by layout/cds_network.tcl on the shared row placement of
+layout/rows.tcl. Its sheet, xschem/cds_network.sch, is typed out by
+xschem/cds_network.tcl, and spice/cds_amp.sp holds only the two instances of
+the stage. The gain of 2 is the ratio of Cin to Cf, so both are drawn from
+one unit, cap_cmim of 9.1 um a side (125.7 fF at typical). Cin is eight
+units (1.006 pF) and Cf four (0.503 pF). A later gain-8 mode can park three
+Cf units without a new array.
+
+=====  ======================================================================
+port   use
+=====  ======================================================================
+vdd    supply of the switches and inverters
+vss    ground, the dummy ring and the substrate ties
+col    column line, onto the Cin bottom plates (x) through the phic switch
+vref   dark reference, onto the Cf bottom plates (y) in phi1
+phi1   y to vref
+phi1e  vg to out, opening slightly before phi1
+phi2   y to out
+phic   col to x
+vg     top plates of every unit, the OTA's inverting input
+out    the OTA's output
+=====  ======================================================================
+
+Switch rows
+-----------
+
+The four transmission gates and the four clock inverters use the sizes of
+the earlier SPICE level (NMOS 1/0.45 um, PMOS 2/0.45 um). The PMOS sit in
+one row above the NMOS row, the inverters on the left where the clocks
+enter, and the reset switch (vg to out) at the right end, near the spines.
+vg takes the lowest track of each row with the row's supply between it and
+out, and every clock track lies above them.
+
+Capacitor array
+---------------
+
+The twelve units sit in three rows of four, with Cin (A) and Cf (B) in the
+pattern below. Both centroids lie on the array centre, and each row holds
+both kinds.
+
+::
+
+    D D D D D D
+    D A B A A D
+    D B A A B D
+    D A A B A D
+    D D D D D D
+
+A ring of 18 dummy units (D) surrounds them, so every active unit has a
+unit on each side. The dummies have both plates on vss. They then load no
+signal net and inject nothing, and their Metal5 plates, joined around the
+ring, screen the array's edge. LVS drops a shorted unit on both sides, and
+the sheet carries the 18 dummies all the same. A dummy on a driven net
+such as vref would have added 2.3 pF to that net for no gain.
+
+- The unit pitch is 12.3 um, with 2 um between the Metal5 bottom plates.
+  The middle column gap is 1.4 um wider, so that vg can leave on TopMetal1
+  between two dummies of the top row with the 1.64 um spacing on both sides.
+  The array stays symmetric about that gap.
+- vg is on the top plates, so each unit's bottom plate screens it from the
+  substrate and from the wiring below. The top plates are joined by a
+  TopMetal1 bar along each row and one bar up the middle gap, which leaves
+  the array and drops through TopVia1 onto a Metal5 strap to the vg spine.
+- Each channel between two unit rows carries one Metal4 track, x and y in
+  turn from the top. Each unit drops a Metal5 tab onto the channel above or
+  below its row, whichever carries its net. The tracks leave on the right
+  under the ring and reach their spines on Metal5 straps.
+- The dummy top plates are joined on TopMetal1 around the ring, open only
+  where vg passes, and tied to the Metal5 ring through one TopVia1 in the
+  bottom row.
+
+Failures met while drawing
+--------------------------
+
+- xschem returned status 10 on the first sheet, with a netlist written and
+  no message, so make stopped. The generator had put the PMOS drain label
+  and the NMOS drain label of each switch on the same point. The NMOS
+  devices were moved down so that every label has its own point.
+- With an x and a y track side by side in every channel, the extraction had
+  37.6 fF between x and y. y is tied to out in phi2, so this loaded the
+  OTA's output. One track in each channel, x and y in turn, brought it to
+  12.6 fF.
+- DRC M5.c1 failed at the four track exits, where a Metal5 strap started at
+  the centre of its Via4 and left no end cap. The straps now start 0.15 um
+  before the via.
+- The first spine order put out third, with vss between it and vg. The
+  extraction then had 0.73 fF from vg to out, which adds to Cf, and the
+  gain error at typical without mismatch was -2013 ppm against -244 ppm on
+  the sheet (cds_gain_error, the column configuration, one nominal run of
+  each). With the out spine last the coupling is 0.20 fF.
+
+Figures
+-------
+
+FIGURES
