@@ -77,8 +77,8 @@ Failures met while drawing
 --------------------------
 
 - xschem returned status 10 on the first sheet, with a netlist written and
-  no message, so make stopped. The generator had put the PMOS drain label
-  and the NMOS drain label of each switch on the same point. The NMOS
+  no message, so make stopped. The generator had put the PMOS and the NMOS
+  drain label of each switch and inverter on one point. The NMOS
   devices were moved down so that every label has its own point.
 - With an x and a y track side by side in every channel, the extraction had
   37.6 fF between x and y. y is tied to out in phi2, so this loaded the
@@ -88,12 +88,72 @@ Failures met while drawing
   the centre of its Via4 and left no end cap. The straps now start 0.15 um
   before the via.
 - The first spine order put out third, with vss between it and vg. The
-  extraction then had 0.73 fF from vg to out, which adds to Cf, and the
-  gain error at typical without mismatch was -2013 ppm against -244 ppm on
-  the sheet (cds_gain_error, the column configuration, one nominal run of
-  each). With the out spine last the coupling is 0.20 fF.
+  extraction then had 0.73 fF from vg to out, which adds to Cf. An earlier
+  form of cds_gain_error (with the ADC driver as load and a warm-up row),
+  run once without mismatch at tt outside signoff on the deck that signoff
+  had written, gave -2013 ppm, and -244 ppm with the network's schematic in
+  place of its extraction. With the out spine last the coupling is 0.20 fF.
 
 Figures
 -------
 
-FIGURES
+`signoff run signoff/cds_network.toml` on commit 27f6b1e passed DRC with no
+error, LVS with a unique match, pex, the locked margin row at tt, slow and
+fast, and the planted fault cf_unit_on_x (caught by LVS). In that
+configuration cds_ota is its schematic. The wiring capacitance of a net is
+the sum of the extracted capacitors on it (capacitance only).
+
+=====================  ====================================================
+cell                   7,029 um2, most of it the 6 by 5 array of units
+wiring, whole cell     220.9 fF
+vg                     36.0 fF: 18.4 to vss, 10.5 to x, 5.2 to y, 0.20 to out
+x, y                   58.4 fF, 46.0 fF, 12.6 between them
+out                    11.5 fF
+each clock             18.8 to 23.5 fF, mostly to its own complement
+=====================  ====================================================
+
+vg meets the clocks only at the reset switch (0.23 fF to phi1e, 0.25 fF to
+phi1e_n) and by 0.03 fF to every other clock. vg to x and vg to y stand in
+the ratio 2.01, so they leave Cin over Cf almost unchanged. Most of vg to
+vss is the edge field of the outer active units towards the dummy ring.
+
+The CDS loop margin, least of its states, is below. The first line is from
+that run, with the extracted cds_network and the schematic of cds_ota. The
+second is from `signoff sim signoff/column.toml cds_loop --corner
+tt,slow,fast` on the same commit, with cds_network, cds_ota and buf_ota all
+extracted, and the last line is that bench on the earlier SPICE level of the
+network with its wire estimates and the other two cells extracted (note
+cds_ota layout).
+
+===============================================  ======  ======  ======
+cds_loop, least margin (deg)                     tt      slow    fast
+===============================================  ======  ======  ======
+cds_network extracted, cds_ota schematic         61.06   62.71   58.73
+cds_network and cds_ota extracted (column)       59.07   60.88   56.69
+SPICE network with wire estimates (column)       59.02   60.82   56.64
+===============================================  ======  ======  ======
+
+With phic open the column run gives 62.13, 63.60 and 59.32 degrees.
+
+Gain error
+----------
+
+cds_gain_error runs the CDS stage alone with its bias_gen, a dark row and a
+row whose column level falls 0.5 V, and prints the gain from the two outputs
+against the column's own levels, as an error against 2 in ppm. A run takes
+about 12 s. Its row in the column configuration is reported over 20
+mismatch samples at tt, because Cin over Cf sets each column's gain and so
+the gain spread of an array.
+
+`signoff sim signoff/column.toml cds_gain_error --corner tt --samples 20`
+on commit 27f6b1e, with cds_network and cds_ota extracted, gave a mean of
+-774 ppm and a sigma of 807 ppm (mean and three sigma from -3194 to
++1646 ppm, samples from -2160 to +882 ppm). The unit's mismatch alone, 1 %
+over the square root of its area in um2 in the kit's model, gives 673 ppm
+for the ratio of eight units to four.
+
+Without mismatch the deck gives -616 ppm at tt, and -608 ppm with the ADC
+driver as its load (one run each outside signoff, on a copy of the deck
+that signoff wrote with typical models in place of the mismatch ones). The
+0.20 fF from vg to out accounts for about -400 ppm of it, and the rest is
+mostly the OTA's finite gain.
