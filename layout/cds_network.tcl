@@ -30,14 +30,17 @@ load cds_network -silent
 box values 0 0 0 0
 
 # SWITCHES AND CLOCK INVERTERS
-# The inverters stand on the left, where the clocks enter, and the reset
-# switch on the right, so that vg meets the switches only at the row ends.
+# The inverters stand on the left, where the clocks enter, and the sample and
+# reset switches on the right, near the spines. Their x and vg tracks are
+# then short and lie away from the phic and phi1e tracks. x floats once phic
+# opens, and a clock coupled onto it after that moves the output by about
+# 2 mV per fC.
 lassign $switch_p w l
 set row {}
 foreach clock {phi1 phi1e phi2 phic} {
     lappend row [single p $w $l 1 ${clock}_n $clock vdd vdd]
 }
-foreach {a b clock} {col x phic vref y phi1 y out phi2 out vg phi1e} {
+foreach {a b clock} {vref y phi1 y out phi2 col x phic out vg phi1e} {
     lappend row [single p $w $l 1 $a ${clock}_n $b vdd]
 }
 draw_row p $row
@@ -47,7 +50,7 @@ set row {}
 foreach clock {phi1 phi1e phi2 phic} {
     lappend row [single n $w $l 1 ${clock}_n $clock vss]
 }
-foreach {a b clock} {col x phic vref y phi1 y out phi2 out vg phi1e} {
+foreach {a b clock} {vref y phi1 y out phi2 col x phic out vg phi1e} {
     lappend row [single n $w $l 1 $a $clock $b]
 }
 draw_row n $row
