@@ -30,10 +30,13 @@ Switch rows
 
 The four transmission gates and the four clock inverters use the sizes of
 the earlier SPICE level (NMOS 1/0.45 um, PMOS 2/0.45 um). The PMOS sit in
-one row above the NMOS row, the inverters on the left where the clocks
-enter, and the reset switch (vg to out) at the right end, near the spines.
+one row above the NMOS row. The inverters stand on the left, where the
+clocks enter, then the dark and close switches, and the sample switch (col
+to x) and the reset switch (vg to out) at the right end, near the spines.
 vg takes the lowest track of each row with the row's supply between it and
-out, and every clock track lies above them.
+out, and every clock track lies above them. The x and col tracks are the
+top two and run only from the sample switch to their spines, so they pass
+no clock track over the length of the row.
 
 Capacitor array
 ---------------
@@ -94,10 +97,32 @@ Failures met while drawing
   had written, gave -2013 ppm, and -244 ppm with the network's schematic in
   place of its extraction. With the out spine last the coupling is 0.20 fF.
 
+- The first drawing had the sample switch on the left of the switches, and
+  the col track ran beside the phic track along the row (9.47 fF, against
+  1.14 fF to phic_n). phic falls before the inverter lifts phic_n, so the
+  column line was pulled down while the switch still conducted, and x kept
+  part of that. The CDS output moved up by 3.3 mV. The offset bench, run
+  once without mismatch at tt outside signoff on a copy of the deck that
+  signoff wrote, gave +1.70 mV at the CDS output, against -1.56 mV with the
+  sheet's netlist and -1.47 mV with the earlier SPICE level and its wire
+  estimates. The read error at tt had risen to 2.80 mV (0.375 mV in the
+  datasheet). Over 20 samples this would have moved the untrimmed offset,
+  whose three-sigma row is held within 6.5 mV, by the same 3 mV.
+- Moving col away put x beside phic and phic_n instead (3.9 fF each). The
+  two do not cancel, since the PMOS of the switch turns off only once phic_n
+  is well up, and the same run gave -4.57 mV. With the sample switch beside
+  the reset switch at the spine end, x and col keep about 1.2 fF to each of
+  phic and phic_n, most of it in the switch itself, and the run gives
+  -0.69 mV. `signoff sim signoff/column.toml offset --corner tt --samples
+  20` on commit 8b6e49c, with cds_network, cds_ota and buf_ota extracted,
+  gave a CDS output offset of -0.68 mV (sigma 0.04 mV) and an untrimmed
+  output offset of 1.33 mV mean and 1.30 mV sigma, so -2.56 to +5.23 mV for
+  mean and three sigma. The trim bench, which holds that row, was not run.
+
 Figures
 -------
 
-`signoff run signoff/cds_network.toml` on commit 27f6b1e passed DRC with no
+`signoff run signoff/cds_network.toml` on commit 8b6e49c passed DRC with no
 error, LVS with a unique match, pex, the locked margin row at tt, slow and
 fast, and the planted fault cf_unit_on_x (caught by LVS). In that
 configuration cds_ota is its schematic. The wiring capacitance of a net is
@@ -105,16 +130,16 @@ the sum of the extracted capacitors on it (capacitance only).
 
 =====================  ====================================================
 cell                   7,029 um2, most of it the 6 by 5 array of units
-wiring, whole cell     220.9 fF
+wiring, whole cell     221.0 fF
 vg                     36.0 fF: 18.4 to vss, 10.5 to x, 5.2 to y, 0.20 to out
-x, y                   58.4 fF, 46.0 fF, 12.6 between them
-out                    11.5 fF
-each clock             18.8 to 23.5 fF, mostly to its own complement
+x, y                   53.8 fF, 49.3 fF, 12.6 between them
+col, out               13.6 fF, 13.5 fF
+each clock             19.2 to 23.6 fF, mostly to its own complement
 =====================  ====================================================
 
 vg meets the clocks only at the reset switch (0.23 fF to phi1e, 0.25 fF to
 phi1e_n) and by 0.03 fF to every other clock. vg to x and vg to y stand in
-the ratio 2.01, so they leave Cin over Cf almost unchanged. Most of vg to
+the ratio 2.03, so they leave Cin over Cf almost unchanged. Most of vg to
 vss is the edge field of the outer active units towards the dummy ring.
 
 The CDS loop margin, least of its states, is below. The first line is from
@@ -146,14 +171,15 @@ mismatch samples at tt, because Cin over Cf sets each column's gain and so
 the gain spread of an array.
 
 `signoff sim signoff/column.toml cds_gain_error --corner tt --samples 20`
-on commit 27f6b1e, with cds_network and cds_ota extracted, gave a mean of
--774 ppm and a sigma of 807 ppm (mean and three sigma from -3194 to
-+1646 ppm, samples from -2160 to +882 ppm). The unit's mismatch alone, 1 %
+on commit 8b6e49c, with cds_network and cds_ota extracted, gave a mean of
+-628 ppm and a sigma of 809 ppm (mean and three sigma from -3054 to
++1798 ppm, samples from -2027 to +1027 ppm). The unit's mismatch alone, 1 %
 over the square root of its area in um2 in the kit's model, gives 673 ppm
 for the ratio of eight units to four.
 
-Without mismatch the deck gives -616 ppm at tt, and -608 ppm with the ADC
-driver as its load (one run each outside signoff, on a copy of the deck
-that signoff wrote with typical models in place of the mismatch ones). The
-0.20 fF from vg to out accounts for about -400 ppm of it, and the rest is
-mostly the OTA's finite gain.
+Without mismatch the deck gave -616 ppm at tt on the drawing of commit
+27f6b1e, whose couplings of vg are those of the final drawing within
+0.05 fF, and -608 ppm with the ADC driver as its load (one run each outside
+signoff, on a copy of the deck that signoff wrote with typical models in
+place of the mismatch ones). The 0.20 fF from vg to out accounts for about
+-400 ppm of it, and the rest is mostly the OTA's finite gain.
