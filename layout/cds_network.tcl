@@ -31,10 +31,9 @@ box values 0 0 0 0
 
 # SWITCHES AND CLOCK INVERTERS
 # The inverters stand on the left, where the clocks enter, and the sample and
-# reset switches on the right, near the spines. Their x and vg tracks are
-# then short and lie away from the phic and phi1e tracks. x floats once phic
-# opens, and a clock coupled onto it after that moves the output by about
-# 2 mV per fC.
+# reset switches on the right, near the spines. The col, x and vg tracks are
+# then short and run beside no clock track. x floats once phic opens, and
+# charge coupled onto it after that moves the output by about 2 mV per fC.
 lassign $switch_p w l
 set row {}
 foreach clock {phi1 phi1e phi2 phic} {

@@ -153,12 +153,14 @@ cds_ota layout).
 ===============================================  ======  ======  ======
 cds_loop, least margin (deg)                     tt      slow    fast
 ===============================================  ======  ======  ======
-cds_network extracted, cds_ota schematic         61.06   62.71   58.73
-cds_network and cds_ota extracted (column)       59.07   60.88   56.69
+cds_network extracted, cds_ota schematic         61.07   62.72   58.75
+cds_network and cds_ota extracted (column)       59.08   60.89   56.70
 SPICE network with wire estimates (column)       59.02   60.82   56.64
 ===============================================  ======  ======  ======
 
-With phic open the column run gives 62.13, 63.60 and 59.32 degrees.
+With phic open the column run gives 62.12, 63.58 and 59.32 degrees. The
+drawn network costs the loop nothing against the estimates it replaces, and
+fast keeps 1.70 degrees above its row (1.64 degrees with the estimates).
 
 Gain error
 ----------
