@@ -162,6 +162,14 @@ With phic open the column run gives 62.12, 63.58 and 59.32 degrees. The
 drawn network costs the loop nothing against the estimates it replaces, and
 fast keeps 1.70 degrees above its row (1.64 degrees with the estimates).
 
+`signoff sim signoff/column.toml read --corner tt,slow,fast` on commit
+8b6e49c, with the three drawn cells extracted, gave a read error of
+0.252 mV at tt, 0.920 mV at slow and 0.696 mV at fast (0.742 mV at slow
+with 3.6 V), against 0.375, 0.746 and 1.559 mV in the datasheet with the
+SPICE network. The noise bench, which reads x and y inside the extracted
+cell, gave 221.3 uV at tt on the same commit (`signoff sim
+signoff/column.toml noise --corner tt`). Slow and fast were not run.
+
 Gain error
 ----------
 
