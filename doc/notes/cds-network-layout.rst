@@ -168,7 +168,10 @@ fast keeps 1.70 degrees above its row (1.64 degrees with the estimates).
 with 3.6 V), against 0.375, 0.746 and 1.559 mV in the datasheet with the
 SPICE network. The noise bench, which reads x and y inside the extracted
 cell, gave 221.3 uV at tt on the same commit (`signoff sim
-signoff/column.toml noise --corner tt`). Slow and fast were not run.
+signoff/column.toml noise --corner tt`). Slow and fast were not run. The
+model bench reads Cin over Cf from the netlist of the sheet and gave
+cap_ratio 2 and an agreement of 0.283 mV at tt (`signoff sim
+signoff/column.toml model --corner tt`, same commit).
 
 Gain error
 ----------
