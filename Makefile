@@ -38,7 +38,7 @@ PLOT_NAME   ?= $(PLOT_RUN)
 plots: trim-offsets
 	$(PLOT_PYTHON) doc/plot_datasheet.py $(PLOT_RUN) doc build/model/trim_transfer.csv "$(PLOT_NAME)"
 
-read: netlists
+read: netlists layout
 	signoff sim $(CONFIG) read --corner tt
 
 # the shortest bench of each block at the crossings of the specification's ranges, outside CI
@@ -46,7 +46,7 @@ crossings: netlists
 	signoff run crossings/crossings.toml
 
 # untrimmed offset over 300 mismatch samples, outside CI
-offset-spread: netlists
+offset-spread: netlists layout
 	signoff sim $(CONFIG) offset --corner tt --samples 300
 
 # the model's typical parameters, which the trim tests and the logic bench read
