@@ -60,6 +60,10 @@ rservo servo vg 1g
 xdriver vdd 0 vddd out adc_in vcm ib_buf ib_trim 0 0 0 0 vddd 0 vdd adc_driver
 cadc adc_in 0 2p
 
+* The operating point of every state is solved inside its ac run, about 8 s
+* with gmin stepping, so no separate op precedes it.
+.csparam supply={vdd}
+
 .control
 let phase1 = vector(7) * 0
 let phase2 = vector(7) * 0
@@ -85,10 +89,7 @@ let level[5] = 1.5
 let level[6] = 2.5
 let margin = vector(7) * 0
 let crossover = vector(7) * 0
-op
-let supply = v(vdd)
 set high = "$&supply"
-destroy
 
 let index = 0
 while index < 7
@@ -108,9 +109,6 @@ while index < 7
   end
   let target_level = level[index]
   alter vtarget dc = target_level
-  op
-  let vout = v(out)
-  print vout
   ac dec 40 10k 2g
   let loop = -v(vg) / v(inn)
   let loop_db = db(loop)
