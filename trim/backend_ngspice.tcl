@@ -6,6 +6,7 @@ namespace eval trim::ngspice {
     variable channel {}
     variable sample_time 8u   ;# ADC sampling edge of the row, 4.3 us after phic opens
     variable stop_time 8.05u
+    variable step 20n         ;# a 5 ns ceiling took twice as long and moved the reading by 6 uV
     variable log {}
 }
 
@@ -50,9 +51,10 @@ proc trim::ngspice::close_deck {} {
 proc trim::measure {code} {
     variable ngspice::sample_time
     variable ngspice::stop_time
+    variable ngspice::step
     ngspice::send "alterparam code=$code"
     ngspice::send "reset"
-    set reply [ngspice::send "tran 5n $stop_time"]
+    set reply [ngspice::send "tran $step $stop_time"]
     if {[lsearch -regexp $reply {^Error|simulation\(s\) aborted|[Tt]imestep too small}] >= 0} {
         return {}
     }
