@@ -33,7 +33,7 @@ rsrc vin in 1k
 .control
 set noaskquit
 save out in
-tran 5n 15u 0 5n
+tran 20n 15u 0 20n
 
 let offset_mv = (v(out) - v(in)) * 1000
 meas tran offset_05 find offset_mv at = 2.95u
@@ -106,7 +106,7 @@ end
 * meas here would print a figure under its own name.
 alterparam code = $&code_found
 reset
-tran 5n 15u 0 5n
+tran 20n 15u 0 20n
 let offset_mv = (v(out) - v(in)) * 1000
 let index = 0
 while index < 5
