@@ -46,7 +46,7 @@ let worst = 0
 foreach line 2p 0.5p
   alterparam cline = $line
   reset
-  tran 5n 30u
+  tran 20n 30u
   meas tran out_weak find v(out) at=8u
   meas tran out_strong find v(out) at=18u
   meas tran out_sun find v(out) at=28u
