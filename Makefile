@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := pixel3t col_load cds_ota buf_ota trim_dac level_shift bias_gen
+CELLS    := pixel3t col_load cds_ota buf_ota trim_dac level_shift sleep_drive bias_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -7,12 +7,10 @@ xcds vdd vss col vcm vref phi1 phi1e phi2 phic ib_cds cds_out cds_amp
 xdriver vdd vss vddd cds_out out vcm ib_buf ib_trim trim0 trim1 trim2 trim3 trim4 sleep_hv sleep_hv_n adc_driver
 
 * SLEEP
-* sleep_hv_n comes from an inverter, not from the shifter's outb. The outb
-* pull-up is weak, so in the operating point's gmin steps it sits low and holds
-* the buffer asleep, and at fast the operating point then failed.
-xshift_sleep vdd vss vddd sleep sleep_hv sleep_latch_n level_shift
-xsleep_n sleep_hv_n sleep_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xsleep_p sleep_hv_n sleep_hv vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* Every hold takes sleep_hv or sleep_hv_n from the inverter chain in
+* sleep_drive, which also pulls the shifter asleep while vddd is absent.
+xshift_sleep vdd vss vddd sleep sleep_shifted sleep_shifted_n level_shift
+xsleep vdd vss vddd sleep_shifted sleep_shifted_n sleep_hv sleep_hv_n sleep_drive
 
 * WIRE ESTIMATES
 * bias lines run the length of the macro, about 150 um at 0.1 fF/um
