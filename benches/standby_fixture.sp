@@ -12,7 +12,7 @@ save v(col) v(out) v(xcolumn.cds_out) i(vsupply) i(vsupplyd) @n.xcolumn.xbias.xr
 let wake = 12u
 let width = wake - sleep_start
 alter @vsleep[pulse] = [ 0 $&sleep_level $&sleep_start 5n 5n $&width 1 ]
-tran 5n 40.05u
+tran 5n 40.05u 0 20n
 
 * SLEEP, the last 3 us before wake
 meas tran idd avg i(vsupply) from=9u to=12u
