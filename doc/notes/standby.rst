@@ -2,9 +2,12 @@ Standby mode
 ============
 
 A column that is not read sleeps. sleep is a vddd-level input that reaches
-vdd level through a sixth level_shift in column, and an inverter after it
-gives the active-low copy. While sleep is high every bias is off and out is
-held at vss. The trim code stays in trim_reg, which does not sleep.
+vdd level through a sixth level_shift in column. Two inverters after it, in
+the leaf sleep_drive, give sleep_hv_n and sleep_hv, and every hold takes its
+gate from one of them. While sleep is high every bias is off and out is held
+at vss. The trim code stays in trim_reg, which does not sleep. sleep_drive
+also puts the column to sleep while vddd is absent (see the note Power-up
+order).
 
 =========  ======================  ==============  ====================================
 cell       device                  node held       so that
@@ -59,7 +62,7 @@ device, so under the large gmin of the first steps it sits low and holds the
 buffer asleep, and the homotopy then could not reach the running state. Tied
 straight to vdd the same holds converged. An inverter from the shifter's out
 now drives the holds, and its 2 um PMOS keeps sleep_n high through the gmin
-steps. The read at fast then gave 1.593 mV (2735088, buf_ota extracted).
+steps. It is the first of the two inverters in sleep_drive. The read at fast then gave 1.593 mV (2735088, buf_ota extracted).
 
 Start-up bench at tt
 --------------------
@@ -71,36 +74,72 @@ same ramp ran with 1 us and 4 us steps and failed only with the bench's
 2 us, so the bench's step is now 1 us. Nothing in the circuit was changed
 for it.
 
+Testbenches
+-----------
+
+The standby testbench is two decks on one fixture (benches/standby_fixture.sp
+with the pixels of benches/standby_pixels.sp). standby_idle sleeps from 1 us,
+with the column biased and no row begun, and standby_row from 7 us, 5 us into
+a row with out driven near vref. Both wake at 12 us and read a dark and a
+mid-scale row starting at 22 and 32 us. The spec check runs the two side by
+side, and the planted fault reruns only the idle deck. Each deck has its own
+rows for the current and out in sleep and for the first read.
+
+The photodiodes float between resets, so the decks set ``chgtol=1e-18`` as
+the read bench does (see the note Charge tolerance in the read). The step is
+capped at 20 ns instead of the 5 ns that the output step implied. On
+standby_idle at tt this moved the first-read errors by 0.021 and 0.022 mV
+(dark and mid-scale) and the sleep current by 0.02 nA, and cut the run from
+198 to 143 s. A 50 ns cap moved the mid-scale output by about 0.2 mV and was
+not taken. The cap was compared at tt only. The end time stays at 40.05 us,
+since the mid-scale row is sampled at 40 us.
+
+Two runs of standby_idle at tt that differ only in the mid-scale pixel's
+light agree within 0.003 mV in the dark row's output:
+
+===========  ================  ================  ===============  ===============
+integrate    sig_dark (V)      rst_dark (V)      out_dark (V)     out_mid (V)
+===========  ================  ================  ===============  ===============
+1n           2.142291          2.171885          2.440565         2.314671
+7n           2.142292          2.171884          2.440568         1.490964
+13.5n        2.142292          2.171885          2.440566         0.571664
+===========  ================  ================  ===============  ===============
+
+(``signoff sim signoff/column.toml standby_idle --corner tt`` with ``--at
+integrate=1n`` and ``--at integrate=13.5n``, and without, on 91d3c9b.)
+
 Figures
 -------
 
-From `signoff sim signoff/column.toml standby -j 2` on 2735088, with buf_ota
-from its extraction and every other cell from its schematic. The bench
-sleeps from 1 us (idle) or from 7 us, 5 us into a row, and wakes at 12 us.
-The dark and mid-scale rows start at 22 and 32 us.
+From ``signoff sim signoff/column.toml standby_idle --corner X`` and the same
+for standby_row, on 91d3c9b, with buf_ota and cds_ota from their extractions
+and every other cell from its schematic.
 
-=======================================  ==========  ==========  ==========
-figure                                   tt          slow        fast
-=======================================  ==========  ==========  ==========
-current in sleep, idle and row (uA)      0.088 0.16  0.062 0.12  0.13 0.21
-out in sleep, worst (mV)                 0.061       0.058       0.059
-first read after wake, idle (mV)         0.545       0.533       1.661
-first read after wake, row (mV)          0.541       0.631       1.598
-bias within 1 % after wake (us)          5.84        6.26        5.48
-out within 10 mV of its input (us)       4.44        5.62        3.37
-=======================================  ==========  ==========  ==========
+==========================================  ===========  ===========  ===========
+figure, idle and row                        tt           slow         fast
+==========================================  ===========  ===========  ===========
+current in sleep (uA)                       0.087 0.166  0.058 0.127  0.121 0.212
+out in sleep (mV)                           0.043 0.043  0.038 0.033  0.047 0.053
+first read after wake (mV)                  0.396 0.396  0.629 0.723  1.669 1.657
+bias within 1 % after wake (us)             5.81 5.83    6.24 6.25    5.47 5.48
+out within 10 mV of its input (us)          3.88 4.26    4.92 5.62    3.06 0.01
+run time (s)                                143 112      118 127      118 113
+==========================================  ===========  ===========  ===========
 
-The last two rows give the later of the two cases. The awake read gives
-0.577 mV at tt and 1.593 mV at fast in the same tree, so the first rows after
-wake read as well as any other.
+The run times are wall times of single runs, two at a time on the same
+machine. The single standby bench before took about 250 s a corner. After a
+sleep begun mid-row at fast, out is within 10 mV of the CDS output 10 ns
+after sleep falls. out is held at vss until then, so the CDS output is near
+vss too, and that figure does not show the buffer's recovery.
 
 Planted fault
 -------------
 
 tests/faults/startup_held_with_multiplier.patch takes the gate of the start
 hold MSLK from pg instead of sleep. pg is high in sleep, and it stays high in
-the zero-current state after sleep falls, so the kick never comes. On a
-copy of 78e3991 with the patch applied and `make netlists layout`,
-`signoff run signoff/column.toml --only =spec --items=standby_wake_read_idle`
-gives 2543.5, 2561.6 and 2530.5 mV at tt, slow and fast against 10 mV, since
-out stays at vss.
+the zero-current state after sleep falls, so the kick never comes. The fault
+is aimed at standby_wake_read_idle, so only the idle deck reruns. On a copy
+of 91d3c9b with the patch applied and ``make netlists layout``, ``signoff sim
+signoff/column.toml standby_idle --corner X`` gives 2586.2, 2619.0 and
+2560.2 mV at tt, slow and fast against 10 mV, since out stays at vss. Each
+run took 76 to 85 s.
