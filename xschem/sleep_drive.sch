@@ -5,16 +5,16 @@ V {}
 S {}
 E {}
 T {LOGIC SUPPLY ABSENT} -60 -170 0 0 0.4 0.4 {}
-T {turns on from vddd at 1.08 V, four times the keeper's pull} 60 -12 0 0 0.25 0.25 {}
-T {weak keeper, L=10u, off once vddd is up} 60 88 0 0 0.25 0.25 {}
-T {inverter, its output gates the keeper} 60 248 0 0 0.25 0.25 {}
-T {about 24 fF, lifts absent with vdd} 60 438 0 0 0.25 0.25 {}
-T {about 24 fF, holds present low while vdd ramps} 60 678 0 0 0.25 0.25 {}
+T {wide, pulls absent down against the keeper from vddd at 1.08 V} 160 -12 0 0 0.25 0.25 {}
+T {weak keeper, L=10u, off once vddd is up} 160 88 0 0 0.25 0.25 {}
+T {inverter, its output gates the keeper} 160 248 0 0 0.25 0.25 {}
+T {about 24 fF, lifts absent with vdd} 160 438 0 0 0.25 0.25 {}
+T {about 24 fF, holds present low while vdd ramps} 160 678 0 0 0.25 0.25 {}
 T {SHIFTER PULL} 620 -170 0 0 0.4 0.4 {}
-T {pulls the shifter's outb low while vddd is absent, against its 0.5/4 um pull-up} 680 -12 0 0 0.25 0.25 {}
+T {pulls the shifter's outb low while vddd is absent, against its 0.5/4 um pull-up} 800 -12 0 0 0.25 0.25 {}
 T {INVERTER CHAIN} 1290 -170 0 0 0.4 0.4 {}
-T {restores the shifter's weak output for every hold} 1350 -12 0 0 0.25 0.25 {}
-T {2 um PMOS keeps sleep_n high through the operating point's gmin steps} 1350 248 0 0 0.25 0.25 {}
+T {restores the shifter's weak output for every hold} 1470 -12 0 0 0.25 0.25 {}
+T {2 um PMOS keeps sleep_n high through the operating point's gmin steps} 1470 248 0 0 0.25 0.25 {}
 N 80 -50 80 -30 {}
 N 80 30 80 50 {}
 N 80 100 80 120 {}
@@ -54,7 +54,6 @@ C {lab_pin.sym} 80 360 0 1 {name=l11 lab=present}
 C {lab_pin.sym} 80 310 0 1 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 410 0 0 {name=MD4 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 410 0 0 {name=l13 lab=absent}
-C {lab_pin.sym} 80 360 0 1 {name=l14 lab=present}
 C {lab_pin.sym} 80 460 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 80 410 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 80 570 0 0 {name=CD1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}

@@ -2,14 +2,14 @@ Power-up order
 ==============
 
 vdd may come up before vddd. The logic that vddd feeds then drives sleep and
-the trim code at 0 V, and every level shifter loses its input inverter. The
+the trim code at 0 V, and the input inverter of every level shifter is unpowered. The
 column sleeps for as long as vddd is absent, and wakes when vddd arrives and
 sleep is low, exactly as it wakes from a sleep.
 
 We chose the sleeping state over the awake one for three reasons:
 
-- While vddd is absent the trim register holds no code, and the five trim
-  shifters float like the sleep shifter did. An awake column would run with
+- While vddd is absent the trim register holds no code, and nothing holds
+  the five trim shifters' outputs. An awake column would run with
   an undefined trim and read wrong anyway.
 - Asleep, the column draws the sleep figure (at most 1 uA) from a supply
   that may be up long before the logic.
@@ -56,10 +56,10 @@ turned on while the buffer's holds were released, so the column was neither
 asleep nor awake.
 
 When vddd ramps past an NMOS threshold, MD1 turns on and the shifter's input
-inverter comes up at the same time. MN2 in the shifter (6/0.5 um) pulls out low
-against the weak cross-coupled PMOS, even while MD5 still holds outb, so
-the column wakes without a race. Once absent has fallen, outb rises and
-the shifter is in its ordinary awake state.
+inverter comes up at the same time. Which of the two switches first does not
+matter: MN2 in the shifter (6/0.5 um) pulls out low against the 0.5/6 um
+cross-coupled PMOS even while MD5 still holds outb. Once absent has fallen,
+outb rises and the shifter is in its ordinary awake state.
 
 Testbench
 ---------
@@ -103,4 +103,5 @@ Not covered
 vddd removed while vdd stays up is not simulated. MD1 then turns off, but
 the detector stays in its present state until leakage moves it, so the
 shifter is not pulled and the column state is again undefined until vddd
-returns. vddd before vdd is the ordinary order of every other testbench.
+returns. vddd ramped before vdd is not simulated either. Every other
+testbench starts with both supplies up.
