@@ -91,6 +91,12 @@ The first rows read as the first rows after a sleep do (0.396, 0.629 and
 8 us into a sleep with vddd up (0.087 uA at tt), probably because it has
 never been biased, so no node is still discharging from its running level.
 
+Two crossings were run as well on 91d3c9b. At slow with vdd at 3.6 V and
+vddd at 1.08 V, where MD1 is weakest against the keeper, the first rows read
+within 0.793 mV (powerup with ``--at vdd=3.6``). At fast with vdd at 3.0 V
+and 70 C, where leakage is largest against the keeper, the column draws
+0.024 uA without vddd (powerup_absent with ``--at vdd=3.0``).
+
 Without MD5 (the planted fault sleep_shifter_unpulled) the shifter's output
 floats below the inverter chain's threshold and the column comes up awake
 with no trim code: 179, 127 and 253 uA without vddd at tt, slow and fast

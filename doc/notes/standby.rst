@@ -108,6 +108,13 @@ integrate    sig_dark (V)      rst_dark (V)      out_dark (V)     out_mid (V)
 (``signoff sim signoff/column.toml standby_idle --corner tt`` with ``--at
 integrate=1n`` and ``--at integrate=13.5n``, and without, on 91d3c9b.)
 
+On a copy with the option removed (the same step cap), the 1n and 7n runs
+also agree with each other, but their dark output is 2.436530 V, 4.0 mV
+below, because the reset level is taken 2.0 mV higher (2.173920 V). The
+read bench found the tight tolerance converged (1e-17 and 1e-18 agree), so
+the default one is off by those 4 mV here. The option costs run time: the
+same deck took 46 s at the default tolerance against 143 s with it.
+
 Figures
 -------
 
