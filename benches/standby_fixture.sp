@@ -1,8 +1,7 @@
-* standby testbench: the column asleep from sleep_start to 12 us, then the
-* first dark and mid-scale rows after wake, starting at 22 and 32 us
-
-* The row clocks run on the 10 us grid from 2 us throughout, as a shared
-* timing generator would run them, so the sleeping column sees every edge.
+* The column sleeps from sleep_start to 12 us and reads its first dark and
+* mid-scale rows at 22 and 32 us. The row clocks run on the 10 us grid from
+* 2 us throughout, as a shared timing generator would run them, so the
+* sleeping column sees every edge.
 .include benches/standby_pixels.sp
 .csparam sleep_level={vddd}
 
@@ -12,6 +11,8 @@ save v(col) v(out) v(xcolumn.cds_out) i(vsupply) i(vsupplyd) @n.xcolumn.xbias.xr
 let wake = 12u
 let width = wake - sleep_start
 alter @vsleep[pulse] = [ 0 $&sleep_level $&sleep_start 5n 5n $&width 1 ]
+
+* A 20 ns step cap moved no figure by more than 0.03 mV against 5 ns at tt.
 tran 5n 40.05u 0 20n
 
 * SLEEP, the last 3 us before wake
