@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := pixel3t col_load cds_ota cds_network buf_ota trim_dac level_shift bias_gen
+CELLS    := pixel3t col_load cds_ota cds_network buf_ota trim_dac level_shift sleep_drive bias_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/column.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -39,7 +39,7 @@ PLOT_NAME   ?= $(PLOT_RUN)
 plots: trim-offsets
 	$(PLOT_PYTHON) doc/plot_datasheet.py $(PLOT_RUN) doc build/model/trim_transfer.csv "$(PLOT_NAME)"
 
-read: netlists
+read: netlists layout
 	signoff sim $(CONFIG) read --corner tt
 
 # the shortest bench of each block at the crossings of the specification's ranges, outside CI
@@ -47,7 +47,7 @@ crossings: netlists
 	signoff run crossings/crossings.toml
 
 # untrimmed offset over 300 mismatch samples, outside CI
-offset-spread: netlists
+offset-spread: netlists layout
 	signoff sim $(CONFIG) offset --corner tt --samples 300
 
 # the model's typical parameters, which the trim tests and the logic bench read
