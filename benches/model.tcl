@@ -21,9 +21,9 @@ need $ota {gain input_cap}
 # CAPACITORS
 # The unit's typical area density only enters the parasitic ratio, whose
 # share of the gain error is below 1e-5 at every corner.
-lassign [capacitor_ratio [file join $root build netlist cds_network.spice]] cap_ratio area_feedback wire_vg
+lassign [capacitor_ratio [file join $root build netlist cds_network.spice]] cap_ratio area_feedback
 set cap_feedback [expr {$area_feedback * 1.5e-15}]
-set cap_parasitic [expr {([dict get $ota input_cap] + $wire_vg * 1e-15) / $cap_feedback}]
+set cap_parasitic [expr {[dict get $ota input_cap] / $cap_feedback}]
 
 # CDS STAGE
 set cds [simulate cds "$include/cds.sp" [list ".param col_level=$follower_level"]]

@@ -71,17 +71,15 @@ proc table {path index count} {
 proc capacitor_ratio {path} {
     set area(x) 0.0
     set area(y) 0.0
-    set wire 0.0
     set netlist [open $path]
     while {[gets $netlist line] >= 0} {
         if {[regexp -nocase {^x\S+\s+vg\s+([xy])\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> plate w l]} {
             set area($plate) [expr {$area($plate) + $w * $l}]
         }
-        regexp {^cwire_vg\s+vg\s+\S+\s+([0-9.]+)f} $line -> wire
     }
     close $netlist
     if {$area(x) == 0.0 || $area(y) == 0.0} {
         error "model: no Cin or Cf in $path"
     }
-    return [list [expr {$area(x) / $area(y)}] $area(y) $wire]
+    return [list [expr {$area(x) / $area(y)}] $area(y)]
 }

@@ -19,8 +19,8 @@ module column_model (
     // file named by +params=FILE.
     real vdd           = 3.3;       // supply, from the corner
     real vcm           = 1.2;       // CDS virtual ground
-    real cap_ratio     = 2.0;       // cds_amp netlist: Cin / Cf
-    real cap_parasitic = 0.7546;    // CDS OTA run and cds_amp netlist: vg wiring and OTA gate over Cf
+    real cap_ratio     = 2.0;       // cds_network netlist: Cin / Cf
+    real cap_parasitic = 0.7546;    // CDS OTA run: OTA gate over Cf
     real ota_gain      = 74456.9;   // CDS OTA run: open-loop DC gain at 1.5 V out
     real step_phi1e    = 1.606e-3;  // CDS run: output step from the phi1e charge (V)
     real step_freeze   = -3.426e-3; // CDS run: output step when phic opens (V)

@@ -32,9 +32,10 @@ cells from $SIGNOFF_NETLIST (buf_ota extracted):
 parameter           block run
 =================== ========================================================
 follower table      benches/model/follower.sp, pixel3t into col_load, DC
-cap_ratio           Cin and Cf unit areas read from spice/cds_amp.sp
-cap_parasitic       cwire_vg from spice/cds_amp.sp and the cds_ota input
-                    capacitance at 1 MHz (benches/model/cds_ota.sp)
+cap_ratio           Cin and Cf unit areas read from the cds_network netlist
+cap_parasitic       the cds_ota input capacitance at 1 MHz
+                    (benches/model/cds_ota.sp); the drawn vg wiring is left
+                    out, since its share of the gain error is below 1e-5
 ota_gain            benches/model/cds_ota.sp, DC servo at 1.5 V out
 step_phi1e          benches/model/cds.sp, column held at the dark level
 step_freeze         benches/model/cds.sp, the same run across phic opening
