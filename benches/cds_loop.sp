@@ -36,14 +36,14 @@ ccol col 0 2p
 
 * AMPLIFIER WITH THE LOOP OPEN AT INN
 xnetwork vdd 0 col vref phi1 phi1e phi2 phic vg out cds_network
-xota vdd 0 vcm inn out ib_ota cds_ota
+xota vdd 0 vcm inn out ib_ota vdd cds_ota
 lbreak vg inn 1meg
 cinject inn inject 1
 vinject inject 0 dc 0 ac 1
 
 * The dummy OTA gives vg the input load that the open loop takes away from it.
 * Its own bias_gen keeps the real one's load unchanged.
-xdummy vdd 0 vcm vg dummy_out ib_dummy cds_ota
+xdummy vdd 0 vcm vg dummy_out ib_dummy vdd cds_ota
 cdummy dummy_out 0 0.2p
 xbias_dummy vdd 0 dummy_ib_load ib_dummy dummy_ib_buf dummy_ib_trim 0 vdd bias_gen
 xsink_load dummy_ib_load dummy_ib_load 0 0 sg13_hv_nmos w=10u l=5u ng=1 m=1

@@ -9,7 +9,7 @@ xsink_buf ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 xsink_trim ib_trim ib_trim 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 
 * DEVICE UNDER TEST
-xdut vdd 0 inp inn out ib cds_ota
+xdut vdd 0 inp inn out ib vdd cds_ota
 vin inp vcm dc 0 ac 1
 
 * DC SERVO

@@ -7,7 +7,7 @@ set pair_rows    2
 set tail_unit    {5 1}       ;# MT1 to MT18, MD1 to MD6
 set feed_p       {4.2 1}     ;# MB3
 set tails        18
-set cascode_n    {80 3}      ;# MNC1 and MNC2
+set cascode_n    {80 1.5}    ;# MNC1 and MNC2
 set cascode_p    {20 1}      ;# MPC1 and MPC2
 set mirror_p     {12 0.5}    ;# MUL1, MUL2, MUR1, MUR2
 set clamp        {2 2}       ;# MKL and MKR
@@ -16,7 +16,9 @@ set diode_n      {170 1}     ;# MCP
 set triode_p     {56 3}      ;# MTP
 set diode_p      {12 5}      ;# MCN, in a well of its own on vcn
 set triode_n     {8 3}       ;# MTN
-set compensation 19          ;# side of each CC unit, four units
+set sleep_p      {2 1}       ;# MSLEEP1 and MSLEEP2
+set compensation 19          ;# side of each CC unit
+set cap_columns  3           ;# CC1 to CC6 in three columns of two
 set finger_max   12
 
 set output_gds [lindex $argv end]
@@ -38,8 +40,8 @@ load cds_ota -silent
 box values 0 0 0 0
 
 # PMOS BIAS, MIRROR AND CASCODES
-# MD1 to MD6 share one array, with MB3 beside its own diodes MD5 and MD6.
-# The mirror is A B B A between its cascodes.
+# MD1 to MD6 share one array, with MB3 and the two sleep pull-ups beside
+# them. The mirror is A B B A with end dummies, between its cascodes.
 lassign $tail_unit wt lt
 lassign $cascode_p w l
 lassign $feed_p wf lf
@@ -47,9 +49,15 @@ set row [list [dummy p $wt $lt vdd] \
     [array_spec p $wt $lt {vdd pbias vdd pbias vdd pbias2 vdd} \
         [concat [lrepeat 4 pbias] [lrepeat 2 pbias2]] vdd] \
     [single p $wf $lf 1 vcn pbias2 vdd vdd]]
+lassign $sleep_p ws ls
+foreach net {pbias pbias2} {
+    lappend row [single p $ws $ls 1 $net sleep_n vdd vdd]
+}
 lappend row [single p $w $l 2 mirror vcp top_left vdd]
 lassign $mirror_p wm lm
-lappend row [matched p $wm $lm [interdigitate 2] {A {top_left mirror} B {top_right mirror}} vdd vdd]
+lappend row [dummy p $wm $lm vdd] \
+    [matched p $wm $lm [interdigitate 2] {A {top_left mirror} B {top_right mirror}} vdd vdd] \
+    [dummy p $wm $lm vdd]
 lappend row [single p $w $l 2 out vcp top_right vdd]
 lassign $triode_p w l
 lappend row [single p $w $l 5 vcp_high vcp vdd vdd] [dummy p $wt $lt vdd]
@@ -108,6 +116,7 @@ foreach row $rows {
 }
 
 # FOLDING SINKS
+set sinks_top $cursor
 lassign $sink_unit w l
 folded n $w $l $sinks $sink_rows {A {fold_left ibias} B {fold_right ibias}} vss
 
@@ -126,6 +135,13 @@ draw_row n [list [dummy n $finger $l vss] \
     [array_spec n $finger $l $columns [lrepeat [expr {[llength $columns] - 1}] ibias] ""] \
     [dummy n $finger $l vss]]
 
+# The capacitor block is centred on the sink and mirror rows, found before
+# any track or spine reaches them.
+box values -1000um [snap [expr {$cursor + $row_gap}]]um 1000um ${sinks_top}um
+select area
+lassign [select bbox] band_left band_bottom band_right band_top
+select clear
+
 # SPINES
 select top cell
 set right [lindex [box values] 2]
@@ -133,9 +149,11 @@ set right [lindex [box values] 2]
 draw_spines [expr {$right + 2.5}] {fold_left vss fold_right}
 
 # COMPENSATION CAPACITOR
-# Four units in two by two over the lower rows, bottom plates (Metal5) on vss
-# facing the devices. The bottom plates are joined on Metal5 across the gaps
-# and the top plates on TopMetal1, and both leave on the right to their spines.
+# Six units in three columns of two cover the sink and mirror rows whole, so
+# every unit of those arrays lies under the same plate. The bottom plates
+# (Metal5) are on vss, facing the devices, and are joined on Metal5 across
+# the gaps, the top plates on TopMetal1. Both leave on the right to their
+# spines.
 load cds_ota_cmim -silent
 sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
     [list w $compensation l $compensation doports 0]]
@@ -143,30 +161,36 @@ load cds_ota
 set plate [expr {$compensation / 2.0 + 0.6}]
 set top_plate [expr {$compensation / 2.0 - 0.2}]
 set pitch [expr {2 * $plate + 2.0}]
-set right_x [snap [expr {$right - $plate}]]
-set left_x [snap [expr {$right_x - $pitch}]]
-set low_y [snap [expr {$cursor + $row_gap + $plate}]]
-set high_y [snap [expr {$low_y + $pitch}]]
-foreach x [list $left_x $right_x] {
-    foreach y [list $low_y $high_y] {
+set centre_x [expr {($band_left + $band_right) / 2.0}]
+set centre_y [expr {($band_bottom + $band_top) / 2.0}]
+set xs {}
+for {set c 0} {$c < $cap_columns} {incr c} {
+    lappend xs [snap [expr {$centre_x + ($c - ($cap_columns - 1) / 2.0) * $pitch}]]
+}
+set ys [list [snap [expr {$centre_y - $pitch / 2.0}]] [snap [expr {$centre_y + $pitch / 2.0}]]]
+foreach x $xs {
+    foreach y $ys {
         box values 0 0 0 0
         getcell cds_ota_cmim child 0 0 parent ${x}um ${y}um
     }
 }
-foreach y [list $low_y $high_y] {
+set left_x [lindex $xs 0]
+set right_x [lindex $xs end]
+lassign $ys low_y high_y
+foreach y $ys {
     rect m5 [expr {$left_x + $plate - 0.5}] [expr {$y - 0.5}] [expr {$right_x - $plate + 0.5}] [expr {$y + 0.5}]
     rect m6 [expr {$left_x + $top_plate}] [expr {$y - 0.82}] [expr {$right_x - $top_plate}] [expr {$y + 0.82}]
 }
-foreach x [list $left_x $right_x] {
+foreach x $xs {
     rect m5 [expr {$x - 0.5}] [expr {$low_y + $plate - 0.5}] [expr {$x + 0.5}] [expr {$high_y - $plate + 0.5}]
     rect m6 [expr {$x - 0.82}] [expr {$low_y + $top_plate}] [expr {$x + 0.82}] [expr {$high_y - $top_plate}]
 }
 strap vss [expr {$right_x + $plate - 0.5}] $low_y
-set via_x [expr {$right + 1.2}]
+set via_x [expr {max($right, $right_x + $plate) + 1.2}]
 rect m6 [expr {$right_x + $top_plate}] [expr {$high_y - 0.82}] [expr {$via_x + 0.65}] [expr {$high_y + 0.82}]
 rect via5 [expr {$via_x - 0.31}] [expr {$high_y - 0.31}] [expr {$via_x + 0.31}] [expr {$high_y + 0.31}]
 strap out $via_x $high_y
 
 # PORTS AND GDS
-finish {vdd vss inp inn out ibias} $output_gds
+finish {vdd vss inp inn out ibias sleep_n} $output_gds
 quit -noprompt

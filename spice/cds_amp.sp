@@ -38,7 +38,7 @@ cwire_out out vss 20f
 .ends cds_network
 
 * CDS AMPLIFIER
-.subckt cds_amp vdd vss col vcm vref phi1 phi1e phi2 phic ibias out
+.subckt cds_amp vdd vss col vcm vref phi1 phi1e phi2 phic ibias out sleep_n
 xnetwork vdd vss col vref phi1 phi1e phi2 phic vg out cds_network
-xota vdd vss vcm vg out ibias cds_ota
+xota vdd vss vcm vg out ibias sleep_n cds_ota
 .ends cds_amp

@@ -3,7 +3,7 @@
 .subckt column vdd vss vddd col vcm vref phi1 phi1e phi2 phic trim0 trim1 trim2 trim3 trim4 sleep out
 xbias vdd vss ib_load ib_cds ib_buf ib_trim sleep_hv sleep_hv_n bias_gen
 xload vss col ib_load vdd vcm phi2 col_load
-xcds vdd vss col vcm vref phi1 phi1e phi2 phic ib_cds cds_out cds_amp
+xcds vdd vss col vcm vref phi1 phi1e phi2 phic ib_cds cds_out sleep_hv_n cds_amp
 xdriver vdd vss vddd cds_out out vcm ib_buf ib_trim trim0 trim1 trim2 trim3 trim4 sleep_hv sleep_hv_n adc_driver
 
 * SLEEP

@@ -30,9 +30,14 @@ side of the pair stays off} 2850 422 0 0 0.25 0.25 {}
 T {OUTPUT CASCODES AND MIRROR} 3890 -170 0 0 0.4 0.4 {}
 T {short for the mirror pole} 3950 72 0 0 0.25 0.25 {}
 T {weak inversion at the fold current} 3950 422 0 0 0.25 0.25 {}
-T {low fold current keeps impact ionisation small at 2.5 V out} 3950 612 0 0 0.25 0.25 {}
+T {L of 1.5 um keeps the fold pole clear of the crossover, and the low
+fold current keeps impact ionisation small at 2.5 V out} 3950 612 0 0 0.25 0.25 {}
 T {COMPENSATION} 4500 -170 0 0 0.4 0.4 {}
-T {2.2 pF keeps 58 deg in phi1 at fast, four units as drawn} 4560 72 0 0 0.25 0.25 {}
+T {SLEEP} 5400 -170 0 0 0.4 0.4 {}
+T {both PMOS diode gates to vdd, so the tails and MB3 stop at once
+once bias_gen holds ibias at vss} 5450 72 0 0 0.25 0.25 {}
+T {3.3 pF in six units, as many as cover the sink and mirror rows whole,
+which lowers the phi1 crossover} 4560 72 0 0 0.25 0.25 {}
 N 20 -40 20 -30 {}
 N 20 -50 20 -40 {}
 N -20 -40 -20 0 {}
@@ -240,6 +245,10 @@ N 5060 -50 5060 -30 {}
 N 5060 30 5060 50 {}
 N 5160 -50 5160 -30 {}
 N 5160 30 5160 50 {}
+N 5260 -50 5260 -30 {}
+N 5260 30 5260 50 {}
+N 5360 -50 5360 -30 {}
+N 5360 30 5360 50 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MR1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 0 0 0 {name=MR2 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 50 190 0 0 {name=MBP1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -287,8 +296,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3500 190 0 0 {name=MSR4 l=2u w=40u ng=1 m=1 model
 C {sg13g2_pr/sg13_hv_nmos.sym} 3700 190 0 0 {name=MSR5 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2850 350 0 0 {name=MKL l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 350 0 0 {name=MKR l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3990 540 0 0 {name=MNC1 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4180 540 0 0 {name=MNC2 l=3u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3990 540 0 0 {name=MNC1 l=1.5u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4180 540 0 0 {name=MNC2 l=1.5u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3990 350 0 0 {name=MPC1 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4180 350 0 0 {name=MPC2 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4010 0 0 0 {name=MUL1 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -314,6 +323,8 @@ C {sg13g2_pr/cap_cmim.sym} 4860 0 0 0 {name=CC1 model=cap_cmim w=19u l=19u m=1 s
 C {sg13g2_pr/cap_cmim.sym} 4960 0 0 0 {name=CC2 model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 5060 0 0 0 {name=CC3 model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 5160 0 0 0 {name=CC4 model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5260 0 0 0 {name=CC5 model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5360 0 0 0 {name=CC6 model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 C {lab_pin.sym} 170 -50 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} 170 50 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 30 190 0 0 {name=l3 lab=ibias}
@@ -426,9 +437,24 @@ C {lab_pin.sym} 5060 -50 0 1 {name=l109 lab=out}
 C {lab_pin.sym} 5060 50 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 5160 -50 0 1 {name=l111 lab=out}
 C {lab_pin.sym} 5160 50 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 5260 -50 0 1 {name=l113a lab=out}
+C {lab_pin.sym} 5260 50 0 1 {name=l114a lab=vss}
+C {lab_pin.sym} 5360 -50 0 1 {name=l115a lab=out}
+C {lab_pin.sym} 5360 50 0 1 {name=l116a lab=vss}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=inp}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=inn}
 C {opin.sym} -400 160 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=ibias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5420 0 0 0 {name=MSLEEP1 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5440 -30 0 1 {name=l980 lab=vdd}
+C {lab_pin.sym} 5400 0 0 0 {name=l981 lab=sleep_n}
+C {lab_pin.sym} 5440 30 0 1 {name=l982 lab=pbias}
+C {lab_pin.sym} 5440 0 0 1 {name=l983 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5420 190 0 0 {name=MSLEEP2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5440 160 0 1 {name=l990 lab=vdd}
+C {lab_pin.sym} 5400 190 0 0 {name=l991 lab=sleep_n}
+C {lab_pin.sym} 5440 220 0 1 {name=l992 lab=pbias2}
+C {lab_pin.sym} 5440 190 0 1 {name=l993 lab=vdd}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=sleep_n}
