@@ -14,5 +14,6 @@ tt (64.8 slow, 64.4 fast, signoff run of 2026-12-24, schematic), at a cost of
 reports the least margin of the three states, and the phic-open margin is a
 row of its own.
 
-The capacitor is now 2.2 pF, because the resized OTA has lower fold and
-mirror poles (see the note CDS OTA headroom and gain).
+The capacitor grew to 2.2 pF when the resized OTA got lower fold and mirror
+poles (see the note CDS OTA headroom and gain), and it is now 3.3 pF in six
+units (see the note CDS loop margin and the fold pole).

@@ -8,13 +8,14 @@ layout/rows.tcl.
 Devices sit in eight rows, three PMOS rows at the top and five NMOS rows
 below. Every terminal rises on a Metal2 stub to a Metal3 track of its row,
 each net has one Metal4 spine right of the rows, and the ports are labelled
-on their spines. The compensation capacitor lies over the three lowest rows.
+on their spines. The compensation capacitor covers the three lowest rows.
 
 =====  ====================================================================
 row    contents
 =====  ====================================================================
-1      MD1 to MD6 in one array, MB3, MPC1, the mirror MUL and MUR, MPC2,
-       MTP, and MCN in a well of its own on vcn
+1      MD1 to MD6 in one array, MB3, the sleep pull-ups MSLEEP1 and
+       MSLEEP2, MPC1, the mirror MUL and MUR, MPC2, MTP, and MCN in a well
+       of its own on vcn
 2, 3   input pair MP1 and MP2, tail units MT1 to MT18 at both ends
 4      NMOS cascodes MNC1 and MNC2 (A B B A), MBC, MTN
 5      NMOS cascodes (B A A B), MKL, MCP, MKR
@@ -38,19 +39,39 @@ Matching
 - The ibias mirror is one array of 24 fingers. Its drain columns
   (ibias, pbias_low, pbias2 and vcp) are placed symmetrically about the
   centre.
-- The PMOS mirror is A B B A, between the cascodes MPC1 and MPC2.
+- The PMOS mirror is A B B A with an end dummy on each side, between the
+  cascodes MPC1 and MPC2.
 
 Compensation capacitor
 ----------------------
 
-The 2.2 pF capacitor is four 19 um cap_cmim units (CC1 to CC4) in the
-schematic and in the layout, 2.178 pF at typical against 2.172 pF for the
-single 38 um plate it replaces.
-LVS compares a capacitor by its w and l, so the units must be the same in
-both. They sit in two by two over the sink and mirror rows. The Metal5 bottom
-plates are on vss and face the devices, and they are joined on Metal5 across
-the 2 um gaps. The top plates are joined on TopMetal1, and both plates leave
-on the right to their spines.
+The 3.3 pF capacitor is six 19 um cap_cmim units (CC1 to CC6) in the
+schematic and in the layout. LVS compares a capacitor by its w and l, so the
+units must be the same in both. The size was set by the phase margin (see
+the note CDS loop margin and the fold pole), and the count by the drawing.
+The first drawing had four units in two by two over the right-hand part of
+the sink and ibias-mirror rows, so some units of those matched arrays lay
+under a plate and the rest did not. Six units in three columns of two cover
+the two sink rows and the ibias-mirror row whole, from their left end
+dummies to the mirror row's right one. The script centres the block on
+those rows, so it follows them if they move. The two 2 um gaps between the
+columns cross all three rows at the same places.
+
+The Metal5 bottom plates are on vss and face the devices, and they are
+joined on Metal5 across the gaps. The top plates are joined on TopMetal1,
+and both plates leave on the right to their spines.
+
+Sleep hold
+----------
+
+In sleep bias_gen holds ibias at vss, and the PMOS diode gates pbias and
+pbias2 are left to drift up on their own, with the tails and MB3 copying
+the decaying current. MSLEEP1 and MSLEEP2 (PMOS, 2u/1u, gates on the new port
+sleep_n) pull both gates to vdd while sleep_n is low. The column drives
+sleep_n from sleep_hv_n, and every bench that runs cds_ota awake ties it to
+vdd. The standby bench at tt gave 0.143 uA in sleep, the larger of its two
+windows, against 0.167 uA before the hold (`signoff sim
+signoff/column.toml standby --corner tt` on e160c1c, both OTAs extracted).
 
 Fold-node wiring
 ----------------
@@ -73,32 +94,37 @@ fold_right keeps more because its stubs cross the two tracks below it.
 Figures
 -------
 
-The figures come from `signoff run signoff/cds_ota.toml` on commit 34e06e3,
-which passed DRC with no error, LVS with a unique match, pex, the locked
-gain row at tt, slow and fast, and the planted layout fault. The wiring
-capacitance of a net is the sum of the extracted capacitors on it
-(capacitance only) in the run's netlist of cds_ota.
+The figures come from `signoff run signoff/cds_ota.toml` on e160c1c, which
+passed DRC with no error, LVS with a unique match, pex, the locked gain row
+at tt, slow and fast, and the planted layout fault. The wiring capacitance
+of a net is the sum of the extracted capacitors on it (capacitance only) in
+the run's netlist of cds_ota, without the compensation units. The first
+drawing's figures (34e06e3) are in parentheses.
 
-=====================  ====================================
-cell                   82.63 um x 118.72 um, 9,810 um2
-wiring, whole cell     1,196 fF
-out                    101 fF, besides the 2.178 pF
-fold_left, fold_right  134 fF, 193 fF
-mirror                 92 fF
-inp, inn               78 fF, 78 fF
-tail                   94 fF
-vcn, vcp               188 fF, 105 fF
-pbias, pbias2          132 fF, 67 fF
-ibias                  271 fF
-=====================  ====================================
+=====================  ==============================================
+cell                   80.85 um x 119.39 um, 9,652 um2
+                       (82.63 um x 118.72 um, 9,810 um2)
+wiring, whole cell     1,191 fF (1,196 fF)
+out                    108 fF (101 fF), besides the 3.3 pF
+fold_left, fold_right  133 fF, 191 fF (134 fF, 193 fF)
+mirror                 89 fF (92 fF)
+inp, inn               77 fF, 77 fF (78 fF, 78 fF)
+tail                   92 fF (94 fF)
+vcn, vcp               157 fF, 105 fF (188 fF, 105 fF)
+pbias, pbias2          135 fF, 66 fF (132 fF, 67 fF)
+ibias                  275 fF (271 fF)
+sleep_n                23 fF
+=====================  ==============================================
 
-Most of ibias (199 fF) is to vss, from the gate tracks over the sink and
-mirror rows. Besides the fold nodes, the largest coupling on a node of the
-signal path is mirror to vcn (46 fF).
+The cell is narrower because the 1.5 um cascodes shorten rows 4 and 5, and
+vcn, whose tracks run along those rows, has 31 fF less wiring. Most of
+ibias (204 fF) is still to vss, from the gate tracks under the sink and
+mirror rows.
 
-The open-loop gain of the extracted cell (cds_gain) is 90.53 dB at tt,
-90.43 dB at slow and 89.22 dB at fast, against 90.63, 90.52 and 89.75 dB
-on the schematic (CI run of e14175e).
+The open-loop gain of the extracted cell (cds_gain) is 86.87 dB at tt,
+86.80 dB at slow and 85.28 dB at fast, and 85.91 dB at fast with 3.0 V
+(`signoff sim signoff/column.toml cds_gain --corner fast --at vdd=3.0`).
+The first drawing gave 90.53, 90.43 and 89.22 dB with its 3 um cascodes.
 
 Column rows on the extraction
 -----------------------------
@@ -139,7 +165,15 @@ DRC
 The first drawing passed the kit's deck, latch-up rules included, with no
 error. The row scheme, the tie stripes under every row, the 12 um finger
 limit and the wider gate pads under short gates were taken over from the
-buffer core, where they had been found (see the note buf_ota layout).
+buffer core, where they had been found (see the note buf_ota layout). The
+second drawing, with the sleep pull-ups, the mirror dummies and the six
+capacitor units, also passed with no error.
+
+Antenna rules are not run by the sign-off. Its DRC leaves them out
+(`signoff help drawn`: "Not checked: antennas, ..."), and every DRC log says
+"antenna rules are not run". No other antenna check of cds_ota has been
+made, so the long Metal3 tracks and Metal4 spines on the gates of the pair
+and the mirrors are unchecked for antennas.
 
 The drawing did show a fault of the circuit. Its operating point at slow
 and tt fell into a zero-current state of the cascode bias, which is
