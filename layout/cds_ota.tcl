@@ -186,7 +186,7 @@ foreach x $xs {
     rect m6 [expr {$x - 0.82}] [expr {$low_y + $top_plate}] [expr {$x + 0.82}] [expr {$high_y - $top_plate}]
 }
 strap vss [expr {$right_x + $plate - 0.5}] $low_y
-set via_x [expr {max($right, $right_x + $plate) + 1.2}]
+set via_x [expr {$right + 1.2}]
 rect m6 [expr {$right_x + $top_plate}] [expr {$high_y - 0.82}] [expr {$via_x + 0.65}] [expr {$high_y + 0.82}]
 rect via5 [expr {$via_x - 0.31}] [expr {$high_y - 0.31}] [expr {$via_x + 0.31}] [expr {$high_y + 0.31}]
 strap out $via_x $high_y

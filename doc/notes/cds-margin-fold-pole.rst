@@ -87,3 +87,14 @@ cds_loop, phi1 crossover (MHz)         3.68       3.25       4.28       4.20    
 cds_gain, least gain (dB)              86.87      86.80      85.28      85.91
 cds_headroom, least (mV, schematic)    124.5      124.5      118.4      116.3
 =====================================  =========  =========  =========  ===============  ===============
+
+The least margin is still in phi1 at fast, now 4.6 degrees above 60 at its
+low-supply crossing. The crossings configuration simulates cds_ota from its
+schematic, so we ran cds_loop on an uncommitted copy of it that gives both
+OTAs their layout key. The extracted cell gave 65.65 degrees at ss_cold_bcs
+and 65.42 degrees at tt_bcs, against 56.19 degrees at ss_cold_bcs on the
+first drawing (note cds_ota layout). ff_hot_low is the fast corner at 3.0 V
+above.
+
+These figures still use the estimated wire loads of the CDS switches and
+capacitors in spice/cds_amp.sp, since cds_network is not drawn yet.

@@ -69,9 +69,18 @@ pbias2 are left to drift up on their own, with the tails and MB3 copying
 the decaying current. MSLEEP1 and MSLEEP2 (PMOS, 2u/1u, gates on the new port
 sleep_n) pull both gates to vdd while sleep_n is low. The column drives
 sleep_n from sleep_hv_n, and every bench that runs cds_ota awake ties it to
-vdd. The standby bench at tt gave 0.143 uA in sleep, the larger of its two
-windows, against 0.167 uA before the hold (`signoff sim
-signoff/column.toml standby --corner tt` on e160c1c, both OTAs extracted).
+vdd. The standby bench at tt (`signoff sim signoff/column.toml standby
+--corner tt`, both OTAs extracted) gave these sleep currents:
+
+==========================  ===============  ==============
+window                      before, 694f111  hold, e160c1c
+==========================  ===============  ==============
+sleep from idle (uA)        0.087            0.085
+sleep from mid-row (uA)     0.167            0.143
+==========================  ===============  ==============
+
+The first reads after wake stayed within 0.51 mV before and 0.38 mV with the
+hold.
 
 Fold-node wiring
 ----------------
@@ -94,8 +103,8 @@ fold_right keeps more because its stubs cross the two tracks below it.
 Figures
 -------
 
-The figures come from `signoff run signoff/cds_ota.toml` on e160c1c, which
-passed DRC with no error, LVS with a unique match, pex, the locked gain row
+The figures come from `signoff run signoff/cds_ota.toml` on 10d3327, which
+ended SIGNOFF PASS. It passed DRC with no error, LVS with a unique match, pex, the locked gain row
 at tt, slow and fast, and the planted layout fault. The wiring capacitance
 of a net is the sum of the extracted capacitors on it (capacitance only) in
 the run's netlist of cds_ota, without the compensation units. The first
@@ -131,33 +140,27 @@ Column rows on the extraction
 
 With its layout key in the column configuration, cds_ota runs from its
 extraction in every bench there. Each figure below is from
-`signoff sim signoff/column.toml BENCH --corner C` on commit 34e06e3 with
-cds_ota and buf_ota extracted, and each figure in parentheses is the
-schematic's in the CI run of e14175e.
+`signoff sim signoff/column.toml BENCH --corner C` on e160c1c with cds_ota
+and buf_ota extracted. The figures of the first drawing (34e06e3, same
+commands) are in parentheses.
 
 ======================================  ===============  ===============  ===============
 figure                                  tt               slow             fast
 ======================================  ===============  ===============  ===============
-cds_gain, least gain (dB)               90.53 (90.63)    90.43 (90.52)    89.22 (89.75)
-cds_loop, least margin (deg)            59.02 (61.2)     60.82 (62.8)     56.64 (58.9)
-cds_loop, margin with phic open (deg)   62.25 (64.4)     63.73 (65.7)     59.40 (61.6)
-noise, read noise (uV rms)              222.2 (224)      192.8 (194)      253.5 (256)
-read, error (mV)                        0.374 (0.569)    0.783 (0.656)    1.565 (1.55)
-read, supply current (uA)               164.0 (161.2)
-eclipse, saturated pixel (V)            0.049 (0.050)
-model, against transistors (mV)         0.127 (0.183)
+cds_loop, least margin (deg)            66.98 (59.02)    68.71 (60.82)    64.95 (56.64)
+cds_loop, margin with phic open (deg)   68.73 (62.25)    70.34 (63.73)    66.05 (59.40)
+noise, read noise (uV rms)              214.4 (222.2)    186.1 (192.8)    244.1 (253.5)
+read, error (mV)                        0.331 (0.374)    0.918 (0.783)    1.828 (1.565)
+read, supply current (uA)               163.97 (164.0)
 ======================================  ===============  ===============  ===============
 
-The read at slow with 3.6 V gives 0.679 mV (0.787 mV). The supply current
-is 2.8 uA higher because of the new bias branch (see the note Zero-current
-state of the CDS OTA bias). The phase margin lost 2.2 to 2.3 degrees to the
-wiring, and fast keeps 1.64 degrees above its row. At the two crossings
-where the schematic's margin was least, the extracted cell gives 56.12
-degrees at ff_hot_low and 56.19 degrees at ss_cold_bcs, against 58.2 and
-58.1 on the schematic (note CDS OTA headroom and gain). These come from
-`signoff sim` of cds_loop on a copy of the crossings configuration that
-gives cds_ota its layout key, with the layout of 34e06e3. The other rows of
-the crossings were not rerun on the extraction.
+The read at slow with 3.6 V gives 0.878 mV (0.679 mV). The eclipse and model
+benches were not rerun on this drawing. On the first drawing the wiring
+cost the phase margin 2.2 to 2.3 degrees against the schematic, and the
+crossings ff_hot_low and ss_cold_bcs gave 56.12 and 56.19 degrees on the
+extraction (a copy of the crossings configuration that gives cds_ota its
+layout key). The margin now and the other crossings are in the note CDS
+loop margin and the fold pole.
 
 DRC
 ---
