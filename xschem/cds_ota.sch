@@ -33,9 +33,9 @@ T {weak inversion at the fold current} 3950 422 0 0 0.25 0.25 {}
 T {L of 1.5 um keeps the fold pole clear of the crossover, and the low
 fold current keeps impact ionisation small at 2.5 V out} 3950 612 0 0 0.25 0.25 {}
 T {COMPENSATION} 4500 -170 0 0 0.4 0.4 {}
-T {SLEEP} 5400 -170 0 0 0.4 0.4 {}
+T {SLEEP} 5600 -170 0 0 0.4 0.4 {}
 T {both PMOS diode gates to vdd, so the tails and MB3 stop at once
-once bias_gen holds ibias at vss} 5450 72 0 0 0.25 0.25 {}
+once bias_gen holds ibias at vss} 5650 72 0 0 0.25 0.25 {}
 T {3.3 pF in six units, as many as cover the sink and mirror rows whole,
 which lowers the phi1 crossover} 4560 72 0 0 0.25 0.25 {}
 N 20 -40 20 -30 {}
@@ -447,14 +447,14 @@ C {ipin.sym} -400 80 0 0 {name=p3 lab=inp}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=inn}
 C {opin.sym} -400 160 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=ibias}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5420 0 0 0 {name=MSLEEP1 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5440 -30 0 1 {name=l980 lab=vdd}
-C {lab_pin.sym} 5400 0 0 0 {name=l981 lab=sleep_n}
-C {lab_pin.sym} 5440 30 0 1 {name=l982 lab=pbias}
-C {lab_pin.sym} 5440 0 0 1 {name=l983 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5420 190 0 0 {name=MSLEEP2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5440 160 0 1 {name=l990 lab=vdd}
-C {lab_pin.sym} 5400 190 0 0 {name=l991 lab=sleep_n}
-C {lab_pin.sym} 5440 220 0 1 {name=l992 lab=pbias2}
-C {lab_pin.sym} 5440 190 0 1 {name=l993 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5620 0 0 0 {name=MSLEEP1 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5640 -30 0 1 {name=l980 lab=vdd}
+C {lab_pin.sym} 5600 0 0 0 {name=l981 lab=sleep_n}
+C {lab_pin.sym} 5640 30 0 1 {name=l982 lab=pbias}
+C {lab_pin.sym} 5640 0 0 1 {name=l983 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5620 190 0 0 {name=MSLEEP2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5640 160 0 1 {name=l990 lab=vdd}
+C {lab_pin.sym} 5600 190 0 0 {name=l991 lab=sleep_n}
+C {lab_pin.sym} 5640 220 0 1 {name=l992 lab=pbias2}
+C {lab_pin.sym} 5640 190 0 1 {name=l993 lab=vdd}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=sleep_n}
