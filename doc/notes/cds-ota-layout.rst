@@ -80,7 +80,9 @@ sleep from mid-row (uA)     0.167            0.143
 ==========================  ===============  ==============
 
 The first reads after wake stayed within 0.51 mV before and 0.38 mV with the
-hold.
+hold. With the hold the same bench gave 0.107 uA at slow and 0.188 uA at
+fast, with the first reads after wake within 0.91 and 1.96 mV. These two
+corners were not run without the hold.
 
 Fold-node wiring
 ----------------
