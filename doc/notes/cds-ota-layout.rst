@@ -142,9 +142,10 @@ Column rows on the extraction
 
 With its layout key in the column configuration, cds_ota runs from its
 extraction in every bench there. Each figure below is from
-`signoff sim signoff/column.toml BENCH --corner C` on e160c1c with cds_ota
-and buf_ota extracted. The figures of the first drawing (34e06e3, same
-commands) are in parentheses.
+`signoff sim signoff/column.toml BENCH --corner C` with cds_ota and buf_ota
+extracted, on e160c1c, or on ba4e78d with the same cells for eclipse and
+model. The figures of the first drawing (34e06e3, same commands) are in
+parentheses.
 
 ======================================  ===============  ===============  ===============
 figure                                  tt               slow             fast
@@ -154,14 +155,15 @@ cds_loop, margin with phic open (deg)   68.73 (62.25)    70.34 (63.73)    66.05 
 noise, read noise (uV rms)              214.4 (222.2)    186.1 (192.8)    244.1 (253.5)
 read, error (mV)                        0.331 (0.374)    0.918 (0.783)    1.828 (1.565)
 read, supply current (uA)               163.97 (164.0)
+eclipse, saturated pixel (V)            0.049 (0.049)
+model, against transistors (mV)         0.015 (0.127)
 ======================================  ===============  ===============  ===============
 
-The read at slow with 3.6 V gives 0.878 mV (0.679 mV). The eclipse and model
-benches were not rerun on this drawing. On the first drawing the wiring
-cost the phase margin 2.2 to 2.3 degrees against the schematic, and the
-crossings ff_hot_low and ss_cold_bcs gave 56.12 and 56.19 degrees on the
-extraction (a copy of the crossings configuration that gives cds_ota its
-layout key). The margin now and the other crossings are in the note CDS
+The read at slow with 3.6 V gives 0.878 mV (0.679 mV). On the first drawing
+the wiring cost the phase margin 2.2 to 2.3 degrees against the schematic,
+and the crossings ff_hot_low and ss_cold_bcs gave 56.12 and 56.19 degrees
+on the extraction (a copy of the crossings configuration that gives cds_ota
+its layout key). The margin now and the other crossings are in the note CDS
 loop margin and the fold pole.
 
 DRC
