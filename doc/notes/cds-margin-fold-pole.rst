@@ -94,7 +94,21 @@ schematic, so we ran cds_loop on an uncommitted copy of it that gives both
 OTAs their layout key. The extracted cell gave 65.65 degrees at ss_cold_bcs
 and 65.42 degrees at tt_bcs, against 56.19 degrees at ss_cold_bcs on the
 first drawing (note cds_ota layout). ff_hot_low is the fast corner at 3.0 V
-above.
+above. Of the crossings run, fast with 3.0 V is the worst and ss_cold_bcs
+the next.
 
-These figures still use the estimated wire loads of the CDS switches and
-capacitors in spice/cds_amp.sp, since cds_network is not drawn yet.
+These figures use the estimated wire loads of the CDS switches and
+capacitors in spice/cds_amp.sp. The drawn leaf cds_network of 86a9dce was
+merged with this work on an uncommitted copy, and cds_loop run there the
+same way, with cds_network, cds_ota and buf_ota extracted. The least margin
+moved by 0.03 degrees at most:
+
+===================  ======  ======  ======  ===============  ===============
+cds_network          tt      slow    fast    fast, 3.0 V      slow, 3.6 V
+===================  ======  ======  ======  ===============  ===============
+estimated (deg)      66.98   68.71   64.95   64.56            69.05
+drawn (deg)          67.01   68.73   64.97   64.56            69.09
+===================  ======  ======  ======  ===============  ===============
+
+The rows will be run again on the extraction once that leaf is on the main
+line.
