@@ -28,24 +28,27 @@ pole lies higher and did not set the margin.
 Attempts
 --------
 
-Each candidate was first run at fast on a scratch copy of the cds_loop deck,
-with only the phi1 state and the phic-open state at 2.5 V out, and with
-cds_ota's schematic or extraction swapped in by hand. The gain is the least
-of 0.5, 1.5 and 2.5 V out from a scratch copy of the cds_gain deck at fast.
-Only the chosen design was run at the other corners.
+Each candidate was run on a scratch copy of the cds_loop deck with only the
+phi1 state and the phic-open state at 2.5 V out, with cds_ota's schematic
+swapped in by hand. phi1 gave the least margin in every run. The gain is
+the least of 0.5, 1.5 and 2.5 V out from a scratch copy of the cds_gain deck
+at the same corner. The phase lag is that of the OTA's transconductance at
+5 MHz, at fast.
 
-===  ========================================  ===============  ==========  ===========
-#    change                                    phi1 margin at   OTA phase   least gain
-                                               fast (deg)       lag, 5 MHz  at fast
-===  ========================================  ===============  ==========  ===========
-0    none (2.2 pF, cascodes 80u/3u)            58.95 schematic  23.0 deg    89.75 dB
-                                               56.76 extracted
-1    six compensation units (3.3 pF)           61.15 schematic  23.0 deg    89.75 dB
-                                               59.04 extracted
-2    fold current 2.5 uA (16 tail units)       65.71 schematic  16.5 deg    85.37 dB
-3    cascodes 80u/1.5u                         65.38 schematic  16.2 deg    85.72 dB
-4    cascodes 80u/1.5u and 3.3 pF              66.92 schematic  16.2 deg    85.72 dB
-===  ========================================  ===============  ==========  ===========
+===  ========================================  =====================  =====================  ======
+#    change                                    phi1 margin (deg),     least gain (dB),       lag
+                                               tt, slow, fast         tt, slow, fast         (deg)
+===  ========================================  =====================  =====================  ======
+0    none (2.2 pF, cascodes 80u/3u)            61.22, 62.84, 58.95    90.63, 90.53, 89.75    23.0
+1    six compensation units (3.3 pF)           63.51, 65.19, 61.15    as 0                   23.0
+2    fold current 2.5 uA (16 tail units)       67.56, 68.84, 65.71    85.42, 85.52, 85.37    16.5
+3    cascodes 80u/1.5u                         67.21, 68.74, 65.38    86.95, 86.88, 85.72    16.2
+4    cascodes 80u/1.5u and 3.3 pF              68.83, 70.37, 66.92    as 3                   16.2
+===  ========================================  =====================  =====================  ======
+
+On the extraction of the first drawing, 0 had 56.65 degrees at fast (the
+run above), and the scratch deck gave 59.04 degrees for 1, with two units
+added to the extracted netlist.
 
 More output capacitance alone (1) moves the crossover down by only 11 %,
 because the transconductance is already falling there, and it falls short
@@ -54,8 +57,8 @@ amount. Twice the fold current costs gain at 2.5 V out through impact
 ionisation (see the note CDS OTA headroom and gain) and moves both fold
 nodes 25 mV closer to the sinks' edge. The shorter cascode cuts its gate
 capacitance from 177 to 52 fF and leaves the fold nodes where they were, so
-attempt 3 was kept. Cascodes of 2u and 2.5u gave 18.1 and 20.4 degrees of
-lag at 5 MHz, and 1u gave 14.7 degrees at 82.3 dB.
+attempt 3 was kept. At fast, cascodes of 2u and 2.5u gave 18.1 and 20.4
+degrees of lag at 5 MHz, and 1u gave 14.7 degrees at 82.3 dB.
 
 The six units of attempt 4 are as many as cover the sink and mirror rows
 whole (see the note cds_ota layout), and they add 1.5 degrees. The read at
@@ -110,5 +113,4 @@ estimated (deg)      66.98   68.71   64.95   64.56            69.05
 drawn (deg)          67.01   68.73   64.97   64.56            69.09
 ===================  ======  ======  ======  ===============  ===============
 
-The rows will be run again on the extraction once that leaf is on the main
-line.
+These runs are not yet repeated on the main line with that leaf.
