@@ -3,7 +3,8 @@ CDS loop margin and the fold pole
 
 With cds_ota drawn, the CDS loop kept only 56.65 degrees in phi1 at fast
 (`signoff sim signoff/column.toml cds_loop --corner fast` on 1e36129,
-extracted cds_ota and buf_ota), and 56.1 degrees at ff, 70 C, 3.0 V. Its row
+extracted cds_ota and buf_ota), and 56.12 degrees at ff, 70 C, 3.0 V (note
+cds_ota layout). Its row
 asks for 55. We wanted at least 60 at every corner and crossing, so that the
 drawing of the CDS switches and capacitors has room to cost a little.
 
@@ -21,7 +22,7 @@ degrees at 1 MHz, 23 at 5 MHz and 44 at 10 MHz, which is one pole near
 
 That pole sits on the fold nodes. The NMOS cascodes carry only the fold
 current (1.6 uA at fast), so their gm is 35 uS, and each fold node carries
-about 0.55 pF: 177 fF of gate from its cascode (80u/3u), the junctions of
+about 0.5 pF: 177 fF of gate from its cascode (80u/3u), the junctions of
 the pair and of five sink units, and 134 to 193 fF of wiring. The mirror
 pole lies higher and did not set the margin.
 
@@ -77,14 +78,14 @@ Results
 From `signoff sim signoff/column.toml BENCH --corner C` (with `--at vdd=V`
 for the crossings) on e160c1c, which is a381f79 merged with the main line,
 with cds_ota and buf_ota extracted. The gain at the three corners comes from
-`signoff run signoff/cds_ota.toml` on the same tree, and the headroom from
-`signoff sim signoff/probes.toml cds_headroom`, on the schematic.
+`signoff run signoff/cds_ota.toml` on 10d3327, which has the same cells, and
+the headroom from `signoff sim signoff/probes.toml cds_headroom`, on the
+schematic. The least margin was phi1's in every run.
 
 =====================================  =========  =========  =========  ===============  ===============
 figure                                 tt         slow       fast       fast, 3.0 V      slow, 3.6 V
 =====================================  =========  =========  =========  ===============  ===============
 cds_loop, least margin (deg)           66.98      68.71      64.95      64.56            69.05
-cds_loop, phi1 (deg)                   66.98      68.71      64.95      64.56            69.05
 cds_loop, phic open (deg)              68.73      70.34      66.05      66.93            69.41
 cds_loop, phi1 crossover (MHz)         3.68       3.25       4.28       4.20             3.31
 cds_gain, least gain (dB)              86.87      86.80      85.28      85.91
