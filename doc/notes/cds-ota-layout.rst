@@ -64,25 +64,27 @@ and both plates leave on the right to their spines.
 Sleep hold
 ----------
 
-In sleep bias_gen holds ibias at vss, and the PMOS diode gates pbias and
-pbias2 are left to drift up on their own, with the tails and MB3 copying
-the decaying current. MSLEEP1 and MSLEEP2 (PMOS, 2u/1u, gates on the new port
+In sleep bias_gen holds ibias at vss. Left alone, the PMOS diode gates pbias
+and pbias2 then drift up slowly, and the tails and MB3 copy the decaying
+current (about 40 nA 9 us after sleep rose, note Standby mode). MSLEEP1 and MSLEEP2 (PMOS, 2u/1u, gates on the new port
 sleep_n) pull both gates to vdd while sleep_n is low. The column drives
 sleep_n from sleep_hv_n, and every bench that runs cds_ota awake ties it to
-vdd. The standby bench at tt (`signoff sim signoff/column.toml standby
---corner tt`, both OTAs extracted) gave these sleep currents:
+vdd. With the hold the standby benches give the sleep currents below
+(`signoff sim signoff/column.toml standby_idle --corner C` and the same for
+standby_row, on 13921f2, both OTAs extracted). The figures without the hold,
+in parentheses, are those of the note Standby mode (91d3c9b).
 
-==========================  ===============  ==============
-window                      before, 694f111  hold, e160c1c
-==========================  ===============  ==============
-sleep from idle (uA)        0.087            0.085
-sleep from mid-row (uA)     0.167            0.143
-==========================  ===============  ==============
+==========================  ===============  ===============  ===============
+sleep current (uA)          tt               slow             fast
+==========================  ===============  ===============  ===============
+from idle                   0.084 (0.087)    0.056 (0.058)    0.118 (0.121)
+from mid-row                0.141 (0.166)    0.106 (0.127)    0.185 (0.212)
+==========================  ===============  ===============  ===============
 
-The first reads after wake stayed within 0.51 mV before and 0.38 mV with the
-hold. With the hold the same bench gave 0.107 uA at slow and 0.188 uA at
-fast, with the first reads after wake within 0.91 and 1.96 mV. These two
-corners were not run without the hold.
+The first reads after wake stay within 0.35 mV at tt, 0.89 mV at slow and
+1.96 mV at fast. With vdd up and vddd absent the column draws 0.018 uA at tt
+(powerup_absent), and its first read after vddd arrives is 0.351 mV off
+(powerup).
 
 Fold-node wiring
 ----------------
