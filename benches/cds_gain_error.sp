@@ -44,7 +44,7 @@ ccol col 0 2p
 * STAGE
 * The ADC driver is left out to keep the run short. Its input is a
 * follower's gates, and with it the gain moved by 8 ppm in one run at tt.
-xcds vdd 0 col vcm vref phi1 phi1e phi2 phic ib_cds out cds_amp
+xcds vdd 0 col vcm vref phi1 phi1e phi2 phic ib_cds out vdd cds_amp
 
 .control
 save v(col) v(out)
