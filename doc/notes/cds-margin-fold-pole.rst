@@ -102,16 +102,20 @@ above. Of the crossings run, fast with 3.0 V is the worst and ss_cold_bcs
 the next.
 
 These figures use the estimated wire loads of the CDS switches and
-capacitors in spice/cds_amp.sp. The drawn leaf cds_network of 86a9dce was
-merged with this work on an uncommitted copy, and cds_loop run there the
-same way, with cds_network, cds_ota and buf_ota extracted. The least margin
-moved by 0.03 degrees at most:
+capacitors that spice/cds_amp.sp held until cds_network was drawn. With the
+drawn leaf on the main line (88ff3ec, the same commands, with cds_network,
+cds_ota and buf_ota extracted) the least margin moved by 0.05 degrees at
+most, and it is still phi1's:
 
 ===================  ======  ======  ======  ===============  ===============
 cds_network          tt      slow    fast    fast, 3.0 V      slow, 3.6 V
 ===================  ======  ======  ======  ===============  ===============
 estimated (deg)      66.98   68.71   64.95   64.56            69.05
-drawn (deg)          67.01   68.73   64.97   64.56            69.09
+drawn (deg)          67.02   68.74   64.98   64.57            69.10
+drawn, phic open     68.68   70.28   66.03   66.91            69.33
 ===================  ======  ======  ======  ===============  ===============
 
-These runs are not yet repeated on the main line with that leaf.
+`signoff run signoff/cds_network.toml` on 88ff3ec, which runs the loop with
+cds_ota's schematic and the drawn network, ended SIGNOFF PASS with 69.03,
+70.58 and 67.11 degrees at tt, slow and fast. `signoff run
+signoff/cds_ota.toml` on the same commit ended SIGNOFF PASS as well.
