@@ -36,6 +36,9 @@ ccol col 0 2p
 
 * AMPLIFIER WITH THE LOOP OPEN AT INN
 xnetwork vdd 0 col vref phi1 phi1e phi2 phic vg out cds_network
+* With phic open nothing else sets the column plate of Cin in the operating
+* point, so it is held at the column level that it sampled.
+rkeep xnetwork.x col 1t
 xota vdd 0 vcm inn out ib_ota vdd cds_ota
 lbreak vg inn 1meg
 cinject inn inject 1
