@@ -32,7 +32,8 @@ Design
   the sinks and the fold current follows the bias at every corner.
 * An NMOS diode of 2u/2u on each fold node (MKL, MKR) clamps it in a large
   step. At the 0.25 V fold level both are far below threshold.
-* A 2.2 pF cap_cmim (CC1) on the output sets the loop crossover.
+* A 2.2 pF cap_cmim (CC1) on the output sets the loop crossover. It later
+  became 3.3 pF in six units (note CDS loop margin and the fold pole).
 
 Results
 -------

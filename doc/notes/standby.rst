@@ -48,9 +48,11 @@ the NMOS inputs of the blocks.
 The fix holds those gates too: biasp and ref at vdd, and the four bias
 outputs at vss inside bias_gen. With the holds the same bench gives 0.16 uA
 at tt over 2 to 5 us after sleep rose (2735088). cds_ota's own PMOS diode
-gate is still left to decay. In a run of the bench's deck outside signoff,
+gate was still left to decay. In a run of the bench's deck outside signoff,
 on the schematic at tt, its tails drew about 40 nA 9 us after sleep rose,
-and the whole column 33 nA between clock edges there.
+and the whole column 33 nA between clock edges there. cds_ota later got a
+sleep_n port of its own, whose two pull-ups hold pbias and pbias2 at vdd
+(note cds_ota layout).
 
 Operating point at fast
 -----------------------
