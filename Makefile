@@ -54,7 +54,7 @@ offset-spread: netlists layout
 model-params: netlists layout
 	signoff sim $(CONFIG) model --corner tt --out build/signoff/model-params
 	{ echo "# Written by benches/model.tcl at tt (make model-params), from the column with the"; \
-	  echo "# extracted OTAs; the trim tests and the logic bench read it."; \
+	  echo "# drawn cells extracted; the trim tests and the logic bench read it."; \
 	  cat build/signoff/model-params/spec/model/tt/params.txt; } > tests/cases/column_tt.params
 
 # records on the model, outside CI
@@ -69,7 +69,7 @@ trim-offsets:
 test-trim:
 	tclsh tests/trim_model.tcl
 
-test-model:
+test-model: build/netlist/cds_network.spice
 	tclsh tests/model_bench.tcl
 
 # the trim register through the stock OpenROAD flow, timed at slow and fast

@@ -34,11 +34,6 @@ set decoupling    25.8        ;# side of CBN and CBP
 set finger_max    12
 set bottom_rows   2
 
-set output_gds [lindex $argv end]
-if {![string match *.gds $output_gds]} {
-    set output_gds [file join [pwd] build layout buf_ota.gds]
-}
-
 # ROWS
 # The drawing rules, the device cells and the row placement are shared with
 # the other drawn cores.

@@ -14,11 +14,6 @@ set pattern {
     {A A B A}
 }
 
-set output_gds [lindex $argv end]
-if {![string match *.gds $output_gds]} {
-    set output_gds [file join [pwd] build layout cds_network.gds]
-}
-
 # ROWS
 set top_cell cds_network
 # vg takes the lowest track of a row, with the supply between it and out and

@@ -21,11 +21,6 @@ set compensation 19          ;# side of each CC unit
 set cap_columns  3           ;# CC1 to CC6 in three columns of two
 set finger_max   12
 
-set output_gds [lindex $argv end]
-if {![string match *.gds $output_gds]} {
-    set output_gds [file join [pwd] build layout cds_ota.gds]
-}
-
 # ROWS
 # The drawing rules, the device cells and the row placement are shared with
 # the other drawn cores.

@@ -1,3 +1,9 @@
+# OUTPUT
+set output_gds [lindex $argv end]
+if {![string match *.gds $output_gds]} {
+    set output_gds [file join [pwd] build layout $top_cell.gds]
+}
+
 # DRAWING RULES
 set gap_array   0.6         ;# between arrays in one well
 set gap_well    5.0         ;# between PMOS arrays in different wells

@@ -50,12 +50,12 @@ fails table_garbled {table [write nan.txt " 1.0 nan 1.0 nan\n"] 3 1}
 
 # CAPACITORS
 # unequal units tell an area ratio from a count of instances
-set cds "xcin1 vg x cap_cmim w=20u l=10u\nxcin2 vg x cap_cmim w=10u l=10u\nxcf1 vg y cap_cmim w=10u l=10u\ncwire_vg vg vss 10f\n"
-lassign [capacitor_ratio [write cds_unequal.sp $cds]] ratio area wire
-verdict cap_ratio_areas [expr {abs($ratio - 3.0) < 1e-12 && $area == 100.0 && $wire == 10}] "$ratio $area $wire"
+set cds "XCIN1 vg x cap_cmim w=20u l=10u m=1\nxcin2 vg x cap_cmim w=10u l=10u\nxcf1 vg y cap_cmim w=10u l=10u\nXD1 vss vss cap_cmim w=10u l=10u m=1\n"
+lassign [capacitor_ratio [write cds_unequal.sp $cds]] ratio area
+verdict cap_ratio_areas [expr {abs($ratio - 3.0) < 1e-12 && $area == 100.0}] "$ratio $area"
 lassign [capacitor_ratio [write cds_swapped.sp "xcf1 vg y cap_cmim w=20u l=10u\nxcin1 vg x cap_cmim w=10u l=10u\n"]] ratio
 verdict cap_ratio_inverse [expr {abs($ratio - 0.5) < 1e-12}] $ratio
-lassign [capacitor_ratio [file join $root spice cds_amp.sp]] ratio
+lassign [capacitor_ratio [file join $root build netlist cds_network.spice]] ratio
 verdict cap_ratio_column [expr {$ratio == 2.0}] $ratio
 fails cap_ratio_no_feedback {capacitor_ratio [write cds_open.sp "xcin1 vg x cap_cmim w=20u l=10u\n"]}
 
