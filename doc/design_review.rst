@@ -23,6 +23,12 @@ found six (SB1 to SB6). Their figures come from the CI run of e6fd20d
 (2026-12-25), with buf_ota and cds_ota extracted from their layouts and the
 other cells from their schematics, unless another run is named.
 
+A review of the standby mode and the drawn CDS OTA (1e36129) found seven
+more cases (PW1 to PW7). Their figures come from the CI run of 96f3b72
+(2026-12-25), with buf_ota, cds_ota and cds_network extracted from their
+layouts and the other cells from their schematics, unless another run is
+named.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 10 28 28 28
@@ -128,6 +134,13 @@ other cells from their schematics, unless another run is named.
        The CI run of 9977bdd, whose layout scripts share their row placement
        and draw the same GDS, gave the same figures in 28 minutes 44
        seconds.
+       In the CI run of 96f3b72 on 2026-12-25 (`bash .ci/run` on a clean
+       clone, green), with cds_network drawn as a third extracted cell and
+       its own configuration added, the whole run took 21 minutes 0 seconds
+       on 8 cores, within the specification's 30 minutes. The column's spec
+       check took 823 s and its six planted faults 272 s,
+       signoff/buf_ota.toml's spec check 96 s, and the rest under a minute
+       each (PW3).
    * - R1
      - serious
      - A 10 us supply ramp couples enough charge into the beta multiplier
@@ -361,3 +374,87 @@ other cells from their schematics, unless another run is named.
        falls at tt, slow and fast, and out follows 4.31, 5.65 and 3.11 us
        after it (sleep begun mid-row). The planted fault
        startup_held_with_multiplier fails standby_wake_read_idle.
+   * - PW1
+     - moderate
+     - vdd up with vddd absent and sleep and trim at 0 V: the sleep
+       shifter's output floated to 0.55 to 0.68 V in the column, the bias
+       holds half turned on while the buffer's holds were released, and the
+       undriven output stage drew 18.1 uA at tt and 70.7 uA at fast.
+     - A new leaf, sleep_drive, holds the sleep inverter that left
+       spice/column.sp, a second inverter, and a detector whose node absent
+       is high while vddd is below an NMOS threshold. While absent is high
+       an NMOS pulls the shifter's outb low, so the shifter's own PMOS lifts
+       out to vdd and the column sleeps. Every hold takes its gate from the
+       two inverters (design note Power-up order). The datasheet states the
+       power-up order.
+     - powerup_absent and powerup at every corner: 0.018, 0.015 and
+       0.025 uA while vddd is absent at tt, slow and fast, and the first
+       dark and mid-scale rows after vddd read within 0.275, 1.145 and
+       1.090 mV. The planted fault sleep_shifter_unpulled (the pull
+       removed, so the column comes up awake) fails
+       powerup_supply_without_vddd at every corner, with 127.5 to 253.3 uA.
+   * - PW2
+     - moderate
+     - The CDS loop kept 56.65 degrees at fast on the extraction and 56.1 at
+       ff, 70 C, 3.0 V. The fold nodes of cds_ota carry about 0.5 pF each
+       against a cascode gm of 35 uS at fast, a pole near 11 MHz.
+     - The NMOS cascodes of cds_ota are 1.5 um long instead of 3 um, which
+       cuts their gate capacitance on the fold nodes from 177 to 52 fF, and
+       the output capacitor is 3.3 pF in six 19 um units. The attempts are
+       recorded in the design note CDS loop margin and the fold pole. The
+       OTA's gain fell from 90.53 to 86.87 dB at tt, which misses the 90 dB
+       stretch goal (signoff/pending).
+     - cds_loop in the column run, with the three drawn cells extracted:
+       67.02, 68.74 and 64.98 degrees at tt, slow and fast, 66.03 at fast
+       with phic open. signoff/cds_network.toml, with cds_ota from its
+       schematic: 69.03, 70.58 and 67.11 degrees (limit 55). At fast with
+       3.0 V and at slow with 3.6 V, on 88ff3ec: 64.57 and 69.10 degrees.
+   * - PW3
+     - moderate
+     - CI took 35 min 16 s on a clean clone of 1e36129 against the 30-minute
+       aim, with three configurations still to come.
+     - Each trim step, the buffer offset staircase, the eclipse and the
+       standby transients run with a 20 ns step ceiling instead of 5 ns,
+       which moved no figure by more than 0.03 mV at tt. The CDS loop bench
+       no longer solves each state's operating point twice (74 s a corner
+       instead of 155 s). The standby bench is two decks, a sleep begun idle
+       and one begun mid-row, and its fault reruns only the first. The
+       power-up fault reruns a 30 us deck of its own.
+     - The CI run of 96f3b72: 21 minutes 0 seconds (DR7), with no row,
+       corner or sample dropped.
+   * - PW4
+     - minor
+     - Two open items were untrue: standby_powerup_without_vddd, and
+       ci_wall_time_aim with a 20-minute aim.
+     - PW1 simulates and meets the first, and CI now meets the
+       specification's 30 minutes, so both rows are gone.
+     - signoff/pending as printed by the CI run of 96f3b72.
+   * - PW5
+     - minor
+     - cds_ota had no sleep hold, its capacitor units covered part of two
+       arrays, the PMOS mirror had no end dummies, and no document said
+       that antenna rules are not run.
+     - cds_ota has a sleep_n port, and MSLEEP1 and MSLEEP2 hold pbias and
+       pbias2 at vdd in sleep. The six units cover both sink rows and the
+       ibias-mirror row whole, the mirror has end dummies, and the note
+       cds_ota layout says that the sign-off runs no antenna rules.
+     - signoff/cds_ota.toml in CI: DRC clean, LVS match, 85.28 dB least
+       gain, 9,652 um2, SIGNOFF PASS. standby_row at tt: 0.174 uA in sleep.
+   * - PW6
+     - minor
+     - The standby bench read pixels at the default charge tolerance.
+     - Both standby decks and the power-up decks take chgtol=1e-18 from
+       their shared pixel file, as the read does.
+     - standby_idle at tt with the mid pixel's light at 1n, 7n and 13.5n
+       gave dark outputs within 0.003 mV, on 91d3c9b (design note Standby
+       mode). The default tolerance read 4.0 mV lower.
+   * - PW7
+     - moderate
+     - `make read` in a fresh clone stopped on the missing GDS of cds_ota.
+     - read and offset-spread build the layout first, as model-params and
+       test did.
+     - `make read` in a fresh clone of 277e1e0 built the three GDS and ran
+       the read. It then stopped on the sign-off's unit-prefix guess for
+       the read error (0.309 mV against a 10 mV row), so the read bench
+       gives that figure as printed, and in a fresh clone of 780b656
+       `make read` met every read row at tt.

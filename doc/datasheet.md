@@ -13,9 +13,9 @@ every block.
               |                                    |       |                 |
  pd --[pixel3t]-- col --+--[col_load: sink,        |       |          [level_shift x5]
                         |   eclipse clamp]         |       |                 |
-                        +--phic--Cin (2 Cu)--vg--[cds_ota]-+--[buf_ota]--+-- out --> ADC 2 pF
+                        +--phic--Cin (8 Cu)--vg--[cds_ota]-+--[buf_ota]--+-- out --> ADC 2 pF
                                              |        |    |      ^  |   |
-                                             +--Cf (Cu)----+ [trim_dac]  +---+
+                                             +--Cf (4 Cu)--+ [trim_dac]  +---+
                                                 (vref in phi1)     ^ vcm / R
                         [bias_gen: beta multiplier with start-up] --> every block
 ```
@@ -76,12 +76,14 @@ so the signal is sampled first.
 
 ## Results
 
-The figures come from the CI run of e6fd20d (`bash .ci/run` on a clean
+The figures come from the CI run of 96f3b72 (`bash .ci/run` on a clean
 clone, 2026-12-25). Each row names its run:
 
-- column: `signoff run signoff/column.toml`, with buf_ota and cds_ota
-  simulated from their extracted layouts (capacitance only) and every other
-  cell from its schematic.
+- column: `signoff run signoff/column.toml`, with buf_ota, cds_ota and
+  cds_network simulated from their extracted layouts (capacitance only) and
+  every other cell from its schematic.
+- cds_network: `signoff run signoff/cds_network.toml`, with the network
+  extracted and cds_ota from its schematic.
 - probes: `signoff run signoff/probes.toml`, every cell schematic, because
   the bench reads single devices by name.
 - model: the model bench in the column run, which compares model/column.sv
@@ -89,48 +91,50 @@ clone, 2026-12-25). Each row names its run:
 - RTL: trim_reg in Icarus, and through the OpenROAD flow for the routing
   and slack rows, in the column run.
 
-Noise is an estimate from .noise in each phase. Offset, trim and trim DAC
-step rows run 20 fixed-seed mismatch samples at tt. Every limit in the table
-is met.
+Noise is an estimate from .noise in each phase. Offset, trim, trim DAC step
+and CDS gain error rows run 20 fixed-seed mismatch samples at tt. Every limit
+in the table is met. The 90 dB stretch goal of the CDS OTA's gain is missed.
 
 | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| Read error, dark and mid-scale rows (mV) | at most 10 | 0.375 | 0.746 | 1.559 | column |
-| Read error at slow with 3.6 V (mV) | at most 10 | | 0.871 | | column |
-| Mid-scale output (V) | near 1.5 | 1.509 | 1.526 | 1.501 | column |
-| Dark level in a rolling readout, against vref (mV) | reported | -5.6 | -3.7 | -12.9 | column |
+| Read error, dark and mid-scale rows (mV) | at most 10 | 0.309 | 1.156 | 0.965 | column |
+| Read error at slow with 3.6 V (mV) | at most 10 | | 0.700 | | column |
+| Mid-scale output (V) | near 1.5 | 1.510 | 1.527 | 1.502 | column |
+| Dark level in a rolling readout, against vref (mV) | reported | -5.2 | -3.4 | -12.3 | column |
 | Supply current (uA) | at most 250 at tt | 164.0 | | | column |
-| CDS OTA gain, 0.5 to 2.5 V, extracted (dB) | at least 70, 90 at tt (stretch) | 90.53 | 90.43 | 89.22 | column |
-| CDS OTA least vds - vdsat (mV) | at least 100 | 122.2 | 123.4 | 118.5 | probes |
+| CDS OTA gain, 0.5 to 2.5 V, extracted (dB) | at least 70, 90 at tt (stretch) | 86.87 | 86.80 | 85.28 | column |
+| CDS OTA least vds - vdsat (mV) | at least 100 | 124.5 | 124.5 | 118.4 | probes |
 | Buffer OTA gain, 0.3 to 2.7 V (dB) | at least 70 | 114.9 | 115.6 | 122.0 | column |
 | Buffer OTA least vds - vdsat (mV) | at least 100 | 119.4 | 112.8 | 119.6 | probes |
 | Buffer Gm deviation from its mean (%) | at most 15 | 10.8 | 10.8 | 10.1 | column |
-| CDS phase margin, least of three states (deg) | at least 55 | 59.0 | 60.8 | 56.7 | column |
-| CDS phase margin with phic open (deg) | at least 55 | 62.2 | 63.7 | 59.4 | column |
+| CDS phase margin, least of three states (deg) | at least 55 | 67.0 | 68.7 | 65.0 | column |
+| CDS phase margin with phic open (deg) | at least 55 | 68.7 | 70.3 | 66.0 | column |
+| CDS phase margin, extracted cds_network (deg) | at least 55 | 69.0 | 70.6 | 67.1 | cds_network |
 | Buffer phase margin into 2 pF (deg) | at least 55 | 67.7 | 64.4 | 62.1 | column |
 | Buffer settling, 2 V step to 0.1 % (us) | at most 2 at slow | | 1.51 | | column |
-| Read noise at the photodiode (uV rms) | at most 450, 300 (stretch) | 222 | 193 | 253 | column |
+| Read noise at the photodiode (uV rms) | at most 450, 300 (stretch) | 214 | 186 | 243 | column |
 | Photodiode reset noise (uV rms) | reported | 592 | 544 | 633 | column |
-| Offset after trim, worst of 20 (mV) | at most 1 | 0.420 | | | column |
-| Offset before trim, mean and three sigma over 20 (mV) | -6.5 to 6.5 | -5.03 to 5.31 | | | column |
+| Offset after trim, worst of 20 (mV) | at most 1 | 0.402 | | | column |
+| Offset before trim, mean and three sigma over 20 (mV) | -6.5 to 6.5 | -3.52 to 4.41 | | | column |
 | Buffer offset change over 0.5 to 2.5 V at code 16, worst of 20 (mV) | reported | 1.95 | | | column |
 | The same change at the trimmed code, worst of 20 (mV) | reported | 2.01 | | | column |
+| CDS gain error against 2, mean and three sigma over 20 (ppm) | reported | -3168 to 1681 | | | column |
 | Trim span, smaller side (mV) | at least 10 | 12.58 | 12.35 | 12.67 | column |
 | Trim DAC step error against the mean step, worst of 20 (LSB) | at most 0.5 | 0.157 | | | column |
 | Level shifter, farthest settled output from its rail (mV) | at most 50 | 0.000 | 0.000 | 0.003 | column |
 | The same at 3.6 V with vddd at 1.08 V (mV) | at most 50 | 0.000 | 0.000 | 0.003 | column |
 | Bias start-up ratio, 10 us ramp | 0.95 to 1.05 | 0.99992 | 0.99987 | 0.99996 | column |
-| Saturated pixel output, 10 nA to 20 uA, 0.5 and 2 pF lines (V) | at most 0.6 | 0.049 | 0.068 | 0.042 | column |
+| Saturated pixel output, 10 nA to 20 uA, 0.5 and 2 pF lines (V) | at most 0.6 | 0.049 | 0.068 | 0.043 | column |
 | Eclipse clamp current at a normal reset sample (A) | at most 1 nA | 1.3e-19 | 6.2e-17 | 1.9e-21 | column |
-| Model against transistors, mid-scale output (mV) | at most 2 | 0.149 | 0.527 | 0.097 | model |
-| Model against transistors, dark output (mV) | reported | 0.071 | 0.069 | 0.301 | model |
+| Model against transistors, mid-scale output (mV) | at most 2 | 0.456 | 0.121 | 0.400 | model |
+| Model against transistors, dark output (mV) | reported | 0.462 | 0.368 | 0.125 | model |
 | Trim register bench, failed checks of 604 | 0 | 0 | | | RTL |
 | Trim register outputs unknown after reset, of 18 samples | 0 | 0 | | | RTL |
 | Trim register route violations | 0 | 0 | | | RTL |
 | Trim register worst slack with a 5 % derate (ns) | at least 0 | | 0.432 | 0.181 | RTL |
 
-At the fast corner with 3.0 V the CDS OTA gives 89.25 dB on its extraction
-with 116.1 mV of headroom (probes), a saturated pixel reads 0.044 V, and the
+At the fast corner with 3.0 V the CDS OTA gives 85.91 dB on its extraction
+with 116.3 mV of headroom (probes), a saturated pixel reads 0.044 V, and the
 buffer's headroom is 109.9 mV (probes). The trim register's worst slack is its hold slack.
 Its setup slack is 79.2 ns at slow and 79.7 ns at fast against the 100 ns
 period of the 10 MHz serial clock.
@@ -138,19 +142,20 @@ period of the 10 MHz serial clock.
 A dark pixel reads a few mV below vref, from the coupling of its select and
 reset edges. In a rolling readout, where its previous reset is the in-row
 reset of its last read, a dark pixel (1 pA, a frame time of one row) reads
-5.6 mV below vref at tt, 3.7 mV at slow and 12.9 mV at fast (dark_frame in
+5.2 mV below vref at tt, 3.4 mV at slow and 12.3 mV at fast (dark_frame in
 the column run above). The read's dark row, whose pixel is first
-reset with sel low, reads 42 mV below vref at tt.
+reset with sel low, reads 43 mV below vref at tt.
 
 Records too long for CI run on the model, at tt, on the parameters that the
-model bench writes (tests/cases/column_tt.params):
+model bench writes (tests/cases/column_tt.params, written by `make
+model-params` on the drawn cds_network and committed in c3f723b):
 
-- `make transfer`: the output falls from 2.4998 V in the dark to 0.5 V at a
+- `make transfer`: the output falls from 2.5000 V in the dark to 0.5 V at a
   photodiode discharge of 1.216 V, and the transfer departs from the
   straight line through its ends by at most 40.1 mV, from the pixel
   follower's falling slope near the reset level.
 - `make trim-offsets`: 200 planted offsets from -12 to +12 mV all trim to
-  their nearest code, none pegs, and the largest residual is 0.419 mV.
+  their nearest code, none pegs, and the largest residual is 0.418 mV.
 
 ## Trim procedure
 
@@ -201,47 +206,78 @@ being read when it rises is lost. The row clocks may keep running while a
 column sleeps.
 
 When sleep falls the start-up restarts the bias from the zero-current state,
-as at power-up. out is not driven for the first 5.7 us after sleep falls, and
+as at power-up. out is not driven for the first 5.6 us after sleep falls, and
 the first row must start at least 10 us after it (its sample then comes
 18 us after sleep falls).
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| Supply current in sleep, vdd and vddd (uA) | at most 1 | 0.167 | 0.127 | 0.213 |
-| out in sleep, distance from vss (mV) | at most 10 | 0.044 | 0.037 | 0.054 |
-| First read after wake, sleep begun idle (mV) | at most 10 | 0.508 | 0.657 | 1.690 |
-| First read after wake, sleep begun mid-row (mV) | at most 10 | 0.373 | 0.755 | 1.691 |
-| Bias current within 1 % of its final value after wake (us) | reported | 5.85 | 6.27 | 5.50 |
-| out within 10 mV of its input after wake (us) | reported | 4.31 | 5.65 | 3.11 |
+| Supply current in sleep begun idle, vdd and vddd (uA) | at most 1 | 0.117 | 0.087 | 0.153 |
+| The same, sleep begun mid-row (uA) | at most 1 | 0.174 | 0.137 | 0.221 |
+| out in sleep begun idle, distance from vss (mV) | at most 10 | 0.032 | 0.026 | 0.036 |
+| The same, sleep begun mid-row (mV) | at most 10 | 0.051 | 0.040 | 0.063 |
+| First read after wake, sleep begun idle (mV) | at most 10 | 0.278 | 1.145 | 1.092 |
+| First read after wake, sleep begun mid-row (mV) | at most 10 | 0.276 | 1.146 | 1.069 |
+| Bias current within 1 % of its final value after wake (us) | reported | 5.83 | 6.25 | 5.49 |
+| out within 10 mV of its input after wake (us) | reported | 4.33 | 5.58 | 3.14 |
 
-The figures come from the standby bench in the CI run of e6fd20d, with
-buf_ota and cds_ota from their extracted layouts and every other cell from
-its schematic. The current is the mean over the
-last 3 us of a sleep, with the clocks running, and is the larger of a sleep
-begun idle and one begun 5 us into a row. The read error is the worse of a
-dark and a mid-scale row against vref - 2 (col_reset - col_signal), the first
-row starting 10 us after sleep falls. The wake times are the later of the two
-cases.
+The figures come from the standby_idle and standby_row testbenches in the
+CI run of 96f3b72, with buf_ota, cds_ota and cds_network from their
+extracted layouts and every other cell from its schematic. The current is
+the mean over the last 3 us of a sleep, with the clocks running, in a sleep
+begun idle and in one begun 5 us into a row. The read error is the worse of
+a dark and a mid-scale row against vref - 2 (col_reset - col_signal), the
+first row starting 10 us after sleep falls. The wake times are the later of
+the two cases.
+
+## Power-up order
+
+vdd may come up before vddd. While vddd is absent, with sleep and the trim
+code at 0 V from the unpowered logic, the column is held asleep: every bias
+is off, out is held at vss, and the column draws its sleep current. Once
+vddd is up with sleep low, the column wakes as it does from a sleep, the
+trim register gives its reset code 16, and the first row may start 10 us
+after vddd reaches its level.
+
+| figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| Supply current with vdd up and vddd absent (uA) | at most 1 | 0.018 | 0.015 | 0.025 |
+| First read after vddd comes up, dark and mid-scale rows (mV) | at most 10 | 0.275 | 1.145 | 1.090 |
+
+The figures come from the powerup_absent and powerup testbenches in the same
+CI run: vdd ramps in 10 us, vddd stays at 0 V until 30 us and then ramps in
+2 us, and the current is the mean over the last 3 us before vddd ramps.
+Removing vddd while vdd stays up, and vddd coming up before vdd, are not
+simulated.
 
 ## Area
 
-The buffer core and the CDS OTA are drawn. With its three sleep holds
-buf_ota measures 150.87 by 225.33 um (33,996 um2) in `signoff run
-signoff/buf_ota.toml`, and cds_ota measures 82.63 by 118.72 um (9,810 um2)
-in `signoff run signoff/cds_ota.toml`, both in the CI run of e6fd20d, where
-both passed DRC and LVS. The trim register is placed and routed by the OpenROAD
-flow on a 160 by 160 um die, with 807 um2 of standard cells. The other cells
-are not drawn, so the column has no area yet.
+The buffer core, the CDS OTA and the CDS network are drawn, and each passed
+DRC and LVS in its own configuration in the CI run of 96f3b72.
+
+| cell | size (um) | area (um2) | extracted wiring (fF) |
+|---|---|---|---|
+| buf_ota, with its three sleep holds | 150.87 by 225.33 | 33,996 | 3,452 |
+| cds_ota, with its sleep hold and 3.3 pF | 80.85 by 119.39 | 9,652 | 1,191 |
+| cds_network, twelve units and their dummy ring | 84.85 by 82.84 | 7,029 | 221 |
+
+The three drawn cells measure 50,677 um2 together. The trim register is
+placed and routed by the OpenROAD flow on a 160 by 160 um die, with 807 um2
+of standard cells. The other cells are not drawn, so the column has no total
+area yet.
 
 ![buf_ota layout](buf_ota_layout.png)
 
 ![cds_ota layout](cds_ota_layout.png)
 
+![cds_network layout](cds_network_layout.png)
+
 ## Curves
 
 The curves are drawn by `make plots` from the run folders of the CI run of
-e14175e, with buf_ota extracted and every other cell schematic, as each plot
-says under it. The trim transfer comes from the model.
+96f3b72, with buf_ota, cds_ota and cds_network extracted and every other
+cell schematic, as each plot says under it. The trim transfer comes from the
+model, on the parameters of c3f723b.
 
 Buffer input-stage Gm over the input common mode (buf_gm, tt, slow and fast):
 
@@ -277,11 +313,12 @@ Output against trim code with the pixel held in reset and vref at 1.5 V
 
 The open items of the project stand in signoff/pending, which CI prints.
 
+- The CDS OTA's gain at tt is 86.87 dB against its 90 dB stretch goal. Its
+  NMOS cascodes were shortened to raise the fold pole, which brought the
+  CDS loop's least margin from 56.6 to 65.0 degrees at fast. The 70 dB row
+  is met at every corner.
 - The buffer's own sampled noise is about 22 times 2kT gamma / Cc against
   an aim of 10. The read noise still meets 300 uV at every corner.
-- The model agrees with the transistors within 0.527 mV at slow, against an
-  aim of 0.5 mV (the row's limit is 2 mV). The CDS OTA input is still
-  settling when phic opens at slow, and the model leaves that out.
 - The trim register's hold slack (0.18 ns at fast) is well below a fifth of
   the period. Hold slack does not scale with the period, and its setup slack
   is four fifths of it.
@@ -293,10 +330,4 @@ The open items of the project stand in signoff/pending, which CI prints.
 - The script of our own that the specification asks for, measuring LU.b and
   the wide-metal spacing, is not written, because the sign-off's DRC runs
   the kit's deck with both rules.
-- cds_ota has no sleep hold of its own, so its tails still draw about 40 nA
-  some microseconds into a sleep, inside the 1 uA row. A hold would need a
-  sleep port on the drawn cell.
-- A column powered with vdd up and vddd absent has not been simulated. The
-  sleep shifter then leaves its output near 1 V, which half turns on the
-  sleep holds in bias_gen.
-- CI took 31 minutes against an aim of 20.
+- The sign-off runs no antenna rules on the drawn cells.
