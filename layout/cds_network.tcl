@@ -61,12 +61,7 @@ draw_spines [expr {$right + 2.5}] {vg vss vdd x y out}
 # Metal4 track of x or y, and the tracks leave on the right under the ring.
 # vg joins the top plates on TopMetal1 and leaves upwards through the
 # widened middle gap of the top dummy row.
-load cds_network_cmim -silent
-sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
-    [list w $unit l $unit doports 0]]
-load cds_network
-set plate [expr {$unit / 2.0 + 0.6}]
-set top_plate [expr {$unit / 2.0 - 0.2}]
+lassign [cmim_unit cds_network_cmim $unit] plate top_plate
 set pitch [expr {2 * $plate + $plate_gap}]
 set columns [expr {[llength [lindex $pattern 0]] + 2}]
 set rows [expr {[llength $pattern] + 2}]

@@ -149,12 +149,7 @@ draw_spines [expr {$right + 2.5}] {fold_left vss fold_right}
 # (Metal5) are on vss, facing the devices, and are joined on Metal5 across
 # the gaps, the top plates on TopMetal1. Both leave on the right to their
 # spines.
-load cds_ota_cmim -silent
-sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
-    [list w $compensation l $compensation doports 0]]
-load cds_ota
-set plate [expr {$compensation / 2.0 + 0.6}]
-set top_plate [expr {$compensation / 2.0 - 0.2}]
+lassign [cmim_unit cds_ota_cmim $compensation] plate top_plate
 set pitch [expr {2 * $plate + 2.0}]
 set centre_x [expr {($band_left + $band_right) / 2.0}]
 set centre_y [expr {($band_bottom + $band_top) / 2.0}]

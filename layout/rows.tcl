@@ -342,3 +342,14 @@ proc finish {ports output_gds} {
     select top cell
     gds write $output_gds
 }
+
+# A cap_cmim unit of SIDE um in a cell of its own. Returns the half widths of
+# its bottom and top plates.
+proc cmim_unit {name side} {
+    global top_cell
+    load $name -silent
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
+        [list w $side l $side doports 0]]
+    load $top_cell
+    return [list [expr {$side / 2.0 + 0.6}] [expr {$side / 2.0 - 0.2}]]
+}
