@@ -141,6 +141,9 @@ named.
        check took 823 s and its six planted faults 272 s,
        signoff/buf_ota.toml's spec check 96 s, and the rest under a minute
        each (PW3).
+       The CI run of d81e8de, whose layout scripts draw the same GDS with a
+       shared capacitor unit procedure, gave the same figures in 18 minutes
+       38 seconds.
    * - R1
      - serious
      - A 10 us supply ramp couples enough charge into the beta multiplier
