@@ -232,8 +232,9 @@ named.
        frozen charge on vg. The explicit term is still printed but no longer
        added to read_noise_uv.
      - noise: read noise 223 uV at tt, 194 at slow and 255 at fast, so the
-       300 uV aim is met. The buffer's own term is 103, 90 and 118 uV. Its
-       factor against the 2 pF of the budget is 10.5 at tt as printed, but
+       300 uV aim is met with the photodiode at vdd - 0.3 V, and missed at
+       fast at the reset level. The buffer's own term is 103, 90 and 118 uV.
+       Its factor against the 2 pF of the budget is 10.5 at tt as printed, but
        about 22 against the 4.3 pF now in place, so the factor-10 aim is
        missed and listed as open with its attempts (design note Buffer noise
        and the read-noise estimate).
@@ -391,9 +392,9 @@ named.
        two inverters (design note Power-up order). The datasheet states the
        power-up order.
      - powerup_absent and powerup at every corner: 0.018, 0.015 and
-       0.025 uA while vddd is absent at tt, slow and fast, and the first
-       dark and mid-scale rows after vddd read within 0.275, 1.145 and
-       1.090 mV. The planted fault sleep_shifter_unpulled (the pull
+       0.025 uA between clock edges while vddd is absent at tt, slow and
+       fast, and the first dark and mid-scale rows after vddd read within
+       0.275, 1.145 and 1.090 mV. The planted fault sleep_shifter_unpulled (the pull
        removed, so the column comes up awake) fails
        powerup_supply_without_vddd at every corner, with 127.5 to 253.3 uA.
    * - PW2

@@ -50,6 +50,7 @@ tt     197.1   117.3  118.3 105.0  98.7   10.86      258.1
 fast   223.7   131.0  136.8 119.9  106.1  12.25      293.1
 ====== ======= ====== ===== ====== ====== ========== ==========
 
-The read noise meets 300 uV at every corner. With the old double count it
-would have been 276 uV at tt and 312 uV at fast, where the pixel, the column
-load and the CDS OTA in the first two terms already give 260 uV.
+The read noise meets 300 uV at every corner with the photodiode at
+vdd - 0.3 V, and misses it at fast at the reset level. With the old double
+count it would have been 276 uV at tt and 312 uV at fast, where the pixel,
+the column load and the CDS OTA in the first two terms already give 260 uV.

@@ -83,8 +83,8 @@ from mid-row                0.141 (0.166)    0.106 (0.127)    0.185 (0.212)
 
 The first reads after wake stay within 0.35 mV at tt, 0.89 mV at slow and
 1.96 mV at fast. With vdd up and vddd absent the column draws 0.018 uA at tt
-(powerup_absent), and its first read after vddd arrives is 0.351 mV off
-(powerup).
+between clock edges (powerup_absent), and its first read after vddd arrives
+is 0.351 mV off (powerup).
 
 Fold-node wiring
 ----------------

@@ -70,8 +70,9 @@ trim register then gives its reset code 16. The row clocks run from 12 us
 on the 10 us grid, and the standby testbench's pixels read a dark row at
 42 us and a mid-scale row at 52 us, 10 us after vddd is up.
 benches/powerup_absent.sp is the same deck stopped at 30 us, and gives the
-mean current of vdd and vddd together over 27 to 30 us. It is a deck of its
-own so that the planted fault reruns 30 us and not the whole power-up.
+mean current of vdd and vddd together over 27 to 30 us, a window between the
+rise and fall of phi2 that holds no clock edge. It is a deck of its own so
+that the planted fault reruns 30 us and not the whole power-up.
 
 From ``signoff sim signoff/column.toml powerup --corner X`` and the same for
 powerup_absent, on 91d3c9b, schematic cells with buf_ota and cds_ota from
@@ -88,8 +89,9 @@ first mid-scale row, error (mV)     0.396   0.586   1.443
 
 The first rows read as the first rows after a sleep do (0.396, 0.629 and
 1.669 mV in the standby idle testbench). The column draws less here than
-8 us into a sleep with vddd up (0.087 uA at tt), probably because it has
-never been biased, so no node is still discharging from its running level.
+8 us into a sleep with vddd up (0.087 uA at tt), whose window holds the fall
+of phi2. The clock inverters of the CDS network run on vdd and draw
+switching current at every edge, and the window here holds none.
 
 Two crossings were run as well on 91d3c9b. At slow with vdd at 3.6 V and
 vddd at 1.08 V, where MD1 is weakest against the keeper, the first rows read

@@ -76,7 +76,7 @@ trim_reg in Icarus or through the OpenROAD flow. Noise is an estimate from
 | CDS phase margin on the extracted cds_network, cds_network (deg) | at least 55 | 69.0 | 70.6 | 67.1 |
 | Buffer phase margin into 2 pF (deg) | at least 55 | 67.7 | 64.4 | 62.1 |
 | Buffer settling, 2 V step to 0.1 % (us) | at most 2 at slow | | 1.51 | |
-| Read noise at the photodiode (uV rms) | at most 450, 300 (stretch) | 214 | 186 | 243 |
+| Read noise at the photodiode, referred at pd = vdd - 0.3 V (uV rms) | at most 450, 300 (stretch) | 214 | 186 | 243 |
 | Photodiode reset noise (uV rms) | reported | 592 | 544 | 633 |
 | Offset after trim, worst of 20 (mV) | at most 1 | 0.402 | | |
 | Offset before trim, mean and three sigma over 20 (mV) | -6.5 to 6.5 | -3.52 to 4.41 | | |
@@ -92,7 +92,7 @@ trim_reg in Icarus or through the OpenROAD flow. Noise is an estimate from
 | First read after wake, sleep begun idle (mV) | at most 10 | 0.278 | 1.145 | 1.092 |
 | First read after wake, sleep begun mid-row (mV) | at most 10 | 0.276 | 1.146 | 1.069 |
 | Bias within 1 % of its final current after sleep falls (us) | reported | 5.83 | 6.25 | 5.49 |
-| Supply current with vdd up and vddd absent (uA) | at most 1 | 0.018 | 0.015 | 0.025 |
+| Supply current with vdd up and vddd absent, between clock edges (uA) | at most 1 | 0.018 | 0.015 | 0.025 |
 | First read after vddd comes up (mV) | at most 10 | 0.275 | 1.145 | 1.090 |
 | Saturated pixel output, 10 nA to 20 uA, 0.5 and 2 pF lines (V) | at most 0.6 | 0.049 | 0.068 | 0.043 |
 | Eclipse clamp current at a normal reset sample (A) | at most 1 nA | 1.3e-19 | 6.2e-17 | 1.9e-21 |

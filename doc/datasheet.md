@@ -112,7 +112,7 @@ in the table is met. The 90 dB stretch goal of the CDS OTA's gain is missed.
 | CDS phase margin, extracted cds_network (deg) | at least 55 | 69.0 | 70.6 | 67.1 | cds_network |
 | Buffer phase margin into 2 pF (deg) | at least 55 | 67.7 | 64.4 | 62.1 | column |
 | Buffer settling, 2 V step to 0.1 % (us) | at most 2 at slow | | 1.51 | | column |
-| Read noise at the photodiode (uV rms) | at most 450, 300 (stretch) | 214 | 186 | 243 | column |
+| Read noise at the photodiode, referred at pd = vdd - 0.3 V (uV rms) | at most 450, 300 (stretch) | 214 | 186 | 243 | column |
 | Photodiode reset noise (uV rms) | reported | 592 | 544 | 633 | column |
 | Offset after trim, worst of 20 (mV) | at most 1 | 0.402 | | | column |
 | Offset before trim, mean and three sigma over 20 (mV) | -6.5 to 6.5 | -3.52 to 4.41 | | | column |
@@ -241,14 +241,15 @@ after vddd reaches its level.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| Supply current with vdd up and vddd absent (uA) | at most 1 | 0.018 | 0.015 | 0.025 |
+| Supply current with vdd up and vddd absent, between clock edges (uA) | at most 1 | 0.018 | 0.015 | 0.025 |
 | First read after vddd comes up, dark and mid-scale rows (mV) | at most 10 | 0.275 | 1.145 | 1.090 |
 
 The figures come from the powerup_absent and powerup testbenches in the same
 CI run: vdd ramps in 10 us, vddd stays at 0 V until 30 us and then ramps in
-2 us, and the current is the mean over the last 3 us before vddd ramps.
-Removing vddd while vdd stays up, and vddd coming up before vdd, are not
-simulated.
+2 us, and the current is the mean over the last 3 us before vddd ramps, a
+window with no clock edge. With the row clocks running, their edges add
+switching current, as in the standby table. Removing vddd while vdd stays
+up, and vddd coming up before vdd, are not simulated.
 
 ## Area
 
@@ -293,9 +294,9 @@ against the 0.1 % band (buf_settle, slow):
 
 ![buffer settling](buffer_settling.png)
 
-Read-noise terms at the photodiode (noise, tt, slow and fast, estimate). The
-read noise is the root sum of the signal sample, reset sample and hold
-terms, and the buffer's term is part of the hold:
+Read-noise terms at the photodiode with pd at vdd - 0.3 V (noise, tt, slow
+and fast, estimate). The read noise is the root sum of the signal sample,
+reset sample and hold terms, and the buffer's term is part of the hold:
 
 ![read noise terms](read_noise.png)
 
@@ -318,7 +319,9 @@ The open items of the project stand in signoff/pending, which CI prints.
   CDS loop's least margin from 56.6 to 65.0 degrees at fast. The 70 dB row
   is met at every corner.
 - The buffer's own sampled noise is about 22 times 2kT gamma / Cc against
-  an aim of 10. The read noise still meets 300 uV at every corner.
+  an aim of 10. Referred at the photodiode's reset level, where the
+  follower's gain is lower, the read noise misses the 300 uV stretch goal
+  at fast.
 - The trim register's hold slack (0.18 ns at fast) is well below a fifth of
   the period. Hold slack does not scale with the period, and its setup slack
   is four fifths of it.
