@@ -394,8 +394,8 @@ named.
      - powerup_absent and powerup at every corner: 0.018, 0.015 and
        0.025 uA between clock edges while vddd is absent at tt, slow and
        fast, and the first dark and mid-scale rows after vddd read within
-       0.275, 1.145 and 1.090 mV. The planted fault sleep_shifter_unpulled (the pull
-       removed, so the column comes up awake) fails
+       0.275, 1.145 and 1.090 mV. The planted fault sleep_shifter_unpulled
+       (the pull removed, so the column comes up awake) fails
        powerup_supply_without_vddd at every corner, with 127.5 to 253.3 uA.
    * - PW2
      - moderate
